@@ -141,7 +141,7 @@ def parse(table, source="mode"):
         top.fail("centre_hz", f"a real band is centred at 0, not {centre}")
     edges = (0.0, bandwidth) if band == "real" else (centre - bandwidth / 2, centre + bandwidth / 2)
     if max(abs(edge) for edge in edges) > fs / 2:
-        field = "bandwidth_hz" if band == "real" or abs(centre) <= fs / 2 else "centre_hz"
+        field = "bandwidth_hz" if band == "real" or bandwidth > fs else "centre_hz"
         top.fail(field, f"band edge {max(abs(e) for e in edges):g} Hz is above fs/2 = {fs / 2:g} Hz")
 
     delay = top.number("dac_delay")

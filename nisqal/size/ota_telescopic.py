@@ -28,10 +28,9 @@ class Sizes:
     cmfb_input: Device
     cmfb_load: Device
     cmfb_tail: Device
-    ncascode_resistor: float
-    pcascode_resistor: float
-    sense_resistor: float
-    resistor_width: float = 0.35
+    ncascode_resistor: tuple
+    pcascode_resistor: tuple
+    sense_resistor: tuple
     notes: dict = field(default_factory=dict, compare=False)
 
 
@@ -39,8 +38,9 @@ def cell(sizes, name="ota1"):
     def mos(device_name, kind, size, d, g, s, b, role):
         return Mos(device_name, kind, size.w, size.l, size.units, d, g, s, b, role)
 
-    def res(device_name, length, p, n, role):
-        return Resistor(device_name, sizes.resistor_width, length, p, n, "vss", role=role)
+    def res(device_name, size, p, n, role):
+        width, length = size
+        return Resistor(device_name, width, length, p, n, "vss", role=role)
 
     z = sizes
     devices = [
@@ -98,7 +98,471 @@ def provisional():
         cmfb_input=Device(2.0, 0.5, 2),
         cmfb_load=Device(2.0, 1.0, 2),
         cmfb_tail=Device(2.0, 1.0, 2),
-        ncascode_resistor=20.0,
-        pcascode_resistor=20.0,
-        sense_resistor=80.0,
+        ncascode_resistor=(1.41, 6.8),
+        pcascode_resistor=(1.41, 6.8),
+        sense_resistor=(0.35, 54.0),
     )
+
+
+# sizing at the worst grid point
+
+import itertools
+import math
+from dataclasses import replace
+
+import numpy as np
+
+from nisqal import grid, loop
+from nisqal.size.worst import Requirement, worst
+
+UNIT_WIDTH = 2.0
+MIRROR_LENGTH = 1.0
+VCM = 1.0
+VREF = 0.4
+REFERENCE_CURRENT = 20e-6
+REFERENCE_WIDTH = 1.41
+BIAS_RESISTOR_WIDTH = 1.41
+SENSE_RESISTOR_WIDTH = 0.35
+SENSE_OVER_LOAD = 10.0
+CMFB_INPUT_LENGTH = 0.5
+CMFB_INPUT_UNITS = 2
+CMFB_TAIL_UNITS = 2
+ITERATIONS = 8
+
+SIGNOFF_CORNERS = (
+    grid.Point("tt", "nominal", "nominal", 27.0, 1.8),
+    grid.Point("ss", "low", "low", 125.0, 1.62),
+    grid.Point("ff", "high", "high", -40.0, 1.98),
+)
+
+
+@dataclass(frozen=True)
+class Candidate:
+    tail_units: int
+    input_length: float
+    input_units: int
+    ncascode_length: float
+    ncascode_units: int
+    pcascode_length: float
+    pcascode_units: int
+    load_length: float
+    load_units: int
+    input_vds: float
+    load_vds: float
+
+
+@dataclass(frozen=True)
+class Corner:
+    """A grid point as the sizer sees it; resistor_tc is False for what ngspice simulates."""
+
+    point: grid.Point
+    resistor_tc: bool = True
+
+    @property
+    def name(self):
+        return self.point.name + ("" if self.resistor_tc else " (ngspice, no resistor tc)")
+
+    def __str__(self):
+        return self.name
+
+
+def corners(points=None):
+    points = grid.points() if points is None else points
+    return [Corner(p) for p in points] + [Corner(p, False) for p in SIGNOFF_CORNERS]
+
+
+class Tables:
+    def __init__(self, directory="build/gmid"):
+        from nisqal import gmid
+        self.gmid = gmid
+        self.directory = directory
+        self.cache = {}
+
+    def get(self, kind, process, temp, l):
+        key = (kind, process, temp, l)
+        if key not in self.cache:
+            self.cache[key] = self.gmid.load(kind, process, temp, l, UNIT_WIDTH, self.directory)
+        return self.cache[key]
+
+
+def requirements(modes):
+    rows = []
+    for mode in modes:
+        rows += [
+            Requirement(f"gain_db:{mode.name}", 40.0, "min", "dB"),
+            Requirement(f"ugf_hz:{mode.name}", 2 * mode.fs_hz, "min", "Hz"),
+            Requirement(f"pm_deg:{mode.name}", 60.0, "min", "deg"),
+        ]
+    rows += [Requirement(f"margin_v:{device}", 0.05, "min", "V")
+             for device in ("tail", "input", "ncascode", "pcascode", "load")]
+    return rows
+
+
+class Design:
+    """A candidate with every derived size, and its evaluation at grid points."""
+
+    def __init__(self, candidate, loads, swing=0.15):
+        self.candidate = candidate
+        self.loads = loads
+        self.swing = swing
+        c = candidate
+        self.tail_current = c.tail_units * REFERENCE_CURRENT
+        self.branch_current = REFERENCE_CURRENT
+        half = (self.tail_current - self.branch_current) / 2
+        if half <= 0:
+            raise ValueError("tail current below the cascode bias branch")
+        self.half_current = half
+        self.ncascode_bias_units = max(1, round(c.ncascode_units * self.branch_current / half))
+        self.pcascode_bias_units = max(1, round(c.pcascode_units * self.branch_current / half))
+        cmfb_half = CMFB_TAIL_UNITS * REFERENCE_CURRENT / 2
+        self.cmfb_load_units = max(1, round(c.load_units * cmfb_half / half))
+        self.reference_length = loop.resistor_length(VREF / REFERENCE_CURRENT, REFERENCE_WIDTH)
+        self.ncascode_resistor = loop.resistor_length(c.input_vds / self.branch_current, BIAS_RESISTOR_WIDTH)
+        self.pcascode_resistor = loop.resistor_length(c.load_vds / self.branch_current, BIAS_RESISTOR_WIDTH)
+        heaviest = min(load.load_ohms for load in loads.values())
+        self.sense_resistor = loop.resistor_length(SENSE_OVER_LOAD * heaviest, SENSE_RESISTOR_WIDTH)
+
+    def sizes(self):
+        c = self.candidate
+        w = UNIT_WIDTH
+        return Sizes(
+            input=Device(w, c.input_length, c.input_units),
+            ncascode=Device(w, c.ncascode_length, c.ncascode_units),
+            pcascode=Device(w, c.pcascode_length, c.pcascode_units),
+            load=Device(w, c.load_length, c.load_units),
+            tail=Device(w, MIRROR_LENGTH, c.tail_units),
+            bias=Device(w, MIRROR_LENGTH, 1),
+            ncascode_bias=Device(w, c.ncascode_length, self.ncascode_bias_units),
+            pcascode_bias=Device(w, c.pcascode_length, self.pcascode_bias_units),
+            bias_sink=Device(w, MIRROR_LENGTH, 1),
+            mirror=Device(w, MIRROR_LENGTH, 2),
+            mirror_source=Device(w, MIRROR_LENGTH, 2),
+            cmfb_input=Device(w, CMFB_INPUT_LENGTH, CMFB_INPUT_UNITS),
+            cmfb_load=Device(w, c.load_length, self.cmfb_load_units),
+            cmfb_tail=Device(w, MIRROR_LENGTH, CMFB_TAIL_UNITS),
+            ncascode_resistor=(BIAS_RESISTOR_WIDTH, self.ncascode_resistor),
+            pcascode_resistor=(BIAS_RESISTOR_WIDTH, self.pcascode_resistor),
+            sense_resistor=(SENSE_RESISTOR_WIDTH, self.sense_resistor),
+        )
+
+    def evaluate(self, tables, corner_list):
+        """Figures at every corner, as a dict of requirement name to a list of (corner, value)."""
+        groups = {}
+        for corner in corner_list:
+            groups.setdefault((corner.point.process, corner.point.temp), []).append(corner)
+        figures = {}
+        for (process, temp), members in groups.items():
+            devices = self._tables(tables, process, temp)
+            try:
+                values = self._group(devices, temp, members)
+            except tables_error() as error:
+                values = {name: np.full(len(members), -math.inf) for name in self.figure_names()}
+                values["error"] = str(error)
+            for name in self.figure_names():
+                figures.setdefault(name, []).extend(zip(members, values[name].tolist()))
+        return figures
+
+    def figure_names(self):
+        names = []
+        for mode in self.loads:
+            names += [f"gain_db:{mode}", f"ugf_hz:{mode}", f"pm_deg:{mode}"]
+        names += [f"margin_v:{device}" for device in ("tail", "input", "ncascode", "pcascode", "load")]
+        names += ["supply_a", "cm_density_error"]
+        return names
+
+    def _tables(self, tables, process, temp):
+        c = self.candidate
+        return {
+            "mirror_n": tables.get("nfet", process, temp, MIRROR_LENGTH),
+            "mirror_p": tables.get("pfet", process, temp, MIRROR_LENGTH),
+            "input": tables.get("nfet", process, temp, c.input_length),
+            "ncascode": tables.get("nfet", process, temp, c.ncascode_length),
+            "pcascode": tables.get("pfet", process, temp, c.pcascode_length),
+            "load": tables.get("pfet", process, temp, c.load_length),
+        }
+
+    def _group(self, devices, temp, members):
+        c = self.candidate
+        n = len(members)
+
+        def resistor(width, length):
+            return np.array([grid.xhigh_po_ohms(width, length, m.point.res, temp, m.resistor_tc) for m in members])
+
+        def clip_vds(x):
+            return np.clip(x, 0.03, 1.97)
+
+        def clip_vsb(x):
+            return np.clip(x, 0.0, 0.8)
+
+        vdd = np.array([m.point.vdd for m in members])
+        cap_factor = np.array([grid.mim_farads(12.0, 12.0, m.point.cap) / grid.mim_farads(12.0, 12.0) for m in members])
+        reference = VREF / resistor(REFERENCE_WIDTH, self.reference_length)
+        r_ncascode = resistor(BIAS_RESISTOR_WIDTH, self.ncascode_resistor)
+        r_pcascode = resistor(BIAS_RESISTOR_WIDTH, self.pcascode_resistor)
+        r_sense = resistor(SENSE_RESISTOR_WIDTH, self.sense_resistor)
+        res_factor = resistor(5.73, 80.0) / grid.xhigh_po_ohms(5.73, 80.0)
+
+        mirror_n, mirror_p = devices["mirror_n"], devices["mirror_p"]
+        input_table, ncascode_table = devices["input"], devices["ncascode"]
+        pcascode_table, load_table = devices["pcascode"], devices["load"]
+
+        # bias diode
+        vgs_bias = np.full(n, 0.7)
+        for _ in range(4):
+            vgs_bias = mirror_n.from_current(reference, clip_vds(vgs_bias), 0.0).vgs
+
+        # operating point, by fixed-point iteration on the node voltages
+        vtail = np.full(n, 0.3)
+        n1 = vtail + c.input_vds
+        pcas = vdd - c.load_vds
+        vbn_cascode = np.full(n, 1.2)
+        vbp_cascode = vdd - 1.0
+        vsg_mirror = np.full(n, 0.8)
+        for _ in range(ITERATIONS):
+            sink = mirror_n.at(vgs_bias, clip_vds(vdd - vsg_mirror), 0.0).id
+            vsg_mirror = mirror_p.from_current(sink / 2, clip_vds(vsg_mirror), 0.0).vgs
+            branch = mirror_p.at(vsg_mirror, clip_vds(vdd - vbn_cascode), 0.0).id * 2
+            tail = mirror_n.at(vgs_bias, clip_vds(vtail), 0.0).id * c.tail_units
+            half = (tail - branch) / 2
+            if (half <= 0).any():
+                raise ValueError("cascode bias branch takes the whole tail current")
+            op_in = input_table.from_current(half / c.input_units, clip_vds(n1 - vtail), clip_vsb(vtail))
+            vtail = VCM - op_in.vgs
+            source_nc = vtail + branch * r_ncascode
+            op_dnc = ncascode_table.from_current(branch / self.ncascode_bias_units,
+                                                 clip_vds(vbn_cascode - source_nc), clip_vsb(source_nc))
+            vbn_cascode = source_nc + op_dnc.vgs
+            op_cn = ncascode_table.from_current(half / c.ncascode_units, clip_vds(VCM - n1), clip_vsb(n1))
+            n1 = vbn_cascode - op_cn.vgs
+
+            sink_pc = mirror_n.at(vgs_bias, clip_vds(vbp_cascode), 0.0).id
+            drop = sink_pc * r_pcascode
+            op_dpc = pcascode_table.from_current(sink_pc / self.pcascode_bias_units,
+                                                 clip_vds(vdd - drop - vbp_cascode), clip_vsb(drop))
+            vbp_cascode = vdd - drop - op_dpc.vgs
+            op_cp = pcascode_table.from_current(half / c.pcascode_units, clip_vds(pcas - VCM), clip_vsb(vdd - pcas))
+            pcas = vbp_cascode + op_cp.vgs
+            op_ld = load_table.from_current(half / c.load_units, clip_vds(vdd - pcas), 0.0)
+
+        op_tail = mirror_n.at(vgs_bias, clip_vds(vtail), 0.0)
+        values = {}
+
+        # headroom at the largest swing
+        values["margin_v:tail"] = vtail - op_tail.vdsat
+        values["margin_v:input"] = (n1 - vtail) - op_in.vdsat
+        op_cn_low = ncascode_table.from_current(half / c.ncascode_units, clip_vds(VCM - self.swing - n1), clip_vsb(n1))
+        values["margin_v:ncascode"] = (VCM - self.swing - n1) - op_cn_low.vdsat
+        op_cp_high = pcascode_table.from_current(half / c.pcascode_units, clip_vds(pcas - VCM - self.swing),
+                                                 clip_vsb(vdd - pcas))
+        values["margin_v:pcascode"] = (pcas - VCM - self.swing) - op_cp_high.vdsat
+        values["margin_v:load"] = (vdd - pcas) - op_ld.vdsat
+
+        # small signal
+        gm1 = op_in.gm * c.input_units
+        gds1 = op_in.gds * c.input_units
+        gm_cn = (op_cn.gm + op_cn.gmb) * c.ncascode_units
+        gds_cn = op_cn.gds * c.ncascode_units
+        gm_cp = (op_cp.gm + op_cp.gmb) * c.pcascode_units
+        gds_cp = op_cp.gds * c.pcascode_units
+        gds_ld = op_ld.gds * c.load_units
+        r_nside = (1 + gm_cn / gds1) / gds_cn + 1 / gds1
+        r_pside = (1 + gm_cp / gds_ld) / gds_cp + 1 / gds_ld
+        c_node_n = c.ncascode_units * (op_cn.cgs + op_cn.cdb) + c.input_units * (op_in.cdb + op_in.cgd)
+        c_node_p = c.pcascode_units * (op_cp.cgs + op_cp.cdb) + c.load_units * (op_ld.cdb + op_ld.cgd)
+        pole_n = gm_cn / (2 * math.pi * c_node_n)
+        pole_p = gm_cp / (2 * math.pi * c_node_p)
+        c_own = c.ncascode_units * (op_cn.cdb + op_cn.cgd) + c.pcascode_units * (op_cp.cdb + op_cp.cgd)
+        for mode, load in self.loads.items():
+            r_load = load.load_ohms * res_factor
+            total = 1 / (1 / r_nside + 1 / r_pside + 1 / r_load + 1 / r_sense)
+            gain = gm1 * total
+            c_out = load.c1 * cap_factor + loop.WIRING_F + c_own
+            pole_1 = 1 / (2 * math.pi * total * c_out)
+            ugf = unity_gain(gain, (pole_1, pole_n, pole_p))
+            values[f"gain_db:{mode}"] = 20 * np.log10(gain)
+            values[f"ugf_hz:{mode}"] = ugf
+            values[f"pm_deg:{mode}"] = 180 - np.degrees(np.arctan(ugf / pole_1) + np.arctan(ugf / pole_n)
+                                                        + np.arctan(ugf / pole_p))
+
+        cmfb_half = mirror_n.at(vgs_bias, 0.5, 0.0).id * CMFB_TAIL_UNITS / 2
+        values["supply_a"] = tail + sink_pc + sink + branch + reference + 2 * cmfb_half
+        values["cm_density_error"] = np.abs((half / c.load_units) / (cmfb_half / self.cmfb_load_units) - 1)
+        return values
+
+
+def tables_error():
+    from nisqal import gmid
+    return (gmid.TableError, ValueError)
+
+
+def unity_gain(gain, poles):
+    """Frequency where gain over the product of single poles falls to one, by bisection in log f."""
+    gain = np.asarray(gain, dtype=float)
+    low = np.full(gain.shape, 1.0)
+    high = np.full(gain.shape, 1e12)
+
+    def magnitude(f):
+        total = gain.copy()
+        for pole in poles:
+            total = total / np.sqrt(1 + (f / pole) ** 2)
+        return total
+
+    for _ in range(80):
+        middle = np.sqrt(low * high)
+        above = magnitude(middle) > 1
+        low = np.where(above, middle, low)
+        high = np.where(above, high, middle)
+    return np.where(gain > 1, np.sqrt(low * high), 0.0)
+
+
+INPUT_LENGTHS = (0.15, 0.25, 0.5)
+INPUT_UNITS = (4, 6, 8, 10, 12, 16, 20, 24, 32, 40, 48)
+TAIL_UNITS = tuple(range(4, 41))
+NCASCODE_CHOICES = ((0.15, 0.5), (0.15, 1.0), (0.25, 0.5), (0.25, 1.0))
+PCASCODE_CHOICES = ((0.25, 0.5), (0.25, 1.0), (0.5, 1.0), (0.5, 1.5))
+LOAD_CHOICES = ((1.0, 1.0), (1.0, 2.0), (0.5, 1.0), (2.0, 2.0))
+INPUT_VDS = (0.16, 0.2, 0.24)
+LOAD_VDS = (0.2, 0.25, 0.3)
+
+
+@dataclass
+class Result:
+    design: Design
+    sizes: Sizes
+    worst: list
+    tried: int
+    binding: dict
+
+    def met(self):
+        return all(w.met for w in self.worst)
+
+    def report(self):
+        c = self.design.candidate
+        lines = [
+            "OTA1 sizing report",
+            "==================",
+            "",
+            "Generated by nisqal.size.ota_telescopic; edit the sizer, not this file.",
+            "",
+            f"Candidates evaluated: {self.tried}. Each was evaluated at {self.points} points,"
+            " the full grid with the res_xhigh_po temperature coefficient and the three locked corners as ngspice"
+            " sees them.",
+            "",
+            ".. list-table:: Worst point of each requirement",
+            "   :header-rows: 1",
+            "",
+            "   * - requirement",
+            "     - limit",
+            "     - worst value",
+            "     - worst point",
+        ]
+        for w in self.worst:
+            value, unit = _display(w.requirement, w.value)
+            limit, _ = _display(w.requirement, w.requirement.limit)
+            lines += [f"   * - {w.requirement.name}", f"     - {w.requirement.describe().split()[0]} {limit} {unit}",
+                      f"     - {value}", f"     - {w.point}"]
+        lines += ["", ".. list-table:: Sizes and what set them", "   :header-rows: 1", "",
+                  "   * - size", "     - value", "     - set by", "     - at"]
+        for size, (value, requirement, point) in self.binding.items():
+            lines += [f"   * - {size}", f"     - {value}", f"     - {requirement}", f"     - {point}"]
+        lines += ["", f"Supply current at the typical point: {self.typical_supply * 1e6:.0f} uA.", ""]
+        return "\n".join(lines)
+
+
+def _display(requirement, value):
+    if requirement.unit == "Hz":
+        return f"{value / 1e6:.1f}", "MHz"
+    if requirement.unit == "V":
+        return f"{value * 1e3:.0f}", "mV"
+    return f"{value:.1f}", requirement.unit
+
+
+# each size is charged to the requirements that it moves, so the report can say which one bound it
+SIZE_REQUIREMENTS = {
+    "tail_units": ("gain_db", "ugf_hz"),
+    "input_length": ("gain_db", "ugf_hz", "margin_v:tail"),
+    "input_units": ("gain_db", "ugf_hz", "margin_v:tail"),
+    "ncascode_length": ("pm_deg", "margin_v:ncascode"),
+    "ncascode_units": ("pm_deg", "margin_v:ncascode"),
+    "pcascode_length": ("pm_deg", "margin_v:pcascode"),
+    "pcascode_units": ("pm_deg", "margin_v:pcascode"),
+    "load_length": ("margin_v:load",),
+    "load_units": ("margin_v:load",),
+    "input_vds": ("margin_v:input", "margin_v:ncascode"),
+    "load_vds": ("margin_v:load", "margin_v:pcascode"),
+}
+
+
+def assess(design, tables, corner_list, rows):
+    figures = design.evaluate(tables, corner_list)
+    return [worst(row, figures[row.name]) for row in rows], figures
+
+
+def candidates(tail_units=TAIL_UNITS):
+    """Candidates in the order of rising tail current, then rising input area."""
+    for tail in tail_units:
+        for input_length, input_units in sorted(itertools.product(INPUT_LENGTHS, INPUT_UNITS),
+                                                key=lambda pair: pair[0] * pair[1]):
+            if input_units * 1e-6 > tail * REFERENCE_CURRENT:
+                continue
+            for (ncl, ncr), (pcl, pcr), (ldl, ldr), vin, vld in itertools.product(
+                    NCASCODE_CHOICES, PCASCODE_CHOICES, LOAD_CHOICES, INPUT_VDS, LOAD_VDS):
+                yield Candidate(tail, input_length, input_units, ncl, max(1, round(input_units * ncr)),
+                                pcl, max(1, round(input_units * pcr)), ldl, max(1, round(input_units * ldr)), vin, vld)
+
+
+def size(loads, modes, tables, corner_list=None, candidate_list=None, rows=None, limit=200000):
+    """The first candidate that meets every requirement at its worst point.
+
+    The core (tail current and input pair) is screened on gain and unity-gain
+    frequency first, at its worst point, so the cascode and bias choices are only
+    searched for cores that can work.
+    """
+    corner_list = corners() if corner_list is None else corner_list
+    rows = requirements(modes) if rows is None else rows
+    core_rows = [row for row in rows if row.name.startswith(("gain_db", "ugf_hz", "margin_v:tail"))]
+    tried = 0
+    rejected_cores = set()
+    best = None
+    for candidate in (candidates() if candidate_list is None else candidate_list):
+        core = (candidate.tail_units, candidate.input_length, candidate.input_units)
+        if core in rejected_cores:
+            continue
+        tried += 1
+        if tried > limit:
+            break
+        design = Design(candidate, loads)
+        worst_rows, _ = assess(design, tables, corner_list, rows)
+        if all(w.met for w in worst_rows):
+            return _result(design, tables, corner_list, rows, worst_rows, tried)
+        if not all(w.met for w in worst_rows if w.requirement in core_rows):
+            rejected_cores.add(core)
+        score = min(w.margin / abs(w.requirement.limit) for w in worst_rows)
+        if best is None or score > best[0]:
+            best = (score, design, worst_rows)
+    if best is None:
+        raise ValueError("no candidate was evaluated")
+    return _result(best[1], tables, corner_list, rows, best[2], tried)
+
+
+def _result(design, tables, corner_list, rows, worst_rows, tried):
+    binding = {}
+    by_name = {w.requirement.name: w for w in worst_rows}
+    for size_name, prefixes in SIZE_REQUIREMENTS.items():
+        related = [w for name, w in by_name.items() if name.startswith(prefixes)]
+        if not related:
+            continue
+        tightest = min(related, key=lambda w: w.margin / abs(w.requirement.limit))
+        binding[size_name] = (getattr(design.candidate, size_name), tightest.requirement.name, tightest.point)
+    result = Result(design, None, worst_rows, tried, binding)
+    result.sizes = design.sizes()
+    result.points = len(corner_list)
+    typical = design.evaluate(tables, [Corner(grid.TYPICAL)])
+    result.typical_supply = typical["supply_a"][0][1]
+    return result
+
+
+def size_for_modes(modes, tables="build/gmid"):
+    r1, _ = loop.choose_r1(modes)
+    loads = {mode.name: loop.stage_one(mode, r1) for mode in modes}
+    return size(loads, modes, Tables(tables))

@@ -1,0 +1,40 @@
+PYTHON_BASE ?= /usr/bin/python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+JOBS ?= $(shell nproc)
+CELLS := ota1
+
+.PHONY: all setup tables build gds test pytest signoff clean
+
+all: gds
+
+setup: $(VENV)/.installed
+
+# An existing venv is kept, because venv run over one made by another interpreter
+# leaves a broken mix of both. One whose interpreter no longer starts is made anew.
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -c '' 2>/dev/null || $(PYTHON_BASE) -m venv --clear $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e '.[test]'
+	touch $@
+
+tables: setup
+	$(PYTHON) -m nisqal.gmid build --workers $(JOBS)
+
+build: tables
+	$(PYTHON) -m nisqal.cli build
+
+gds: build
+	$(foreach cell,$(CELLS),$(PYTHON) -m nisqal.layout gds $(cell) &&) true
+
+test: gds
+	$(MAKE) -k pytest signoff
+
+pytest: setup
+	$(PYTHON) -m pytest -q
+
+signoff:
+	signoff run signoff/qdsm.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,129 @@
+Design review
+=============
+
+The plan of ``qdsm`` was reviewed twice before circuit work began. The first
+review found R1 to R13, which the plan already carries as fixes. The second
+review found S1 to S6, which are entered here with what this project found when
+each case was run or worked. A row names the test or run that covers it, or
+says which step of the plan will run it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - The loop filter written as (A1 s^2 + A2 s + A3)/s^3 with A1 = 0.4576 has NTF poles at \|z\| = 2.0 with the half-period NRZ DAC, so nothing works.
+     - serious
+     - The corrected form H(s) = 0.862 + (2.0537 s^2 + 1.3958 s + 0.4576)/s^3, and rejection of any set with a pole above 0.9 or an out-of-band gain above the quantizer's limit.
+     - ``tests/test_loop.py::test_published_set_nominal_pole_radius_and_gain`` (largest pole 0.53, gain 3.2) and ``::test_transposed_form_of_r1_is_unstable``. The rejection in ``loop.py`` is not built yet (step 2).
+   * - R2
+     - The published set with a 1-bit quantizer has an out-of-band gain of 3.2 and diverges at every level.
+     - serious
+     - Narrowband-real gets its own 1-bit set, stable to -4 dBFS from RC 0.59 to 1.5.
+     - Not yet run. Step 2 runs both sets with both quantizers at RC 0.59, 1.0 and 1.5.
+   * - R3
+     - Unipolar DAC1 cells lift each virtual ground to about 1.36 V.
+     - serious
+     - Half-scale return cells at every virtual ground.
+     - Not yet run. Step 3 checks the virtual-ground common mode of ``frontend`` at every corner.
+   * - R4
+     - An NMOS input at 0.9 V common mode leaves the tail 0.1 V at ss, -40 C, 1.62 V.
+     - serious
+     - Input and virtual-ground common mode at 1.0 V, and headroom sized at the worst point.
+     - The OTA1 sizer holds Vds - Vdsat of 50 mV for tail, input, cascode and load devices at every grid point (``nisqal/size/ota_telescopic.py``, requirement ``margin_v``). The signoff row ``ota1_headroom`` measures it after extraction at -40, 27 and 125 C at every locked corner, which includes slow_hot and ss, -40 C, 1.62 V.
+   * - R5
+     - Without scaling, stage 3 must swing ±0.55 V per side, more than a folded cascode reaches at slow_hot.
+     - serious
+     - Stage 3 and its feed-forward and direct paths scaled by one half, ladder at ±0.5 V differential.
+     - The scaling is in ``loop.py`` (``STAGE3_SCALE``). The swing report is not yet run (step 2).
+   * - R6
+     - The retiming latch and driver sit outside the DLL, so the DAC edge moves by 4 % of Ts while a tap-based row passes.
+     - serious
+     - A replica of latch, swapper and driver ends the line, and the rows are measured at the switch gates. See S2 for the number of replicas.
+     - Not yet run (step 7).
+   * - R7
+     - A line whose fastest setting is already longer than a period pins at the fast end.
+     - serious
+     - Lock-range rule on the hard sides, reset to the fast end.
+     - Not yet run (step 7). See S3.
+   * - R8
+     - One open stage-1 Rcross is shaped by the NTF and likely cannot fail image rejection.
+     - serious
+     - Predict it behaviourally and keep it as a listed miss if masked.
+     - Not yet run (steps 2 and 3).
+   * - R9
+     - A quartered OTA1 tail costs only 2 to 4 dB of SNDR.
+     - serious
+     - Predict it and keep it as a listed miss if masked. The OTA1 rows catch it.
+     - Not yet run (steps 2 and 8). The rows ``ota1_gain`` and ``ota1_ugf`` exist from step 1.
+   * - R10
+     - The record plan of the first draft took 68 to 132 minutes on 8 cores.
+     - serious
+     - Image-rejection runs on ``frontend`` with a behavioural back end, a budget of 1,000 MOSFETs, and the cost per period measured.
+     - The measured cost and the projection are in :doc:`simulation_budget`.
+   * - R11
+     - Short records read 62 dB on an ideal loop whose true SNDR is 87 dB.
+     - serious
+     - A decimation filter of at least 100 dB before a coherent rectangular FFT.
+     - Not yet run (step 2).
+   * - R12
+     - R1 at 40 um2 gives a 5 % chance that the worst of 8 samples falls below 40 dB of image rejection.
+     - serious
+     - Each R1 and Rcross1 at least 160 um2.
+     - ``loop.r1_width`` chooses the narrowest kit width that meets the area, checked by ``tests/test_loop.py::test_r1_area_rule_of_r12`` and ``::test_r1_area_just_past_the_limit``. The Monte Carlo is not yet run (steps 3 and 9).
+   * - R13
+     - ngspice ignores the temperature coefficient of res_xhigh_po, so transistor-level runs reach RC 0.76 to 1.28 only.
+     - serious
+     - ``grid.py`` applies the model card's coefficient, and the behavioural study covers 0.59 to 1.5.
+     - ``tests/test_grid.py::test_rc_range_with_and_without_the_temperature_coefficient`` reads the range both ways. The OTA1 sizer evaluates the grid with the coefficient and the three locked corners without it. The three-temperature ngspice reading and the drift study are not yet run (step 2).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - The published quadrature-2M set loses stability at small RC. Its largest NTF pole is 1.05 at RC 0.76 (slow_hot as ngspice sees it) and 1.62 at RC 0.59, and its out-of-band gain is above 3.5 at RC 1.28 and 1.5. Checked, the case holds.
+     - serious
+     - Quadrature-2M gets its own 3-bit set that meets the pole and gain limits at every RC factor from 0.59 to 1.5, and stages and DACs are sized from it. Listed as ``nisqal:case:q2m_robust_set`` until step 2 builds it.
+     - ``tests/test_loop.py::test_published_set_at_rc_extremes`` reproduces the poles.
+   * - S2
+     - With one replica after eight cells the loop locks 8d + r to Ts, and the DAC edge at the switch gates arrives at 4d + r = Ts/2 + r/2. With r = 0.8 ns at 128 MHz that is 5.1 % of Ts late. Worked by hand, the case holds.
+     - serious
+     - Two replicas of latch, swapper and driver in series after the eight cells, so 8d + 2r = Ts and the edge is at Ts/2. Listed as ``nisqal:case:dll_two_replicas``.
+     - Not yet run (step 7, DLL bench at the switch gates).
+   * - S3
+     - A phase-frequency detector released while the line output is pending reads the line as late and holds the control at the fast end for good. ``qdsm`` has no reset.
+     - serious
+     - A reset input that sets the control to the fast end and clears the detector, with the reference flip-flop enabled only after the first line-output edge. The DLL bench releases reset at several phases of clk. Listed as ``nisqal:case:dll_reset``.
+     - Not yet run (step 7).
+   * - S4
+     - In narrowband-real a 190 kHz tone takes 341 periods, so a 48-period step of the staircase covers 51 degrees. Started at time zero, the -4 dBFS step spans 321 to 11 degrees of phase and peaks at 0.40 of full scale, about -8 dBFS. Worked by hand, the case holds.
+     - serious
+     - Each amplitude of the narrowband-real stability test is held for at least one whole tone cycle after settling, in separate runs. Listed as ``nisqal:case:nbr_stability_steps``.
+     - Not yet run (steps 2 and 8).
+   * - S5
+     - After an overload the effective quantizer gain falls and the loop can stay in a large oscillation after the input returns to -6 dBFS. Nothing detects or clears it. Reasoned only, since the loop model is not built.
+     - serious
+     - A detector of a long run of one end code that briefly shorts the integrator capacitors, and a stability bench that ends with a return from 0 to -6 dBFS and requires normal operation to resume. Listed as ``nisqal:case:overload_recovery``.
+     - Not yet run (steps 2, 5 and 8).
+   * - S6
+     - The DLL rows simulate the cell ``dll``, which holds only the replica. The real DAC clock load in ``qdsm`` is 14 latches and their wiring, which can move the edge by more than 3 % of Ts unseen. Reasoned only, since neither cell is built.
+     - serious
+     - Project rows in both whole-modulator benches measure clk to the DAC1 switch gates in the extracted ``qdsm`` against ±3 % of Ts, and the replica carries the real clock load. Listed as ``nisqal:case:dac_edge_in_qdsm``.
+     - Not yet run (step 8).

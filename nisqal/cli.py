@@ -1,0 +1,50 @@
+import argparse
+import sys
+from pathlib import Path
+
+from nisqal import modes
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def build(arguments):
+    from nisqal import netlist
+    from nisqal.layout import write_tcl
+    from nisqal.size import ota_telescopic
+
+    all_modes = modes.load_all()
+    for name in arguments.modes:
+        if name not in all_modes:
+            raise SystemExit(f"nisqal build: no mode {name!r} (have {', '.join(sorted(all_modes))})")
+    chosen = [all_modes[name] for name in arguments.modes] or list(all_modes.values())
+
+    result = ota_telescopic.size_for_modes(chosen, tables=arguments.tables)
+    ota1 = ota_telescopic.cell(result.sizes)
+    netlist.write(ota1, ROOT / "design/spice/ota1.spice", "nisqal.size.ota_telescopic")
+    write_tcl(ota1, ROOT / "design/tcl/ota1.tcl")
+    report = ROOT / "design/reports/ota1_sizing.rst"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(result.report())
+    print(f"ota1: {len(ota1.mosfets())} MOSFETs, report in {report.relative_to(ROOT)}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="nisqal")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    build_parser = commands.add_parser("build", help="size the cells and write netlists and layout scripts")
+    build_parser.add_argument("modes", nargs="*", help="mode names (default: every mode file)")
+    build_parser.add_argument("--tables", default=str(ROOT / "build/gmid"), help="folder of the gm/ID tables")
+    build_parser.set_defaults(run=build)
+
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except modes.ModeError as error:
+        print(f"nisqal: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,163 @@
+import math
+from dataclasses import dataclass
+
+from nisqal import grid
+
+BOLTZMANN = 1.380649e-23
+
+# stage 3 and its feed-forward and direct paths carry half the coefficient,
+# so that the quantizer sees ±0.5 V differential at -4 dBFS (review R5)
+STAGE3_SCALE = 0.5
+
+# stages 2 and 3 are impedance-scaled up from stage 1 so that OTA1 sees a light load
+IMPEDANCE_SCALE = {2: 4.0, 3: 4.0}
+
+C1_MIN = 0.25e-12
+R1_AREA_MIN_UM2 = 160.0
+WIRING_F = 50e-15
+NOISE_EXCESS = 3.0
+NOISE_MARGIN_DB = 6.0
+WORST_NOISE_TEMP_C = 125.0
+FULL_SCALE_V = 1.0
+TEST_LEVEL_DBFS = -6.0
+SNDR_ROWS_DB = {"quadrature-2M": 60.0, "narrowband-real": 70.0}
+
+
+@dataclass(frozen=True)
+class StageOne:
+    mode: str
+    r1: float
+    c1: float
+    r2: float
+    c2: float
+    r_cross1: float
+    r_ff: float
+    r_ff_cross: float
+    c3: float
+    load_ohms: float
+    load_farads: float
+
+
+def path_coefficients(mode):
+    """Coefficient that each resistor carries, as 1/(fs*R*C) of the capacitor it feeds.
+
+    The loop filter is H(s) = d2/2 + (a3 s^2 + a2 s + a1)/s^3 with s normalised to fs
+    (the architecture's reading of the paper's Tables 5 to 7), and stage 1 has unit gain.
+    """
+    k = mode.coefficients
+    return {
+        "r1": 1.0,
+        "r2": 1.0,
+        "r_cross1": k.kc1,
+        "r_cross2": k.kc2,
+        "r_ff": k.a3 * STAGE3_SCALE,
+        "r_ff_cross": abs(k.a2.imag) * STAGE3_SCALE,
+        "r_ff2": k.a2.real * STAGE3_SCALE,
+        "r3": k.a1 * STAGE3_SCALE,
+    }
+
+
+def in_band_noise_limit(mode_name, bandwidth_hz, complex_band):
+    """Largest R1 for which resistor, OTA1 and DAC1 noise stay the margin below the SNDR row."""
+    amplitude = FULL_SCALE_V * 10 ** (TEST_LEVEL_DBFS / 20)
+    signal = amplitude ** 2 if complex_band else amplitude ** 2 / 2
+    allowed = signal / 10 ** (SNDR_ROWS_DB[mode_name] / 10) / 10 ** (NOISE_MARGIN_DB / 10)
+    four_kt = 4 * BOLTZMANN * (WORST_NOISE_TEMP_C + 273.15)
+    # two R1 bodies per differential path, scaled by the OTA1 and DAC1 share
+    density_per_ohm = NOISE_EXCESS * 2 * four_kt
+    return allowed / (density_per_ohm * bandwidth_hz)
+
+
+def choose_r1(modes):
+    noise_limit = min(in_band_noise_limit(m.name, m.bandwidth_hz, m.band == "complex") for m in modes)
+    fastest = max(m.fs_hz * path_coefficients(m)["r1"] for m in modes)
+    return min(noise_limit, 1.0 / (fastest * C1_MIN)), noise_limit
+
+
+def r1_width(r1_ohms):
+    """Narrowest kit width whose body of r1_ohms has at least the area that R12 asks for."""
+    for width in (0.35, 0.69, 1.41, 2.85, 5.73):
+        length = resistor_length(r1_ohms, width)
+        if width * length >= R1_AREA_MIN_UM2:
+            return width, length
+    raise ValueError(f"no res_xhigh_po width gives {R1_AREA_MIN_UM2} um2 for {r1_ohms:.0f} ohm")
+
+
+def resistor_length(ohms, width, res="nominal"):
+    """Body length that gives the resistance at 27 C, found by bisection on the model card."""
+    low, high = 0.5, 5000.0
+    if grid.xhigh_po_ohms(width, high, res, 27.0) < ohms:
+        raise ValueError(f"{ohms:.0f} ohm needs more than {high} um at width {width}")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if grid.xhigh_po_ohms(width, middle, res, 27.0) < ohms:
+            low = middle
+        else:
+            high = middle
+    return round(high, 2)
+
+
+def stage_one(mode, r1):
+    paths = path_coefficients(mode)
+    fs = mode.fs_hz
+    c1 = 1.0 / (fs * paths["r1"] * r1)
+    c2 = c1 / IMPEDANCE_SCALE[2]
+    c3 = c1 / IMPEDANCE_SCALE[3]
+
+    def resistor(path, capacitor):
+        coefficient = paths[path]
+        return math.inf if coefficient == 0 else 1.0 / (fs * coefficient * capacitor)
+
+    r2 = resistor("r2", c2)
+    r_cross1 = resistor("r_cross1", c1)
+    r_ff = resistor("r_ff", c3)
+    r_ff_cross = resistor("r_ff_cross", c3)
+    load = 1.0 / sum(1.0 / r for r in (r2, r_cross1, r_ff, r_ff_cross) if math.isfinite(r))
+    return StageOne(mode.name, r1, c1, r2, c2, r_cross1, r_ff, r_ff_cross, c3, load, c1 + WIRING_F)
+
+
+def real_ntf(coefficients, direct, rc_factor=1.0, delay=0.5, points=2048):
+    """NTF poles and out-of-band gain of the real prototype with its NRZ DAC delayed by `delay` periods.
+
+    coefficients are the feed-forward weights on the outputs of integrators one, two and
+    three (2.0537, 1.3958, 0.4576 for the published set), direct is the weight of the
+    path from the DAC straight to the quantizer, and each integrator's gain scales with
+    1/rc_factor. The loop is discretised exactly over the two halves of the period.
+    """
+    import numpy as np
+    from scipy.linalg import expm
+
+    order = len(coefficients)
+    a = np.diag(np.full(order - 1, 1.0 / rc_factor), -1)
+    b = np.zeros(order)
+    b[0] = 1.0 / rc_factor
+    c = np.asarray(coefficients, dtype=float)
+
+    def input_over(start, stop):
+        # exact integral of exp(a (1 - t)) b over [start, stop] from the augmented exponential
+        augmented = np.zeros((order + 1, order + 1))
+        augmented[:order, :order] = a
+        augmented[:order, order] = b
+        span = expm(augmented * (stop - start))[:order, order]
+        return expm(a * (1 - stop)) @ span
+
+    transition = expm(a)
+    early = input_over(0.0, delay)
+    late = input_over(delay, 1.0)
+
+    # state [x, previous code]; the quantizer adds e and the loop filter sees -v
+    closed = np.zeros((order + 1, order + 1))
+    closed[:order, :order] = transition - np.outer(late, c)
+    closed[:order, order] = -early + late * direct
+    closed[order, :order] = c
+    closed[order, order] = -direct
+    poles = np.linalg.eigvals(closed)
+
+    drive = np.concatenate([-late, [1.0]])
+    output = np.concatenate([c, [-direct]])
+    gain = 0.0
+    for w in np.linspace(0, np.pi, points):
+        z = np.exp(1j * w)
+        response = output @ np.linalg.solve(z * np.eye(order + 1) - closed, drive) + 1.0
+        gain = max(gain, abs(response))
+    return poles, gain

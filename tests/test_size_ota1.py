@@ -1,0 +1,75 @@
+import dataclasses
+
+import pytest
+
+from fake_devices import FakeTables
+from nisqal import grid, loop, modes
+from nisqal.size import ota_telescopic as ota
+from nisqal.size.worst import Requirement, worst
+
+TYPICAL = ota.Corner(grid.TYPICAL)
+SLOW = ota.Corner(grid.Point("ss", "nominal", "nominal", 125.0, 1.62))
+
+
+@pytest.fixture(scope="module")
+def setup():
+    all_modes = list(modes.load_all().values())
+    r1, _ = loop.choose_r1(all_modes)
+    loads = {m.name: loop.stage_one(m, r1) for m in all_modes}
+    return all_modes, loads
+
+
+def tail_sweep():
+    base = ota.Candidate(4, 0.5, 16, 0.15, 8, 0.25, 16, 1.0, 16, 0.2, 0.25)
+    return [dataclasses.replace(base, tail_units=n) for n in range(4, 41)]
+
+
+def gain_row():
+    return [Requirement("gain_db:quadrature-2M", 33.0, "min", "dB")]
+
+
+def chosen_tail(setup, corner_list):
+    all_modes, loads = setup
+    result = ota.size(loads, all_modes, FakeTables(), corner_list, tail_sweep(), gain_row())
+    assert result.met()
+    return result
+
+
+def test_sizes_for_the_worse_point_in_both_orders(setup):
+    typical_only = chosen_tail(setup, [TYPICAL]).design.candidate.tail_units
+    slow_only = chosen_tail(setup, [SLOW]).design.candidate.tail_units
+    assert slow_only > typical_only, "the case needs a point that is worse than typical"
+
+    for order in ([TYPICAL, SLOW], [SLOW, TYPICAL]):
+        result = chosen_tail(setup, order)
+        assert result.design.candidate.tail_units == slow_only
+        assert result.worst[0].point == SLOW
+        assert result.binding["tail_units"][2] == SLOW
+
+
+def test_worst_picks_least_margin_in_both_orders():
+    row = Requirement("gain", 40.0, "min")
+    assert worst(row, [("a", 41.0), ("b", 39.5)]).point == "b"
+    assert worst(row, [("b", 39.5), ("a", 41.0)]).point == "b"
+    ceiling = Requirement("current", 7.0, "max")
+    assert worst(ceiling, [("a", 6.0), ("b", 7.1)]).point == "b"
+    assert worst(ceiling, [("b", 7.1), ("a", 6.0)]).point == "b"
+
+
+def test_limits_just_past_and_not_a_number():
+    row = Requirement("gain", 40.0, "min")
+    assert worst(row, [("a", 40.0)]).met
+    assert not worst(row, [("a", 39.99)]).met
+    assert not worst(row, [("a", float("nan"))]).met
+    with pytest.raises(ValueError):
+        worst(row, [])
+    with pytest.raises(ValueError):
+        Requirement("gain", 40.0, "least")
+
+
+def test_missing_tables_fail_clearly(setup, tmp_path):
+    all_modes, loads = setup
+    design = ota.Design(tail_sweep()[10], loads)
+    from nisqal import gmid
+    with pytest.raises(gmid.TableError, match="missing"):
+        design.evaluate(ota.Tables(tmp_path), [TYPICAL])

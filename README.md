@@ -1,0 +1,51 @@
+# nisqal
+
+nisqal is a Python sizing tool for continuous-time quadrature delta-sigma modulators on SKY130 1.8 V devices. It reads a mode file, sizes every device at the worst point of a process, supply, temperature and RC grid, and writes SPICE netlists and Magic Tcl layout. It is proved on one block, `qdsm`, a third-order feed-forward low-IF modulator with its DAC clock DLL, which is laid out whole and signed off after extraction.
+
+## Use
+
+A fresh machine needs two commands, run from the root of the repository.
+
+| command | action |
+|---|---|
+| `make` | sets up the Python environment in `.venv` and builds the gm/ID tables, then every netlist and layout from the mode files in `modes/` |
+| `make test` | builds as `make` does, then runs pytest and `signoff run signoff/qdsm.toml` whole |
+
+Building the gm/ID tables takes about XX minutes on 8 cores.
+
+The environment is made with `/usr/bin/python3`, which must be Python 3.11 or newer with venv and pip. `make PYTHON_BASE=...` names another interpreter. An existing `.venv` is kept.
+
+Only SIGNOFF PASS on the last line of signoff's output is signed off. SIGNOFF OPEN means that every check that failed is on the pending list, `signoff/pending`.
+
+CI runs `.ci/run`. It installs the Debian packages that it uses, checks that the tools below are present, runs `make test` within 60 minutes, prints the pending list and exits with the status of `make test`. It sets PDK_ROOT to `/opt/pdk` and PDK to `sky130A` unless they are set already, because Magic's sky130A start-up file otherwise looks for the kit under HOME.
+
+## Tools
+
+The project needs these tools on PATH. They are not installed by `make` or `.ci/run`.
+
+| tool | used for |
+|---|---|
+| ngspice | gm/ID sweeps and the benches |
+| Magic | device generation, GDS from the Tcl layout, extraction |
+| netgen | LVS |
+| KLayout | DRC and the guard-ring check |
+| sky130A | the process kit, under `$PDK_ROOT` |
+| `signoff` | the sign-off command, which judges the built cells against the locked limits |
+
+## Generated views
+
+SPICE subcircuits go to `design/spice/` and Magic Tcl layout to `design/tcl/`. Both are committed, with a first line that names the generator. Magic turns the Tcl into GDS under `build/gds/`. GDS is never committed.
+
+## Repository
+
+| path | content |
+|---|---|
+| `nisqal/` | the package, from mode reader and loop to sizing, netlister and layout |
+| `modes/` | one mode file (TOML) per mode |
+| `design/` | the generated views |
+| `benches/` | ngspice benches for the specification rows |
+| `signoff/` | `qdsm.toml`, the locked limits `qdsm.limits.toml` and the pending list |
+| `tests/` | pytest tests, with inputs written here in `cases/` and files from elsewhere in `fixtures/` |
+| `doc/` | the reference manual |
+| `build/` | GDS and signoff's reports, never committed |
+| `.ci/run` | the CI script |
