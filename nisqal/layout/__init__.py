@@ -1,0 +1,3 @@
+from nisqal.layout.tcl import layout, tcl_lines, write_tcl
+
+__all__ = ["layout", "tcl_lines", "write_tcl"]

@@ -1,0 +1,268 @@
+import math
+from dataclasses import dataclass, field
+
+from nisqal.cell import Mos, Resistor
+from nisqal.layout.units import GRID, gap_for, mos_unit, on_grid, res_unit
+
+NMOS_ROLES = ("bias", "cmfb", "tail", "input", "ncascode")
+PMOS_ROLES = ("pcascode", "load", "bias", "cmfb")
+CHANNEL_ALLOWANCE = 5000
+
+
+@dataclass
+class Slot:
+    unit: object
+    device: str
+    index: int
+    nets: dict
+    x: int = 0
+
+    @property
+    def dummy(self):
+        return self.device is None
+
+
+def gap(a, b):
+    return max(gap_for(a.unit), gap_for(b.unit))
+
+
+@dataclass
+class Row:
+    slots: list
+    group: tuple = ()
+    y: int = 0
+
+    def width(self):
+        total = sum(slot.unit.width for slot in self.slots)
+        return total + sum(gap(a, b) for a, b in zip(self.slots, self.slots[1:]))
+
+    @property
+    def top(self):
+        return max(slot.unit.top for slot in self.slots)
+
+    @property
+    def bottom(self):
+        return max(slot.unit.bottom for slot in self.slots)
+
+    def place(self, centre):
+        x = centre - self.width() // 2
+        x -= x % 5
+        for k, slot in enumerate(self.slots):
+            if k:
+                x += gap(self.slots[k - 1], slot)
+            slot.x = x + slot.unit.half_width
+            x += slot.unit.width
+
+
+@dataclass
+class Region:
+    tap: str
+    net: str
+    rows: list = field(default_factory=list)
+
+
+def _validate(cell):
+    cell.check()
+    for device in cell.devices:
+        if not isinstance(device, (Mos, Resistor)):
+            raise TypeError(f"{cell.name}: no layout for device {device!r}")
+        if isinstance(device, Mos) and device.kind not in ("nfet", "pfet"):
+            raise ValueError(f"{cell.name}: {device.name} is of kind {device.kind!r}, not nfet or pfet")
+        for size in (device.w, device.l):
+            if not on_grid(size):
+                raise ValueError(f"{cell.name}: {device.name} has a size of {size} um, off the {GRID} nm grid")
+    for group in cell.matched:
+        kinds = {type(cell.device(name)) for name in group}
+        if len(kinds) != 1 or len(group) < 2:
+            raise ValueError(f"{cell.name}: matched group {group} must hold two or more devices of one kind")
+    grouped = [name for group in cell.matched for name in group]
+    if len(grouped) != len(set(grouped)):
+        raise ValueError(f"{cell.name}: a device is in more than one matched group")
+
+
+def _ring_net(cell, devices, what):
+    nets = sorted({device.b for device in devices})
+    if len(nets) > 1:
+        raise ValueError(f"{cell.name}: {what} bodies are on {', '.join(nets)}; one ring net is drawn for them")
+    return nets[0] if nets else None
+
+
+def mos_slots(prefix, device):
+    unit = mos_unit(prefix, device.kind, device.w, device.l)
+    nets = {"d": device.d, "g": device.g, "s": device.s}
+    return [Slot(unit, device.name, k, dict(nets)) for k in range(device.units)]
+
+
+def res_slots(prefix, device):
+    nets = [device.p] + [f"{device.name}_{k}" for k in range(1, device.units)] + [device.n]
+    slots = []
+    for k in range(device.units):
+        unit = res_unit(prefix, device.w, device.l, flipped=bool(k % 2))
+        slots.append(Slot(unit, device.name, k, {"p": nets[k], "n": nets[k + 1]}))
+    return slots
+
+
+def dummy_slot(unit, net):
+    return Slot(unit, None, 0, {"d": net, "g": net, "s": net})
+
+
+def interleave(names, count, reverse_first=False):
+    """Unit order for a matched group in one row: rounds of the group, alternately forwards and backwards.
+
+    With an even count the order is a palindrome, so each device has its centroid on the row's centre.
+    """
+    order = []
+    for k in range(count):
+        backwards = (k % 2 == 1) != reverse_first
+        order.extend(reversed(names) if backwards else names)
+    return order
+
+
+def _share(units, rows):
+    """Units per row, in pairs where possible, so that at most one row has an odd count."""
+    pairs = [units // 2 // rows + (1 if k < units // 2 % rows else 0) for k in range(rows)]
+    share = [2 * count for count in pairs]
+    share[0] += units % 2
+    return [count for count in share if count]
+
+
+def matched_mos_rows(prefix, cell, group, limit, ring):
+    devices = [cell.device(name) for name in group]
+    units = devices[0].units
+    unit = mos_unit(prefix, devices[0].kind, devices[0].w, devices[0].l)
+    pitch = unit.width + gap_for(unit)
+    for count in range(1, units + 1):
+        per_row = _share(units, count)
+        widest = (max(per_row) * len(devices) + 2) * pitch - gap_for(unit)
+        if widest <= limit or count == units:
+            break
+    slots_of = {device.name: mos_slots(prefix, device) for device in devices}
+    taken = {device.name: 0 for device in devices}
+    rows = []
+    for k, n in enumerate(per_row):
+        slots = [dummy_slot(unit, ring)]
+        for name in interleave(list(group), n, reverse_first=bool(k % 2)):
+            slots.append(slots_of[name][taken[name]])
+            taken[name] += 1
+        slots.append(dummy_slot(unit, ring))
+        rows.append(Row(slots, tuple(group)))
+    return rows
+
+
+def fill_rows(slots, limit):
+    rows = []
+    current = []
+    width = 0
+    for slot in slots:
+        extra = slot.unit.width + (gap(current[-1], slot) if current else 0)
+        if current and width + extra > limit:
+            rows.append(Row(current))
+            current, width = [], 0
+            extra = slot.unit.width
+        current.append(slot)
+        width += extra
+    if current:
+        rows.append(Row(current))
+    return rows
+
+
+def _role_order(devices, roles):
+    known = {role: k for k, role in enumerate(roles)}
+    return sorted(devices, key=lambda d: known.get(d.role, len(roles)))
+
+
+def _blocks(cell, devices, roles):
+    """Matched groups and runs of single devices, in role order, bottom row first."""
+    names = {device.name for device in devices}
+    group_of = {}
+    for group in cell.matched:
+        if group[0] in names:
+            for name in group:
+                group_of[name] = tuple(group)
+    blocks = []
+    seen = set()
+    for device in _role_order(devices, roles):
+        group = group_of.get(device.name)
+        if group:
+            if group not in seen:
+                seen.add(group)
+                blocks.append(("group", group))
+        elif blocks and blocks[-1][0] == "fill":
+            blocks[-1][1].append(device)
+        else:
+            blocks.append(("fill", [device]))
+    return blocks
+
+
+def _join(blocks):
+    joined = []
+    for kind, content in blocks:
+        if joined and kind == "fill" and joined[-1][0] == "fill":
+            joined[-1] = ("fill", joined[-1][1] + content)
+        else:
+            joined.append((kind, content))
+    return joined
+
+
+def _estimate_area(slots):
+    return sum((slot.unit.width + gap_for(slot.unit)) * (slot.unit.top + slot.unit.bottom + CHANNEL_ALLOWANCE)
+               for slot in slots)
+
+
+def row_limit(cell, prefix):
+    slots = []
+    for device in cell.devices:
+        slots.extend(mos_slots(prefix, device) if isinstance(device, Mos) else res_slots(prefix, device))
+    widest = max(slot.unit.width for slot in slots)
+    for group in cell.matched:
+        device = cell.device(group[0])
+        if isinstance(device, Mos):
+            unit = mos_unit(prefix, device.kind, device.w, device.l)
+            widest = max(widest, (len(group) + 2) * (unit.width + gap_for(unit)))
+    target = int(math.sqrt(_estimate_area(slots)))
+    return max(widest, target)
+
+
+def _rows_for(cell, prefix, blocks, limit, ring):
+    rows = []
+    for kind, content in blocks:
+        if kind == "group":
+            first = cell.device(content[0])
+            if isinstance(first, Mos):
+                rows.extend(matched_mos_rows(prefix, cell, content, limit, ring))
+            else:
+                for name in content:
+                    for row in fill_rows(res_slots(prefix, cell.device(name)), limit):
+                        row.group = tuple(content)
+                        rows.append(row)
+        else:
+            slots = []
+            for device in content:
+                slots.extend(mos_slots(prefix, device) if isinstance(device, Mos) else res_slots(prefix, device))
+            rows.extend(fill_rows(slots, limit))
+    return rows
+
+
+def place(cell):
+    """Rows of unit cells in two guarded regions: NMOS and resistors in a p-tap ring, PMOS above in an n-well."""
+    _validate(cell)
+    prefix = cell.name
+    nmos = [d for d in cell.devices if isinstance(d, Mos) and d.kind == "nfet"]
+    pmos = [d for d in cell.devices if isinstance(d, Mos) and d.kind == "pfet"]
+    resistors = [d for d in cell.devices if isinstance(d, Resistor)]
+    limit = row_limit(cell, prefix)
+
+    regions = []
+    p_devices = nmos + resistors
+    if p_devices:
+        net = _ring_net(cell, p_devices, "NMOS and resistor")
+        # Single resistors share the bottom rows with the bias devices; matched ones go on top, beside the outputs.
+        grouped = {name for group in cell.matched for name in group}
+        single = [d for d in resistors if d.name not in grouped]
+        matched = [d for d in resistors if d.name in grouped]
+        blocks = _join(_blocks(cell, single, ()) + _blocks(cell, nmos, NMOS_ROLES)) + _blocks(cell, matched, ())
+        regions.append(Region("p", net, _rows_for(cell, prefix, blocks, limit, net)))
+    if pmos:
+        net = _ring_net(cell, pmos, "PMOS")
+        regions.append(Region("n", net, _rows_for(cell, prefix, _blocks(cell, pmos, PMOS_ROLES), limit, net)))
+    return regions, limit
