@@ -67,6 +67,10 @@ def ota1_deck(cell, loads, bias_current):
             lines.append(f"xcl_{instance}_{output} {output}_{instance} vss sky130_fd_pr__cap_mim_m3_1 "
                          f"w={side:g} l={side:g}")
 
+    lines += ["", "* common-mode current step into the quadrature-2M outputs, for the CMFB ringing",
+              "istep_p 0 outp_q pulse(0 2u 5n 0.1n 0.1n 1u 2u)",
+              "istep_n 0 outn_q pulse(0 2u 5n 0.1n 0.1n 1u 2u)"]
+
     length = loop.resistor_length(q2m.load_ohms, LOAD_RES_WIDTH)
     lines += [
         "", "* inverting amplifier of unit gain that holds the outputs at vcm +-swing",
@@ -130,6 +134,17 @@ def ota1_deck(cell, loads, bias_current):
             f"print gain{suffix}_db ugf{suffix}_mhz pm{suffix}_deg",
         ]
     lines += [
+        "",
+        "tran 0.02n 120n",
+        "let cm = (v(outp_q) + v(outn_q)) / 2",
+        "meas tran cm_peak max cm from=5n to=60n",
+        "meas tran cm_final find cm at=119n",
+        "let level = cm_peak - 1e-6",
+        "meas tran t_peak when cm=$&level rise=1 from=5n",
+        "meas tran cm_dip min cm from=$&t_peak to=119n",
+        "let ring = (cm_final - cm_dip) / (cm_peak - cm_final)",
+        "let cm_ring_pct = 100 * ring * (ring gt 0)",
+        "print cm_ring_pct",
         "",
         f"dc vswing {-2 * SWING:g} {2 * SWING:g} {4 * SWING:g}",
     ]

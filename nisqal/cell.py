@@ -66,6 +66,34 @@ class Resistor:
         return {"p": self.p, "n": self.n, "b": self.b}
 
 
+@dataclass(frozen=True)
+class Capacitor:
+    """A MIM capacitor of w by l um; top is the capm plate (model pin c0), bottom is metal3 (c1)."""
+
+    name: str
+    w: float
+    l: float
+    top: str
+    bottom: str
+    role: str = ""
+
+    def __post_init__(self):
+        if self.w < 2.0 or self.l < 2.0:
+            raise ValueError(f"{self.name}: a MIM capacitor side is at least 2 um")
+
+    @property
+    def model(self):
+        return "sky130_fd_pr__cap_mim_m3_1"
+
+    @property
+    def units(self):
+        return 1
+
+    @property
+    def terminals(self):
+        return {"top": self.top, "bottom": self.bottom}
+
+
 @dataclass
 class Cell:
     name: str
@@ -91,6 +119,9 @@ class Cell:
 
     def resistors(self):
         return [device for device in self.devices if isinstance(device, Resistor)]
+
+    def capacitors(self):
+        return [device for device in self.devices if isinstance(device, Capacitor)]
 
     def check(self):
         seen = set()

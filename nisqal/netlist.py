@@ -1,6 +1,6 @@
 from pathlib import Path
 
-from nisqal.cell import Mos, Resistor
+from nisqal.cell import Capacitor, Mos, Resistor
 
 
 def _number(value):
@@ -18,6 +18,9 @@ def device_lines(device):
         return [f"XR{device.name}{'' if device.units == 1 else '_' + str(k)} {nets[k]} {nets[k + 1]} {device.b} "
                 f"{device.model} l={_number(device.l)} m=1"
                 for k in range(device.units)]
+    if isinstance(device, Capacitor):
+        return [f"XC{device.name} {device.top} {device.bottom} {device.model} "
+                f"w={_number(device.w)} l={_number(device.l)} m=1"]
     raise TypeError(f"no netlist form for {device!r}")
 
 

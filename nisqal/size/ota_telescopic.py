@@ -1,6 +1,6 @@
 from dataclasses import dataclass, field
 
-from nisqal.cell import Cell, Mos, Resistor
+from nisqal.cell import Capacitor, Cell, Mos, Resistor
 
 PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "ibias"]
 
@@ -31,6 +31,7 @@ class Sizes:
     ncascode_resistor: tuple
     pcascode_resistor: tuple
     sense_resistor: tuple
+    sense_capacitor: float
     notes: dict = field(default_factory=dict, compare=False)
 
 
@@ -68,13 +69,15 @@ def cell(sizes, name="ota1"):
         res("r_pc", z.pcascode_resistor, "vdd", "pc_src", "bias"),
         res("r_sense_p", z.sense_resistor, "outp", "cm", "cmfb"),
         res("r_sense_n", z.sense_resistor, "outn", "cm", "cmfb"),
+        Capacitor("c_sense_p", z.sense_capacitor, z.sense_capacitor, "cm", "outp", "cmfb"),
+        Capacitor("c_sense_n", z.sense_capacitor, z.sense_capacitor, "cm", "outn", "cmfb"),
     ]
     result = Cell(
         name=name,
         ports=list(PORTS),
         devices=devices,
         matched=[("in_p", "in_n"), ("cn_n", "cn_p"), ("cp_n", "cp_p"), ("ld_n", "ld_p"),
-                 ("cm_sense", "cm_ref"), ("r_sense_p", "r_sense_n")],
+                 ("cm_sense", "cm_ref"), ("r_sense_p", "r_sense_n"), ("c_sense_p", "c_sense_n")],
         report=dict(sizes.notes),
     )
     result.check()
@@ -101,6 +104,7 @@ def provisional():
         ncascode_resistor=(1.41, 6.8),
         pcascode_resistor=(1.41, 6.8),
         sense_resistor=(0.35, 54.0),
+        sense_capacitor=5.0,
     )
 
 
@@ -125,8 +129,7 @@ BIAS_RESISTOR_WIDTH = 1.41
 SENSE_RESISTOR_WIDTH = 0.35
 SENSE_OVER_LOAD = 10.0
 CMFB_INPUT_LENGTH = 0.5
-CMFB_INPUT_UNITS = 2
-CMFB_TAIL_UNITS = 2
+SENSE_CAPACITANCE = 50e-15
 ITERATIONS = 8
 
 SIGNOFF_CORNERS = (
@@ -149,6 +152,7 @@ class Candidate:
     load_units: int
     input_vds: float
     load_vds: float
+    cmfb_load_units: int = 4
 
 
 @dataclass(frozen=True)
@@ -195,6 +199,8 @@ def requirements(modes):
         ]
     rows += [Requirement(f"margin_v:{device}", 0.05, "min", "V")
              for device in ("tail", "input", "ncascode", "pcascode", "load")]
+    rows += [Requirement(f"cm_pm_deg:{mode.name}", 60.0, "min", "deg") for mode in modes]
+    rows += [Requirement("cm_density_error", 0.15, "max")]
     return rows
 
 
@@ -214,13 +220,17 @@ class Design:
         self.half_current = half
         self.ncascode_bias_units = max(1, round(c.ncascode_units * self.branch_current / half))
         self.pcascode_bias_units = max(1, round(c.pcascode_units * self.branch_current / half))
-        cmfb_half = CMFB_TAIL_UNITS * REFERENCE_CURRENT / 2
-        self.cmfb_load_units = max(1, round(c.load_units * cmfb_half / half))
+        # the CMFB diode runs at the loads' current density, so the pair balances at vcm
+        self.cmfb_load_units = c.cmfb_load_units
+        self.cmfb_tail_units = max(1, round(2 * c.cmfb_load_units * half / c.load_units / REFERENCE_CURRENT))
+        self.cmfb_input_units = self.cmfb_tail_units
         self.reference_length = loop.resistor_length(VREF / REFERENCE_CURRENT, REFERENCE_WIDTH)
         self.ncascode_resistor = loop.resistor_length(c.input_vds / self.branch_current, BIAS_RESISTOR_WIDTH)
         self.pcascode_resistor = loop.resistor_length(c.load_vds / self.branch_current, BIAS_RESISTOR_WIDTH)
         heaviest = min(load.load_ohms for load in loads.values())
         self.sense_resistor = loop.resistor_length(SENSE_OVER_LOAD * heaviest, SENSE_RESISTOR_WIDTH)
+        card = grid.mim_card()
+        self.sense_capacitor = round(math.sqrt(SENSE_CAPACITANCE / card["area"]["nominal"]) - card["grow"]["nominal"], 2)
 
     def sizes(self):
         c = self.candidate
@@ -237,12 +247,13 @@ class Design:
             bias_sink=Device(w, MIRROR_LENGTH, 1),
             mirror=Device(w, MIRROR_LENGTH, 2),
             mirror_source=Device(w, MIRROR_LENGTH, 2),
-            cmfb_input=Device(w, CMFB_INPUT_LENGTH, CMFB_INPUT_UNITS),
+            cmfb_input=Device(w, CMFB_INPUT_LENGTH, self.cmfb_input_units),
             cmfb_load=Device(w, c.load_length, self.cmfb_load_units),
-            cmfb_tail=Device(w, MIRROR_LENGTH, CMFB_TAIL_UNITS),
+            cmfb_tail=Device(w, MIRROR_LENGTH, self.cmfb_tail_units),
             ncascode_resistor=(BIAS_RESISTOR_WIDTH, self.ncascode_resistor),
             pcascode_resistor=(BIAS_RESISTOR_WIDTH, self.pcascode_resistor),
             sense_resistor=(SENSE_RESISTOR_WIDTH, self.sense_resistor),
+            sense_capacitor=self.sense_capacitor,
         )
 
     def evaluate(self, tables, corner_list):
@@ -267,6 +278,7 @@ class Design:
         for mode in self.loads:
             names += [f"gain_db:{mode}", f"ugf_hz:{mode}", f"pm_deg:{mode}"]
         names += [f"margin_v:{device}" for device in ("tail", "input", "ncascode", "pcascode", "load")]
+        names += [f"cm_pm_deg:{mode}" for mode in self.loads]
         names += ["supply_a", "cm_density_error"]
         return names
 
@@ -279,6 +291,7 @@ class Design:
             "ncascode": tables.get("nfet", process, temp, c.ncascode_length),
             "pcascode": tables.get("pfet", process, temp, c.pcascode_length),
             "load": tables.get("pfet", process, temp, c.load_length),
+            "cmfb_input": tables.get("nfet", process, temp, CMFB_INPUT_LENGTH),
         }
 
     def _group(self, devices, temp, members):
@@ -376,15 +389,36 @@ class Design:
             r_load = load.load_ohms * res_factor
             total = 1 / (1 / r_nside + 1 / r_pside + 1 / r_load + 1 / r_sense)
             gain = gm1 * total
-            c_out = load.c1 * cap_factor + loop.WIRING_F + c_own
+            # the sense capacitors load each output for a differential signal; the PMOS
+            # cascode's source is outside the differential signal path, so its pole is left out
+            c_out = load.c1 * cap_factor + loop.WIRING_F + c_own + SENSE_CAPACITANCE * cap_factor
             pole_1 = 1 / (2 * math.pi * total * c_out)
-            ugf = unity_gain(gain, (pole_1, pole_n, pole_p))
+            ugf = unity_gain(gain, (pole_1, pole_n))
             values[f"gain_db:{mode}"] = 20 * np.log10(gain)
             values[f"ugf_hz:{mode}"] = ugf
-            values[f"pm_deg:{mode}"] = 180 - np.degrees(np.arctan(ugf / pole_1) + np.arctan(ugf / pole_n)
-                                                        + np.arctan(ugf / pole_p))
+            values[f"pm_deg:{mode}"] = 180 - np.degrees(np.arctan(ugf / pole_1) + np.arctan(ugf / pole_n))
 
-        cmfb_half = mirror_n.at(vgs_bias, 0.5, 0.0).id * CMFB_TAIL_UNITS / 2
+        # common-mode loop: outputs, sense, CMFB pair, diode, loads, back to the outputs
+        cmfb_half = mirror_n.at(vgs_bias, 0.4, 0.0).id * self.cmfb_tail_units / 2
+        op_dio = load_table.from_current(cmfb_half / self.cmfb_load_units, clip_vds(op_ld.vgs), 0.0)
+        op_cmin = devices["cmfb_input"].from_current(cmfb_half / self.cmfb_input_units, 0.5, clip_vsb(VCM - 0.6))
+        gm_dio = op_dio.gm * self.cmfb_load_units
+        gm_cmin = op_cmin.gm * self.cmfb_input_units
+        gm_ld = op_ld.gm * c.load_units
+        c_gate = (2 * c.load_units * (op_ld.cgs + op_ld.cgd) + self.cmfb_load_units * (op_dio.cgg + op_dio.cdb)
+                  + self.cmfb_input_units * (op_cmin.cdb + op_cmin.cgd))
+        pole_f = gm_dio / (2 * math.pi * c_gate)
+        for mode, load in self.loads.items():
+            r_load = load.load_ohms * res_factor
+            side = 1 / (1 / r_nside + 1 / r_pside + 1 / r_load)
+            c_out = load.c1 * cap_factor + loop.WIRING_F + c_own
+            loop_gain = gm_cmin / (2 * gm_dio) * gm_ld * side
+            pole_o = 1 / (2 * math.pi * side * c_out)
+            ugf = unity_gain(loop_gain, (pole_o, pole_f, pole_p))
+            values[f"cm_pm_deg:{mode}"] = np.where(
+                loop_gain > 1, 180 - np.degrees(np.arctan(ugf / pole_o) + np.arctan(ugf / pole_f)
+                                                + np.arctan(ugf / pole_p)), 180.0)
+
         values["supply_a"] = tail + sink_pc + sink + branch + reference + 2 * cmfb_half
         values["cm_density_error"] = np.abs((half / c.load_units) / (cmfb_half / self.cmfb_load_units) - 1)
         return values
@@ -419,8 +453,9 @@ INPUT_LENGTHS = (0.15, 0.25, 0.5)
 INPUT_UNITS = (4, 6, 8, 10, 12, 16, 20, 24, 32, 40, 48)
 TAIL_UNITS = tuple(range(4, 41))
 NCASCODE_CHOICES = ((0.15, 0.5), (0.15, 1.0), (0.25, 0.5), (0.25, 1.0))
-PCASCODE_CHOICES = ((0.25, 0.5), (0.25, 1.0), (0.5, 1.0), (0.5, 1.5))
-LOAD_CHOICES = ((1.0, 1.0), (1.0, 2.0), (0.5, 1.0), (2.0, 2.0))
+PCASCODE_CHOICES = ((0.25, 1.0), (0.25, 2.0), (0.25, 3.0), (0.5, 2.0), (0.5, 4.0))
+LOAD_CHOICES = ((0.5, 2.0), (0.5, 3.0), (0.5, 4.0), (1.0, 4.0), (1.0, 6.0))
+CMFB_LOAD_UNITS = (2, 4, 8)
 INPUT_VDS = (0.16, 0.2, 0.24)
 LOAD_VDS = (0.2, 0.25, 0.3)
 
@@ -486,8 +521,9 @@ SIZE_REQUIREMENTS = {
     "ncascode_units": ("pm_deg", "margin_v:ncascode"),
     "pcascode_length": ("pm_deg", "margin_v:pcascode"),
     "pcascode_units": ("pm_deg", "margin_v:pcascode"),
-    "load_length": ("margin_v:load",),
-    "load_units": ("margin_v:load",),
+    "load_length": ("margin_v:load", "cm_pm_deg"),
+    "load_units": ("margin_v:load", "cm_pm_deg"),
+    "cmfb_load_units": ("cm_pm_deg", "cm_density_error"),
     "input_vds": ("margin_v:input", "margin_v:ncascode"),
     "load_vds": ("margin_v:load", "margin_v:pcascode"),
 }
@@ -505,10 +541,11 @@ def candidates(tail_units=TAIL_UNITS):
                                                 key=lambda pair: pair[0] * pair[1]):
             if input_units * 1e-6 > tail * REFERENCE_CURRENT:
                 continue
-            for (ncl, ncr), (pcl, pcr), (ldl, ldr), vin, vld in itertools.product(
-                    NCASCODE_CHOICES, PCASCODE_CHOICES, LOAD_CHOICES, INPUT_VDS, LOAD_VDS):
+            for (ncl, ncr), (pcl, pcr), (ldl, ldr), vin, vld, cml in itertools.product(
+                    NCASCODE_CHOICES, PCASCODE_CHOICES, LOAD_CHOICES, INPUT_VDS, LOAD_VDS, CMFB_LOAD_UNITS):
                 yield Candidate(tail, input_length, input_units, ncl, max(1, round(input_units * ncr)),
-                                pcl, max(1, round(input_units * pcr)), ldl, max(1, round(input_units * ldr)), vin, vld)
+                                pcl, max(1, round(input_units * pcr)), ldl, max(1, round(input_units * ldr)),
+                                vin, vld, cml)
 
 
 def size(loads, modes, tables, corner_list=None, candidate_list=None, rows=None, limit=200000):
