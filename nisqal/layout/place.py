@@ -1,8 +1,8 @@
 import math
 from dataclasses import dataclass, field
 
-from nisqal.cell import Mos, Resistor
-from nisqal.layout.units import GRID, gap_for, mos_unit, on_grid, res_unit
+from nisqal.cell import Capacitor, Mos, Resistor
+from nisqal.layout.units import CAP_LIMITS, GRID, cap_unit, gap_for, mos_unit, on_grid, res_unit
 
 NMOS_ROLES = ("bias", "cmfb", "tail", "input", "ncascode")
 PMOS_ROLES = ("pcascode", "load", "bias", "cmfb")
@@ -64,13 +64,22 @@ class Region:
 def _validate(cell):
     cell.check()
     for device in cell.devices:
-        if not isinstance(device, (Mos, Resistor)):
+        if not isinstance(device, (Mos, Resistor, Capacitor)):
             raise TypeError(f"{cell.name}: no layout for device {device!r}")
         if isinstance(device, Mos) and device.kind not in ("nfet", "pfet"):
             raise ValueError(f"{cell.name}: {device.name} is of kind {device.kind!r}, not nfet or pfet")
         for size in (device.w, device.l):
             if not on_grid(size):
                 raise ValueError(f"{cell.name}: {device.name} has a size of {size} um, off the {GRID} nm grid")
+        if isinstance(device, Capacitor):
+            # The kit centres the plate, so an odd number of grid steps would put its edges off the grid.
+            for size in (device.w, device.l):
+                if not on_grid(size / 2):
+                    raise ValueError(f"{cell.name}: {device.name} has a side of {size} um, off the {2 * GRID} nm grid")
+                if not CAP_LIMITS[0] <= size <= CAP_LIMITS[1]:
+                    raise ValueError(f"{cell.name}: {device.name} has a side of {size} um, outside the kit's "
+                                     f"{CAP_LIMITS[0]} to {CAP_LIMITS[1]} um")
+    _check_nets(cell)
     for group in cell.matched:
         kinds = {type(cell.device(name)) for name in group}
         if len(kinds) != 1 or len(group) < 2:
@@ -78,6 +87,19 @@ def _validate(cell):
     grouped = [name for group in cell.matched for name in group]
     if len(grouped) != len(set(grouped)):
         raise ValueError(f"{cell.name}: a device is in more than one matched group")
+
+
+def _check_nets(cell):
+    """Every net must join two terminals or be a port; a net on one terminal alone has nothing to route to."""
+    reached = {}
+    for device in cell.devices:
+        for terminal, net in device.terminals.items():
+            if not net:
+                raise ValueError(f"{cell.name}: {device.name} has no net on its terminal {terminal}")
+            reached.setdefault(net, []).append(f"{device.name}.{terminal}")
+    for net, terminals in sorted(reached.items()):
+        if len(terminals) == 1 and net not in cell.ports:
+            raise ValueError(f"{cell.name}: net {net} reaches only {terminals[0]}")
 
 
 def _ring_net(cell, devices, what):
@@ -100,6 +122,19 @@ def res_slots(prefix, device):
         unit = res_unit(prefix, device.w, device.l, flipped=bool(k % 2))
         slots.append(Slot(unit, device.name, k, {"p": nets[k], "n": nets[k + 1]}))
     return slots
+
+
+def cap_slots(prefix, device):
+    unit = cap_unit(prefix, device.w, device.l)
+    return [Slot(unit, device.name, 0, {"top": device.top, "bottom": device.bottom})]
+
+
+def slots_of(prefix, device):
+    if isinstance(device, Mos):
+        return mos_slots(prefix, device)
+    if isinstance(device, Capacitor):
+        return cap_slots(prefix, device)
+    return res_slots(prefix, device)
 
 
 def dummy_slot(unit, net):
@@ -212,7 +247,7 @@ def _estimate_area(slots):
 def row_limit(cell, prefix):
     slots = []
     for device in cell.devices:
-        slots.extend(mos_slots(prefix, device) if isinstance(device, Mos) else res_slots(prefix, device))
+        slots.extend(slots_of(prefix, device))
     widest = max(slot.unit.width for slot in slots)
     for group in cell.matched:
         device = cell.device(group[0])
@@ -230,6 +265,11 @@ def _rows_for(cell, prefix, blocks, limit, ring):
             first = cell.device(content[0])
             if isinstance(first, Mos):
                 rows.extend(matched_mos_rows(prefix, cell, content, limit, ring))
+            elif isinstance(first, Capacitor):
+                slots = [slot for name in content for slot in cap_slots(prefix, cell.device(name))]
+                for row in fill_rows(slots, limit):
+                    row.group = tuple(content)
+                    rows.append(row)
             else:
                 for name in content:
                     for row in fill_rows(res_slots(prefix, cell.device(name)), limit):
@@ -238,29 +278,35 @@ def _rows_for(cell, prefix, blocks, limit, ring):
         else:
             slots = []
             for device in content:
-                slots.extend(mos_slots(prefix, device) if isinstance(device, Mos) else res_slots(prefix, device))
+                slots.extend(slots_of(prefix, device))
             rows.extend(fill_rows(slots, limit))
     return rows
 
 
 def place(cell):
-    """Rows of unit cells in two guarded regions: NMOS and resistors in a p-tap ring, PMOS above in an n-well."""
+    """Rows of unit cells in two guarded regions: NMOS, resistors and capacitors in a p-tap ring,
+    PMOS above in an n-well."""
     _validate(cell)
     prefix = cell.name
     nmos = [d for d in cell.devices if isinstance(d, Mos) and d.kind == "nfet"]
     pmos = [d for d in cell.devices if isinstance(d, Mos) and d.kind == "pfet"]
     resistors = [d for d in cell.devices if isinstance(d, Resistor)]
+    capacitors = [d for d in cell.devices if isinstance(d, Capacitor)]
     limit = row_limit(cell, prefix)
 
     regions = []
     p_devices = nmos + resistors
+    if capacitors and not p_devices:
+        raise ValueError(f"{cell.name}: capacitors need NMOS or resistors beside them to name the ring's net")
     if p_devices:
         net = _ring_net(cell, p_devices, "NMOS and resistor")
         # Single resistors share the bottom rows with the bias devices; matched ones go on top, beside the outputs.
+        # Capacitors come last, above the matched resistors, so that only trunks to the PMOS cross them.
         grouped = {name for group in cell.matched for name in group}
         single = [d for d in resistors if d.name not in grouped]
         matched = [d for d in resistors if d.name in grouped]
-        blocks = _join(_blocks(cell, single, ()) + _blocks(cell, nmos, NMOS_ROLES)) + _blocks(cell, matched, ())
+        blocks = (_join(_blocks(cell, single, ()) + _blocks(cell, nmos, NMOS_ROLES)) + _blocks(cell, matched, ())
+                  + _blocks(cell, capacitors, ()))
         regions.append(Region("p", net, _rows_for(cell, prefix, blocks, limit, net)))
     if pmos:
         net = _ring_net(cell, pmos, "PMOS")

@@ -1,5 +1,7 @@
 from dataclasses import dataclass, field
 
+from nisqal.layout.units import M3_SPACE, snap
+
 BAR = 600
 CONTACT = 170
 CONTACT_END = 300
@@ -15,6 +17,10 @@ STUB_INTO_BAR = 300
 VIA1 = 260
 VIA2 = 300
 M2_PAD = 400
+M3_PAD = 500
+M4_STUB = 400
+VIA3 = 320
+M4_PAST_VIA = 40
 TRUNK = 400
 TRUNK_PITCH = 800
 TRUNK_END = 200
@@ -143,17 +149,28 @@ def _net_pairs(cell, rings):
 
 
 class Columns:
-    def __init__(self, centre):
+    """Trunk columns on a pitch about the centre, between left and right, clear of metal3 keep-outs."""
+
+    def __init__(self, centre, left, right, keepouts=()):
         self.centre = centre
+        self.lowest = -((centre - left - TRUNK // 2) // TRUNK_PITCH)
+        self.highest = (right - centre - TRUNK // 2) // TRUNK_PITCH
+        self.keepouts = list(keepouts)
         self.taken = {}
 
     def x(self, k):
         return self.centre + k * TRUNK_PITCH
 
     def free(self, k, span):
+        if not self.lowest <= k <= self.highest:
+            return False
         lo, hi = span
         for a, b in self.taken.get(k, []):
             if lo < b + TRUNK_CLEARANCE and a < hi + TRUNK_CLEARANCE:
+                return False
+        x0, x1 = self.x(k) - TRUNK // 2, self.x(k) + TRUNK // 2
+        for a0, b0, a1, b1 in self.keepouts:
+            if x0 < a1 and a0 < x1 and lo < b1 and b0 < hi:
                 return False
         return True
 
@@ -161,19 +178,31 @@ class Columns:
         self.taken.setdefault(k, []).append(span)
 
     def nearest(self, preferred, span):
-        k0 = round((preferred - self.centre) / TRUNK_PITCH)
-        for step in range(0, 10000):
+        k0 = min(max(round((preferred - self.centre) / TRUNK_PITCH), self.lowest), self.highest)
+        for step in range(0, self.highest - self.lowest + 1):
             for k in ((k0,) if step == 0 else (k0 + step, k0 - step)):
                 if self.free(k, span):
                     return k
         raise RuntimeError("no free trunk column")
 
     def pair(self, span_left, span_right):
-        for step in range(1, 10000):
+        for step in range(1, min(-self.lowest, self.highest) + 1):
             left, right = -step, step
             if self.free(left, span_left) and self.free(right, span_right):
                 return left, right
         raise RuntimeError("no free trunk column pair")
+
+
+def _stack_down(drawing, keepouts, x, y, to_m1):
+    """Vias from a metal4 stub end down to metal2, or to metal1 on a bar; its metal3 is kept clear of trunks."""
+    drawing.square("m3", x, y, M3_PAD)
+    drawing.square("via3", x, y, VIA3)
+    drawing.square("via2", x, y, VIA2)
+    if to_m1:
+        drawing.square("m2", x, y, M2_PAD)
+        drawing.square("via1", x, y, VIA1)
+    reach = M3_PAD // 2 + M3_SPACE
+    keepouts.append((x - reach, y - reach, x + reach, y + reach))
 
 
 def draw(cell, regions, limit):
@@ -215,20 +244,32 @@ def draw(cell, regions, limit):
 
     # stubs and vias from each pin to its track or to the bar beside it
     tracks_of = {}
+    keepouts = []
     for region, _, _, _, channels in layout:
         for row, below, above, bar_below, bar_above in channels:
             for slot in row.slots:
+                if slot.unit.keepout:
+                    a0, b0, a1, b1 = slot.unit.keepout
+                    keepouts.append((slot.x + a0, row.y + b0, slot.x + a1, row.y + b1))
                 for side, channel in (("bottom", below), ("top", above)):
+                    sign = -1 if side == "bottom" else 1
                     for pin, net in _pins(slot, side):
                         x = slot.x + pin.dx
                         y = row.y + pin.dy
                         if net == region.net:
-                            end = bar_below + BAR - STUB_INTO_BAR if side == "bottom" else bar_above + STUB_INTO_BAR
+                            target = (bar_below if side == "bottom" else bar_above) + BAR // 2
+                            past = STUB_INTO_BAR - BAR // 2
                         else:
-                            track = channel.tracks[net]
-                            end = track.y - STUB_PAST_TRACK if side == "bottom" else track.y + STUB_PAST_TRACK
-                            drawing.square("via1", x, track.y, VIA1)
-                        drawing.paint("m1", x - STUB // 2, y, x + STUB // 2, end)
+                            target = channel.tracks[net].y
+                            past = STUB_PAST_TRACK
+                        if pin.layer == "m4":
+                            end = target + sign * (VIA3 // 2 + M4_PAST_VIA)
+                            drawing.paint("m4", x - M4_STUB // 2, y, x + M4_STUB // 2, end)
+                            _stack_down(drawing, keepouts, x, target, net == region.net)
+                        else:
+                            if net != region.net:
+                                drawing.square("via1", x, target, VIA1)
+                            drawing.paint("m1", x - STUB // 2, y, x + STUB // 2, target + sign * past)
             for channel in (below, above):
                 for track in channel.tracks.values():
                     tracks_of.setdefault(track.net, []).append(track)
@@ -261,7 +302,7 @@ def draw(cell, regions, limit):
         return xs[len(xs) // 2] if xs else centre
 
     # Rows are centred, so the nets of a matched pair get columns mirrored about the centre.
-    columns = Columns(centre)
+    columns = Columns(centre, x0 + BAR, x1 - BAR, keepouts)
     trunk_x = {}
     for a, b in _net_pairs(cell, rings):
         if a not in anchors or b not in anchors:
@@ -296,23 +337,26 @@ def draw(cell, regions, limit):
             drawing.paint("m2", min(track.xs) - TRACK_END, track.y - TRACK // 2,
                           max(track.xs) + TRACK_END, track.y + TRACK // 2)
 
-    # port labels
-    for port in cell.ports:
-        if port in rings:
-            region, bottom, top, _, _ = next(item for item in layout if item[0].net == port)
-            mid = (bottom + top) // 2
-            drawing.labels.append((port, "m1", (x0, mid - BAR // 2, x0 + BAR, mid + BAR // 2)))
-        elif port in trunk_x:
-            lo, hi = span(port)
-            mid = (lo + hi) // 2
-            x = trunk_x[port]
-            drawing.labels.append((port, "m3", (x - TRUNK // 2, mid - TRUNK // 2, x + TRUNK // 2, mid + TRUNK // 2)))
-        elif port in tracks_of:
-            track = tracks_of[port][0]
-            x = (min(track.xs) + max(track.xs)) // 2
-            drawing.labels.append((port, "m2", (x - TRACK // 2, track.y - TRACK // 2, x + TRACK // 2, track.y + TRACK // 2)))
+    # one label on metal for each net, so that benches can probe inner nets by name
+    inner = sorted(net for region in regions for row in region.rows for slot in row.slots
+                   for net in slot.nets.values() if net not in cell.ports)
+    for net in list(cell.ports) + sorted(set(inner)):
+        if net in rings:
+            region, bottom, top, _, _ = next(item for item in layout if item[0].net == net)
+            mid = snap((bottom + top) // 2)
+            drawing.labels.append((net, "m1", (x0, mid - BAR // 2, x0 + BAR, mid + BAR // 2)))
+        elif net in trunk_x:
+            lo, hi = span(net)
+            mid = snap((lo + hi) // 2)
+            x = trunk_x[net]
+            drawing.labels.append((net, "m3", (x - TRUNK // 2, mid - TRUNK // 2, x + TRUNK // 2, mid + TRUNK // 2)))
+        elif net in tracks_of:
+            track = tracks_of[net][0]
+            x = snap((min(track.xs) + max(track.xs)) // 2)
+            box = (x - TRACK // 2, track.y - TRACK // 2, x + TRACK // 2, track.y + TRACK // 2)
+            drawing.labels.append((net, "m2", box))
         else:
-            raise ValueError(f"{cell.name}: port {port} has no wire to label")
+            raise ValueError(f"{cell.name}: {'port' if net in cell.ports else 'net'} {net} has no wire to label")
 
     top = layout[-1][2]
     margin = NWELL_MARGIN if any(region.tap == "n" for region in regions) else 0

@@ -4,7 +4,7 @@ from nisqal.layout.place import place
 from nisqal.layout.route import draw
 from nisqal.layout.units import um
 
-CONTACTS = ("psc", "nsc", "mcon", "via1", "via2")
+CONTACTS = ("psc", "nsc", "mcon", "via1", "via2", "via3")
 
 PROCS = r"""proc nisqal_unit {name gencell params} {
     set params [magic::gencell_defaults $gencell sky130 $params]
@@ -70,7 +70,7 @@ def tcl_lines(cell, source=None):
     for layer, x0, y0, x1, y1 in plain + cuts:
         lines.append(f"nisqal_paint {layer} {um(x0)} {um(y0)} {um(x1)} {um(y1)}")
     lines.append("")
-    lines.append("# ports")
+    lines.append("# net labels")
     for text, layer, (x0, y0, x1, y1) in drawing.labels:
         lines.append(f"nisqal_label {{{text}}} {layer} {um(x0)} {um(y0)} {um(x1)} {um(y1)}")
     lines.append("select clear")

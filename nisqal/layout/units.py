@@ -1,7 +1,7 @@
 import math
 from dataclasses import dataclass
 
-from nisqal.cell import Resistor
+from nisqal.cell import Capacitor, Resistor
 
 GRID = 5
 
@@ -16,6 +16,22 @@ RES_PAD_OFFSET = 1000
 RES_END = 2280
 RES_SIDE = 460
 RES_GAP = 1200
+
+# The kit draws the capm plate with 0.2 um of metal3 round it and the bottom plate's
+# via3 column 1.4 um right of the capm, 0.26 um from that metal3's far edge.
+CAP_PLATE = 200
+CAP_COLUMN = 1400
+CAP_COLUMN_EDGE = 260
+CAP_SHIFT = (CAP_COLUMN + CAP_COLUMN_EDGE - CAP_PLATE) // 2
+CAP_PIN_INSET = 400
+# Room past the capm, so that the metal3 of via stacks in the channel below keeps capm.11's 1.34 um.
+CAP_MARGIN = 1200
+CAP_GAP = 1200
+CAP_LIMITS = (2.0, 30.0)
+CAP_MODEL = Capacitor("unit", 2.0, 2.0, "top", "bottom").model
+CAPM_TO_M3 = 1340
+M3_SPACE = 300
+M3_WIDE_SPACE = 400
 
 
 def nm(value_um):
@@ -41,6 +57,7 @@ class Pin:
     dx: int
     dy: int
     side: str
+    layer: str = "m1"
 
 
 @dataclass(frozen=True)
@@ -56,6 +73,7 @@ class Unit:
     origin_dy: int
     orient: str
     pins: tuple
+    keepout: tuple = ()
 
     @property
     def width(self):
@@ -123,9 +141,45 @@ def res_unit(prefix, w, l, flipped=False):
     )
 
 
+def cap_unit(prefix, w, l):
+    """A MIM capacitor with both plates reached from below on metal4.
+
+    The top plate is taken from the metal4 over its via3 array, the bottom plate
+    from the metal4 of the kit's via3 column. The kit centres the drawing on the
+    cell origin, so the capm sits CAP_SHIFT left of it. keepout is where no
+    other metal3 may come: capm.11 wants 1.34 um from the capm, met3.3d 0.4 um from
+    a plate over 3 um wide.
+    """
+    w_nm, l_nm = nm(w), nm(l)
+    half_w, half_l = w_nm // 2, l_nm // 2
+    column = half_w + CAP_COLUMN - CAP_SHIFT
+    pins = (
+        Pin("top", -CAP_SHIFT, -half_l + CAP_PIN_INSET, "bottom", "m4"),
+        Pin("bottom", column, -half_l, "bottom", "m4"),
+    )
+    params = (("w", um(w_nm)), ("l", um(l_nm)), ("nx", "1"), ("ny", "1"), ("square", "0"), ("ccov", "100"))
+    name = f"{prefix}_cap_w{_tag(w_nm)}_l{_tag(l_nm)}"
+    half_width = half_w + CAP_PLATE + CAP_SHIFT
+    keepout = (-CAP_SHIFT - half_w - CAPM_TO_M3, -half_l - CAPM_TO_M3, half_width + M3_WIDE_SPACE, half_l + CAPM_TO_M3)
+    return Unit(
+        cell=name,
+        gencell=CAP_MODEL,
+        params=params,
+        half_width=half_width,
+        top=half_l + CAP_MARGIN,
+        bottom=half_l + CAP_MARGIN,
+        origin_dy=0,
+        orient="0",
+        pins=pins,
+        keepout=keepout,
+    )
+
+
 def _tag(value_nm):
     return um(value_nm).replace(".", "p")
 
 
 def gap_for(unit):
+    if unit.gencell == CAP_MODEL:
+        return CAP_GAP
     return RES_GAP if unit.orient == "90" else UNIT_GAP
