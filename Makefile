@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 CELLS := ota1
 
-.PHONY: all setup tables build gds test pytest signoff clean
+.PHONY: all setup gmid build gds test pytest signoff clean
 
 all: gds
 
@@ -18,10 +18,10 @@ $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 	touch $@
 
-tables: setup
+gmid: setup
 	$(PYTHON) -m nisqal.gmid build --workers $(JOBS)
 
-build: tables
+build: gmid
 	$(PYTHON) -m nisqal.cli build
 
 gds: build

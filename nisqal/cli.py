@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -8,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def build(arguments):
-    from nisqal import netlist
+    from nisqal import bench, loop, netlist
     from nisqal.layout import write_tcl
     from nisqal.size import ota_telescopic
 
@@ -18,14 +19,21 @@ def build(arguments):
             raise SystemExit(f"nisqal build: no mode {name!r} (have {', '.join(sorted(all_modes))})")
     chosen = [all_modes[name] for name in arguments.modes] or list(all_modes.values())
 
-    result = ota_telescopic.size_for_modes(chosen, tables=arguments.tables)
-    ota1 = ota_telescopic.cell(result.sizes)
-    netlist.write(ota1, ROOT / "design/spice/ota1.spice", "nisqal.size.ota_telescopic")
-    write_tcl(ota1, ROOT / "design/tcl/ota1.tcl")
+    result = ota_telescopic.size_for_modes(chosen, tables=arguments.tables, workers=arguments.workers)
     report = ROOT / "design/reports/ota1_sizing.rst"
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(result.report())
-    print(f"ota1: {len(ota1.mosfets())} MOSFETs, report in {report.relative_to(ROOT)}")
+    if not result.met():
+        missed = ", ".join(w.requirement.name for w in result.worst if not w.met)
+        raise SystemExit(f"nisqal build: OTA1 misses {missed} at its worst point, see {report}")
+    ota1 = ota_telescopic.cell(result.sizes)
+    netlist.write(ota1, ROOT / "design/spice/ota1.spice", "nisqal.size.ota_telescopic")
+    write_tcl(ota1, ROOT / "design/tcl/ota1.tcl")
+    reference = ota_telescopic.REFERENCE_CURRENT
+    bench.write(ROOT / "benches/ota1.sp", bench.ota1_deck(ota1, result.design.loads, reference))
+    bench.write(ROOT / "benches/ota1_headroom.sp", bench.ota1_headroom_deck(ota1, result.design.loads, reference))
+    units = sum(device.units for device in ota1.mosfets())
+    print(f"ota1: {units} MOSFET units, report in {report.relative_to(ROOT)}")
 
 
 def main(argv=None):
@@ -35,6 +43,8 @@ def main(argv=None):
     build_parser = commands.add_parser("build", help="size the cells and write netlists and layout scripts")
     build_parser.add_argument("modes", nargs="*", help="mode names (default: every mode file)")
     build_parser.add_argument("--tables", default=str(ROOT / "build/gmid"), help="folder of the gm/ID tables")
+    build_parser.add_argument("--workers", type=int, default=os.cpu_count() or 1,
+                              help="processes for the sizing search")
     build_parser.set_defaults(run=build)
 
     arguments = parser.parse_args(argv)

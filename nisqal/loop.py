@@ -10,9 +10,9 @@ BOLTZMANN = 1.380649e-23
 STAGE3_SCALE = 0.5
 
 # stages 2 and 3 are impedance-scaled up from stage 1 so that OTA1 sees a light load
-IMPEDANCE_SCALE = {2: 4.0, 3: 4.0}
+IMPEDANCE_SCALE = {2: 5.0, 3: 5.0}
 
-C1_MIN = 0.25e-12
+C1_MIN = 0.2e-12
 R1_AREA_MIN_UM2 = 160.0
 WIRING_F = 50e-15
 NOISE_EXCESS = 3.0

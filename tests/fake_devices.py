@@ -44,6 +44,7 @@ class FakeTable:
             vdsat=2 * self.phi * np.sqrt(inversion + 0.25) + 3 * self.phi,
             cgg=np.full(vgs.shape, self.cox), cgs=np.full(vgs.shape, 0.6 * self.cox),
             cgd=np.full(vgs.shape, 0.1 * self.cox), cdb=np.full(vgs.shape, 1e-15 * self.w),
+            cdd=np.full(vgs.shape, 1e-15 * self.w + 0.1 * self.cox),
         )
 
     def from_current(self, id, vds, vsb):

@@ -12,21 +12,22 @@ def all_modes():
 
 def test_r1_and_c1_by_hand(all_modes):
     r1, noise_limit = loop.choose_r1(all_modes.values())
-    # C1 floor of 0.25 pF at 128 MHz and unit stage-1 gain: R1 = 1/(128e6 * 0.25e-12)
-    assert r1 == pytest.approx(31250.0)
+    # C1 floor of 0.2 pF at 128 MHz and unit stage-1 gain: R1 = 1/(128e6 * 0.2e-12)
+    assert r1 == pytest.approx(39062.5)
     # narrowband-real binds the noise: 0.1256 V2 / 1e7 / 10**0.6 over 6 * 4kT(398 K) * 200 kHz
     assert noise_limit == pytest.approx(119.5e3, rel=2e-3)
 
     q2m = loop.stage_one(all_modes["quadrature-2M"], r1)
-    assert q2m.c1 == pytest.approx(0.25e-12)
-    assert q2m.r2 == pytest.approx(125e3)
+    # stage 2 is impedance-scaled by 5: R2 = 5 R1 and C2 = C1 / 5 = 40 fF
+    assert q2m.c1 == pytest.approx(0.2e-12)
+    assert q2m.r2 == pytest.approx(195312.5)
     assert 1 / (128e6 * q2m.r2 * q2m.c2) == pytest.approx(1.0)
-    assert q2m.r_ff == pytest.approx(1 / (128e6 * 2.0537 * 0.5 * 62.5e-15))
-    assert q2m.r_cross1 == pytest.approx(31250 / 0.183)
-    assert q2m.load_ohms == pytest.approx(1 / (1 / 125e3 + 1 / q2m.r_ff + 1 / q2m.r_cross1 + 1 / q2m.r_ff_cross))
+    assert q2m.r_ff == pytest.approx(1 / (128e6 * 2.0537 * 0.5 * 40e-15))
+    assert q2m.r_cross1 == pytest.approx(39062.5 / 0.183)
+    assert q2m.load_ohms == pytest.approx(1 / (1 / 195312.5 + 1 / q2m.r_ff + 1 / q2m.r_cross1 + 1 / q2m.r_ff_cross))
 
     nbr = loop.stage_one(all_modes["narrowband-real"], r1)
-    assert nbr.c1 == pytest.approx(1 / (64.8e6 * 31250))
+    assert nbr.c1 == pytest.approx(1 / (64.8e6 * 39062.5))
     assert math.isinf(nbr.r_cross1)
     assert nbr.load_ohms > q2m.load_ohms
 

@@ -32,6 +32,10 @@ class Sizes:
     pcascode_resistor: tuple
     sense_resistor: tuple
     sense_capacitor: float
+    cmfb_shunt: Device = None
+    cmfb_cascode: Device = None
+    shunt_cascode: Device = None
+    compensation_capacitor: float = 0.0
     notes: dict = field(default_factory=dict, compare=False)
 
 
@@ -63,7 +67,9 @@ def cell(sizes, name="ota1"):
         mos("dio_pc", "pfet", z.pcascode_bias, "vbp_cas", "vbp_cas", "pc_src", "vdd", "bias"),
         mos("cm_sense", "nfet", z.cmfb_input, "vdd", "cm", "cm_tail", "vss", "cmfb"),
         mos("cm_ref", "nfet", z.cmfb_input, "vcmfb", "vcm", "cm_tail", "vss", "cmfb"),
-        mos("cm_load", "pfet", z.cmfb_load, "vcmfb", "vcmfb", "vdd", "vdd", "cmfb"),
+        mos("cm_load", "pfet", z.cmfb_load, "cm_mid", "vcmfb", "vdd", "vdd", "cmfb"),
+        # the CMFB diode is cascoded like the loads, so it mirrors at the loads' Vds
+        mos("cm_cas", "pfet", z.cmfb_cascode, "vcmfb", "vbp_cas", "cm_mid", "vdd", "cmfb"),
         mos("cm_tail", "nfet", z.cmfb_tail, "cm_tail", "ibias", "vss", "vss", "cmfb"),
         res("r_nc", z.ncascode_resistor, "nc_src", "tail", "bias"),
         res("r_pc", z.pcascode_resistor, "vdd", "pc_src", "bias"),
@@ -72,12 +78,25 @@ def cell(sizes, name="ota1"):
         Capacitor("c_sense_p", z.sense_capacitor, z.sense_capacitor, "cm", "outp", "cmfb"),
         Capacitor("c_sense_n", z.sense_capacitor, z.sense_capacitor, "cm", "outn", "cmfb"),
     ]
+    matched = [("in_p", "in_n"), ("cn_n", "cn_p"), ("cp_n", "cp_p"), ("ld_n", "ld_p"),
+               ("cm_sense", "cm_ref"), ("r_sense_p", "r_sense_n"), ("c_sense_p", "c_sense_n")]
+    if z.compensation_capacitor:
+        # the differential compensation is split into two capacitors with opposite plates
+        # on each output, so both outputs see the same bottom-plate parasitic
+        side = z.compensation_capacitor
+        devices += [Capacitor("c_comp_p", side, side, "outp", "outn", "compensation"),
+                    Capacitor("c_comp_n", side, side, "outn", "outp", "compensation")]
+        matched.append(("c_comp_p", "c_comp_n"))
+    if z.cmfb_shunt is not None:
+        # a fixed current into the CMFB diode sets most of the load current, so the
+        # CMFB pair steers only the rest, which keeps its loop gain low and its pole high
+        devices += [mos("cm_shunt", "nfet", z.cmfb_shunt, "sh_mid", "ibias", "vss", "vss", "cmfb"),
+                    mos("sh_cas", "nfet", z.shunt_cascode, "vcmfb", "vbn_cas", "sh_mid", "vss", "cmfb")]
     result = Cell(
         name=name,
         ports=list(PORTS),
         devices=devices,
-        matched=[("in_p", "in_n"), ("cn_n", "cn_p"), ("cp_n", "cp_p"), ("ld_n", "ld_p"),
-                 ("cm_sense", "cm_ref"), ("r_sense_p", "r_sense_n"), ("c_sense_p", "c_sense_n")],
+        matched=matched,
         report=dict(sizes.notes),
     )
     result.check()
@@ -100,6 +119,7 @@ def provisional():
         mirror_source=Device(2.0, 1.0, 2),
         cmfb_input=Device(2.0, 0.5, 2),
         cmfb_load=Device(2.0, 1.0, 2),
+        cmfb_cascode=Device(2.0, 0.5, 2),
         cmfb_tail=Device(2.0, 1.0, 2),
         ncascode_resistor=(1.41, 6.8),
         pcascode_resistor=(1.41, 6.8),
@@ -112,6 +132,7 @@ def provisional():
 
 import itertools
 import math
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
 
 import numpy as np
@@ -119,8 +140,11 @@ import numpy as np
 from nisqal import grid, loop
 from nisqal.size.worst import Requirement, worst
 
-UNIT_WIDTH = 2.0
+UNIT_WIDTH = 4.0
 MIRROR_LENGTH = 1.0
+# units of every NMOS mirror device per reference current, and of each PMOS mirror device
+MIRROR_UNITS = 4
+PMOS_MIRROR_UNITS = 16
 VCM = 1.0
 VREF = 0.4
 REFERENCE_CURRENT = 20e-6
@@ -130,7 +154,12 @@ SENSE_RESISTOR_WIDTH = 0.35
 SENSE_OVER_LOAD = 10.0
 CMFB_INPUT_LENGTH = 0.5
 SENSE_CAPACITANCE = 50e-15
-ITERATIONS = 8
+CM_PHASE_MARGIN = 50.0
+CM_ERROR = 0.025
+# the quasi-static charge model delays a weakly inverted device's drain current; a pole at
+# this multiple of its transit frequency matched ngspice on OTA1 within a few degrees
+TRANSIT_POLE = 4.0
+ITERATIONS = 7
 
 SIGNOFF_CORNERS = (
     grid.Point("tt", "nominal", "nominal", 27.0, 1.8),
@@ -152,7 +181,9 @@ class Candidate:
     load_units: int
     input_vds: float
     load_vds: float
-    cmfb_load_units: int = 4
+    cmfb_references: int = 1
+    shunt_references: int = 0
+    compensation_farads: float = 0.0
 
 
 @dataclass(frozen=True)
@@ -199,8 +230,10 @@ def requirements(modes):
         ]
     rows += [Requirement(f"margin_v:{device}", 0.05, "min", "V")
              for device in ("tail", "input", "ncascode", "pcascode", "load")]
-    rows += [Requirement(f"cm_pm_deg:{mode.name}", 60.0, "min", "deg") for mode in modes]
+    # the common-mode loop model reads low against ngspice, whose ringing row is the judge
+    rows += [Requirement(f"cm_pm_deg:{mode.name}", CM_PHASE_MARGIN, "min", "deg") for mode in modes]
     rows += [Requirement("cm_density_error", 0.15, "max")]
+    rows += [Requirement(f"cm_error_v:{mode.name}", CM_ERROR, "max", "V") for mode in modes]
     return rows
 
 
@@ -221,16 +254,19 @@ class Design:
         self.ncascode_bias_units = max(1, round(c.ncascode_units * self.branch_current / half))
         self.pcascode_bias_units = max(1, round(c.pcascode_units * self.branch_current / half))
         # the CMFB diode runs at the loads' current density, so the pair balances at vcm
-        self.cmfb_load_units = c.cmfb_load_units
-        self.cmfb_tail_units = max(1, round(2 * c.cmfb_load_units * half / c.load_units / REFERENCE_CURRENT))
-        self.cmfb_input_units = self.cmfb_tail_units
+        diode_current = (c.cmfb_references / 2 + c.shunt_references) * REFERENCE_CURRENT
+        self.cmfb_load_units = max(1, round(c.load_units * diode_current / half))
+        self.cmfb_cascode_units = max(1, round(self.cmfb_load_units * c.pcascode_units / c.load_units))
+        self.shunt_cascode_units = max(1, round(c.ncascode_units * c.shunt_references * REFERENCE_CURRENT / half))
+        self.cmfb_tail_units = c.cmfb_references * MIRROR_UNITS
+        self.cmfb_input_units = 2 * c.cmfb_references
         self.reference_length = loop.resistor_length(VREF / REFERENCE_CURRENT, REFERENCE_WIDTH)
         self.ncascode_resistor = loop.resistor_length(c.input_vds / self.branch_current, BIAS_RESISTOR_WIDTH)
         self.pcascode_resistor = loop.resistor_length(c.load_vds / self.branch_current, BIAS_RESISTOR_WIDTH)
         heaviest = min(load.load_ohms for load in loads.values())
         self.sense_resistor = loop.resistor_length(SENSE_OVER_LOAD * heaviest, SENSE_RESISTOR_WIDTH)
-        card = grid.mim_card()
-        self.sense_capacitor = round(math.sqrt(SENSE_CAPACITANCE / card["area"]["nominal"]) - card["grow"]["nominal"], 2)
+        self.sense_capacitor = mim_side(SENSE_CAPACITANCE)
+        self.compensation_capacitor = mim_side(c.compensation_farads / 2) if c.compensation_farads else 0.0
 
     def sizes(self):
         c = self.candidate
@@ -240,13 +276,13 @@ class Design:
             ncascode=Device(w, c.ncascode_length, c.ncascode_units),
             pcascode=Device(w, c.pcascode_length, c.pcascode_units),
             load=Device(w, c.load_length, c.load_units),
-            tail=Device(w, MIRROR_LENGTH, c.tail_units),
-            bias=Device(w, MIRROR_LENGTH, 1),
+            tail=Device(w, MIRROR_LENGTH, c.tail_units * MIRROR_UNITS),
+            bias=Device(w, MIRROR_LENGTH, MIRROR_UNITS),
             ncascode_bias=Device(w, c.ncascode_length, self.ncascode_bias_units),
             pcascode_bias=Device(w, c.pcascode_length, self.pcascode_bias_units),
-            bias_sink=Device(w, MIRROR_LENGTH, 1),
-            mirror=Device(w, MIRROR_LENGTH, 2),
-            mirror_source=Device(w, MIRROR_LENGTH, 2),
+            bias_sink=Device(w, MIRROR_LENGTH, MIRROR_UNITS),
+            mirror=Device(w, MIRROR_LENGTH, PMOS_MIRROR_UNITS),
+            mirror_source=Device(w, MIRROR_LENGTH, PMOS_MIRROR_UNITS),
             cmfb_input=Device(w, CMFB_INPUT_LENGTH, self.cmfb_input_units),
             cmfb_load=Device(w, c.load_length, self.cmfb_load_units),
             cmfb_tail=Device(w, MIRROR_LENGTH, self.cmfb_tail_units),
@@ -254,6 +290,12 @@ class Design:
             pcascode_resistor=(BIAS_RESISTOR_WIDTH, self.pcascode_resistor),
             sense_resistor=(SENSE_RESISTOR_WIDTH, self.sense_resistor),
             sense_capacitor=self.sense_capacitor,
+            cmfb_shunt=(Device(w, MIRROR_LENGTH, c.shunt_references * MIRROR_UNITS)
+                        if c.shunt_references else None),
+            cmfb_cascode=Device(w, c.pcascode_length, self.cmfb_cascode_units),
+            shunt_cascode=(Device(w, c.ncascode_length, self.shunt_cascode_units)
+                           if c.shunt_references else None),
+            compensation_capacitor=self.compensation_capacitor,
         )
 
     def evaluate(self, tables, corner_list):
@@ -279,6 +321,7 @@ class Design:
             names += [f"gain_db:{mode}", f"ugf_hz:{mode}", f"pm_deg:{mode}"]
         names += [f"margin_v:{device}" for device in ("tail", "input", "ncascode", "pcascode", "load")]
         names += [f"cm_pm_deg:{mode}" for mode in self.loads]
+        names += [f"cm_error_v:{mode}" for mode in self.loads]
         names += ["supply_a", "cm_density_error"]
         return names
 
@@ -307,6 +350,9 @@ class Design:
         def clip_vsb(x):
             return np.clip(x, 0.0, 0.8)
 
+        def clip_vgs(x):
+            return np.clip(x, 0.0, 1.98)
+
         vdd = np.array([m.point.vdd for m in members])
         cap_factor = np.array([grid.mim_farads(12.0, 12.0, m.point.cap) / grid.mim_farads(12.0, 12.0) for m in members])
         reference = VREF / resistor(REFERENCE_WIDTH, self.reference_length)
@@ -322,20 +368,31 @@ class Design:
         # bias diode
         vgs_bias = np.full(n, 0.7)
         for _ in range(4):
-            vgs_bias = mirror_n.from_current(reference, clip_vds(vgs_bias), 0.0).vgs
+            vgs_bias = mirror_n.from_current(reference / MIRROR_UNITS, clip_vds(vgs_bias), 0.0).vgs
 
         # operating point, by fixed-point iteration on the node voltages
+        # PMOS cascode bias branch; its sink may leave saturation at a cold slow-PMOS
+        # corner, so it is solved where the sink and the diode carry the same current
+        def branch_excess(x):
+            current = mirror_n.at(vgs_bias, clip_vds(x), 0.0).id * MIRROR_UNITS
+            diode = pcascode_table.at(clip_vgs(vdd - current * r_pcascode - x),
+                                      clip_vds(vdd - current * r_pcascode - x),
+                                      clip_vsb(current * r_pcascode)).id * self.pcascode_bias_units
+            return diode - current
+
+        vbp_cascode = bisect(branch_excess, 0.0, np.full(n, 0.02), vdd - 0.02, rising=False)
+        sink_pc = mirror_n.at(vgs_bias, clip_vds(vbp_cascode), 0.0).id * MIRROR_UNITS
+
+        # tail, input pair and NMOS cascode bias, by fixed-point iteration
         vtail = np.full(n, 0.3)
         n1 = vtail + c.input_vds
-        pcas = vdd - c.load_vds
         vbn_cascode = np.full(n, 1.2)
-        vbp_cascode = vdd - 1.0
         vsg_mirror = np.full(n, 0.8)
         for _ in range(ITERATIONS):
-            sink = mirror_n.at(vgs_bias, clip_vds(vdd - vsg_mirror), 0.0).id
-            vsg_mirror = mirror_p.from_current(sink / 2, clip_vds(vsg_mirror), 0.0).vgs
-            branch = mirror_p.at(vsg_mirror, clip_vds(vdd - vbn_cascode), 0.0).id * 2
-            tail = mirror_n.at(vgs_bias, clip_vds(vtail), 0.0).id * c.tail_units
+            sink = mirror_n.at(vgs_bias, clip_vds(vdd - vsg_mirror), 0.0).id * MIRROR_UNITS
+            vsg_mirror = mirror_p.from_current(sink / PMOS_MIRROR_UNITS, clip_vds(vsg_mirror), 0.0).vgs
+            branch = mirror_p.at(vsg_mirror, clip_vds(vdd - vbn_cascode), 0.0).id * PMOS_MIRROR_UNITS
+            tail = mirror_n.at(vgs_bias, clip_vds(vtail), 0.0).id * c.tail_units * MIRROR_UNITS
             half = (tail - branch) / 2
             if (half <= 0).any():
                 raise ValueError("cascode bias branch takes the whole tail current")
@@ -345,17 +402,17 @@ class Design:
             op_dnc = ncascode_table.from_current(branch / self.ncascode_bias_units,
                                                  clip_vds(vbn_cascode - source_nc), clip_vsb(source_nc))
             vbn_cascode = source_nc + op_dnc.vgs
-            op_cn = ncascode_table.from_current(half / c.ncascode_units, clip_vds(VCM - n1), clip_vsb(n1))
-            n1 = vbn_cascode - op_cn.vgs
+            n1 = vbn_cascode - ncascode_table.from_current(half / c.ncascode_units, clip_vds(VCM - n1),
+                                                           clip_vsb(n1)).vgs
 
-            sink_pc = mirror_n.at(vgs_bias, clip_vds(vbp_cascode), 0.0).id
-            drop = sink_pc * r_pcascode
-            op_dpc = pcascode_table.from_current(sink_pc / self.pcascode_bias_units,
-                                                 clip_vds(vdd - drop - vbp_cascode), clip_vsb(drop))
-            vbp_cascode = vdd - drop - op_dpc.vgs
-            op_cp = pcascode_table.from_current(half / c.pcascode_units, clip_vds(pcas - VCM), clip_vsb(vdd - pcas))
-            pcas = vbp_cascode + op_cp.vgs
-            op_ld = load_table.from_current(half / c.load_units, clip_vds(vdd - pcas), 0.0)
+        # cascode sources by bisection, since a fixed-point step on them oscillates near triode
+        n1 = bisect(lambda x: ncascode_table.at(clip_vgs(vbn_cascode - x), clip_vds(VCM - x), clip_vsb(x)).id,
+                    half / c.ncascode_units, vtail + 0.02, np.full(n, VCM - 0.02), rising=False)
+        op_cn = ncascode_table.at(clip_vgs(vbn_cascode - n1), clip_vds(VCM - n1), clip_vsb(n1))
+        pcas = bisect(lambda x: pcascode_table.at(clip_vgs(x - vbp_cascode), clip_vds(x - VCM), clip_vsb(vdd - x)).id,
+                      half / c.pcascode_units, np.full(n, VCM + 0.02), vdd, rising=True)
+        op_cp = pcascode_table.at(clip_vgs(pcas - vbp_cascode), clip_vds(pcas - VCM), clip_vsb(vdd - pcas))
+        op_ld = load_table.from_current(half / c.load_units, clip_vds(vdd - pcas), 0.0)
 
         op_tail = mirror_n.at(vgs_bias, clip_vds(vtail), 0.0)
         values = {}
@@ -380,28 +437,42 @@ class Design:
         gds_ld = op_ld.gds * c.load_units
         r_nside = (1 + gm_cn / gds1) / gds_cn + 1 / gds1
         r_pside = (1 + gm_cp / gds_ld) / gds_cp + 1 / gds_ld
-        c_node_n = c.ncascode_units * (op_cn.cgs + op_cn.cdb) + c.input_units * (op_in.cdb + op_in.cgd)
-        c_node_p = c.pcascode_units * (op_cp.cgs + op_cp.cdb) + c.load_units * (op_ld.cdb + op_ld.cgd)
+        c_node_n = c.ncascode_units * (op_cn.cgs + op_cn.cdb) + c.input_units * op_in.cdd
+        c_node_p = c.pcascode_units * (op_cp.cgs + op_cp.cdb) + c.load_units * op_ld.cdd
         pole_n = gm_cn / (2 * math.pi * c_node_n)
         pole_p = gm_cp / (2 * math.pi * c_node_p)
-        c_own = c.ncascode_units * (op_cn.cdb + op_cn.cgd) + c.pcascode_units * (op_cp.cdb + op_cp.cgd)
+        pole_in = TRANSIT_POLE * op_in.gm / (2 * math.pi * op_in.cgg)
+        pole_cn = TRANSIT_POLE * op_cn.gm / (2 * math.pi * op_cn.cgg)
+        c_own = c.ncascode_units * op_cn.cdd + c.pcascode_units * op_cp.cdd
         for mode, load in self.loads.items():
             r_load = load.load_ohms * res_factor
             total = 1 / (1 / r_nside + 1 / r_pside + 1 / r_load + 1 / r_sense)
             gain = gm1 * total
             # the sense capacitors load each output for a differential signal; the PMOS
             # cascode's source is outside the differential signal path, so its pole is left out
-            c_out = load.c1 * cap_factor + loop.WIRING_F + c_own + SENSE_CAPACITANCE * cap_factor
+            c_out = (load.c1 * cap_factor + loop.WIRING_F + c_own
+                     + (SENSE_CAPACITANCE + 2 * c.compensation_farads) * cap_factor)
             pole_1 = 1 / (2 * math.pi * total * c_out)
-            ugf = unity_gain(gain, (pole_1, pole_n))
+            ugf = unity_gain(gain, (pole_1, pole_n, pole_in, pole_cn))
             values[f"gain_db:{mode}"] = 20 * np.log10(gain)
             values[f"ugf_hz:{mode}"] = ugf
-            values[f"pm_deg:{mode}"] = 180 - np.degrees(np.arctan(ugf / pole_1) + np.arctan(ugf / pole_n))
+            values[f"pm_deg:{mode}"] = 180 - np.degrees(np.arctan(ugf / pole_1) + np.arctan(ugf / pole_n)
+                                                        + np.arctan(ugf / pole_in) + np.arctan(ugf / pole_cn))
 
         # common-mode loop: outputs, sense, CMFB pair, diode, loads, back to the outputs
-        cmfb_half = mirror_n.at(vgs_bias, 0.4, 0.0).id * self.cmfb_tail_units / 2
-        op_dio = load_table.from_current(cmfb_half / self.cmfb_load_units, clip_vds(op_ld.vgs), 0.0)
-        op_cmin = devices["cmfb_input"].from_current(cmfb_half / self.cmfb_input_units, 0.5, clip_vsb(VCM - 0.6))
+        cmfb_tail = np.full(n, 0.4)
+        for _ in range(3):
+            cmfb_half = mirror_n.at(vgs_bias, clip_vds(cmfb_tail), 0.0).id * self.cmfb_tail_units / 2
+            op_cmin = devices["cmfb_input"].from_current(cmfb_half / self.cmfb_input_units, 0.5, clip_vsb(cmfb_tail))
+            cmfb_tail = VCM - op_cmin.vgs
+        # the shunt's cascode holds its drain near the input pair's drains
+        shunt = mirror_n.at(vgs_bias, clip_vds(n1), 0.0).id * c.shunt_references * MIRROR_UNITS
+        diode = cmfb_half + shunt
+        op_dio = load_table.from_current(diode / self.cmfb_load_units, clip_vds(vdd - pcas), 0.0)
+
+        # the loads mirror the diode at their own Vds; what the NMOS side does not take
+        # moves the output common mode until the loop's gain has corrected it
+        mirrored = load_table.at(op_dio.vgs, clip_vds(vdd - pcas), 0.0).id * c.load_units
         gm_dio = op_dio.gm * self.cmfb_load_units
         gm_cmin = op_cmin.gm * self.cmfb_input_units
         gm_ld = op_ld.gm * c.load_units
@@ -418,15 +489,35 @@ class Design:
             values[f"cm_pm_deg:{mode}"] = np.where(
                 loop_gain > 1, 180 - np.degrees(np.arctan(ugf / pole_o) + np.arctan(ugf / pole_f)
                                                 + np.arctan(ugf / pole_p)), 180.0)
+            values[f"cm_error_v:{mode}"] = np.abs(mirrored - half) * side / (1 + loop_gain)
 
-        values["supply_a"] = tail + sink_pc + sink + branch + reference + 2 * cmfb_half
-        values["cm_density_error"] = np.abs((half / c.load_units) / (cmfb_half / self.cmfb_load_units) - 1)
+        values["supply_a"] = tail + sink_pc + sink + branch + reference + 2 * cmfb_half + shunt
+        values["cm_density_error"] = np.abs((half / c.load_units) / (diode / self.cmfb_load_units) - 1)
         return values
 
 
 def tables_error():
     from nisqal import gmid
     return (gmid.TableError, ValueError)
+
+
+def bisect(current, target, low, high, rising, steps=18):
+    """Node voltage at which a device's current meets the target, for arrays of grid points."""
+    low = np.array(low, dtype=float)
+    high = np.array(high, dtype=float)
+    for _ in range(steps):
+        middle = (low + high) / 2
+        above = current(middle) > target
+        move_high = above if rising else ~above
+        high = np.where(move_high, middle, high)
+        low = np.where(move_high, low, middle)
+    return (low + high) / 2
+
+
+def mim_side(farads):
+    """Side of a square MIM capacitor of the given value at the nominal corner, on the 10 nm grid."""
+    card = grid.mim_card()
+    return round(math.sqrt(farads / card["area"]["nominal"]) - card["grow"]["nominal"], 2)
 
 
 def unity_gain(gain, poles):
@@ -450,14 +541,14 @@ def unity_gain(gain, poles):
 
 
 INPUT_LENGTHS = (0.15, 0.25, 0.5)
-INPUT_UNITS = (4, 6, 8, 10, 12, 16, 20, 24, 32, 40, 48)
+INPUT_UNITS = (16, 24, 32, 48, 64, 96)
 TAIL_UNITS = tuple(range(4, 41))
-NCASCODE_CHOICES = ((0.15, 0.5), (0.15, 1.0), (0.25, 0.5), (0.25, 1.0))
-PCASCODE_CHOICES = ((0.25, 1.0), (0.25, 2.0), (0.25, 3.0), (0.5, 2.0), (0.5, 4.0))
-LOAD_CHOICES = ((0.5, 2.0), (0.5, 3.0), (0.5, 4.0), (1.0, 4.0), (1.0, 6.0))
-CMFB_LOAD_UNITS = (2, 4, 8)
+NCASCODE_CHOICES = ((0.15, 0.25), (0.15, 0.5), (0.15, 1.0), (0.25, 0.5))
+COMPENSATION_CHOICES = (0.0, 0.2e-12, 0.4e-12)
+PCASCODE_CHOICES = ((0.25, 0.5), (0.25, 1.0), (0.25, 2.0), (0.5, 1.0), (0.5, 2.0), (0.5, 3.0))
+LOAD_CHOICES = ((0.5, 0.5), (0.5, 1.0), (0.5, 2.0), (1.0, 2.0), (1.0, 3.0), (1.0, 4.0))
 INPUT_VDS = (0.16, 0.2, 0.24)
-LOAD_VDS = (0.2, 0.25, 0.3)
+LOAD_VDS = (0.25, 0.3)
 
 
 @dataclass
@@ -474,10 +565,10 @@ class Result:
     def report(self):
         c = self.design.candidate
         lines = [
+            ".. generated by nisqal.size.ota_telescopic through nisqal build; edit the sizer, not this file",
+            "",
             "OTA1 sizing report",
             "==================",
-            "",
-            "Generated by nisqal.size.ota_telescopic; edit the sizer, not this file.",
             "",
             f"Candidates evaluated: {self.tried}. Each was evaluated at {self.points} points,"
             " the full grid with the res_xhigh_po temperature coefficient and the three locked corners as ngspice"
@@ -509,7 +600,7 @@ def _display(requirement, value):
         return f"{value / 1e6:.1f}", "MHz"
     if requirement.unit == "V":
         return f"{value * 1e3:.0f}", "mV"
-    return f"{value:.1f}", requirement.unit
+    return f"{value:.3g}", requirement.unit
 
 
 # each size is charged to the requirements that it moves, so the report can say which one bound it
@@ -521,9 +612,11 @@ SIZE_REQUIREMENTS = {
     "ncascode_units": ("pm_deg", "margin_v:ncascode"),
     "pcascode_length": ("pm_deg", "margin_v:pcascode"),
     "pcascode_units": ("pm_deg", "margin_v:pcascode"),
-    "load_length": ("margin_v:load", "cm_pm_deg"),
     "load_units": ("margin_v:load", "cm_pm_deg"),
-    "cmfb_load_units": ("cm_pm_deg", "cm_density_error"),
+    "cmfb_references": ("cm_pm_deg", "cm_density_error"),
+    "compensation_farads": ("pm_deg", "ugf_hz"),
+    "load_length": ("margin_v:load", "cm_pm_deg", "cm_error_v"),
+    "shunt_references": ("cm_pm_deg", "cm_density_error"),
     "input_vds": ("margin_v:input", "margin_v:ncascode"),
     "load_vds": ("margin_v:load", "margin_v:pcascode"),
 }
@@ -534,52 +627,208 @@ def assess(design, tables, corner_list, rows):
     return [worst(row, figures[row.name]) for row in rows], figures
 
 
-def candidates(tail_units=TAIL_UNITS):
-    """Candidates in the order of rising tail current, then rising input area."""
-    for tail in tail_units:
-        for input_length, input_units in sorted(itertools.product(INPUT_LENGTHS, INPUT_UNITS),
-                                                key=lambda pair: pair[0] * pair[1]):
-            if input_units * 1e-6 > tail * REFERENCE_CURRENT:
-                continue
-            for (ncl, ncr), (pcl, pcr), (ldl, ldr), vin, vld, cml in itertools.product(
-                    NCASCODE_CHOICES, PCASCODE_CHOICES, LOAD_CHOICES, INPUT_VDS, LOAD_VDS, CMFB_LOAD_UNITS):
-                yield Candidate(tail, input_length, input_units, ncl, max(1, round(input_units * ncr)),
-                                pcl, max(1, round(input_units * pcr)), ldl, max(1, round(input_units * ldr)),
-                                vin, vld, cml)
-
-
-def size(loads, modes, tables, corner_list=None, candidate_list=None, rows=None, limit=200000):
-    """The first candidate that meets every requirement at its worst point.
-
-    The core (tail current and input pair) is screened on gain and unity-gain
-    frequency first, at its worst point, so the cascode and bias choices are only
-    searched for cores that can work.
-    """
-    corner_list = corners() if corner_list is None else corner_list
+def size(loads, modes, tables, corner_list, candidate_list, rows=None):
+    """The first candidate of the list that meets every requirement at its worst point."""
     rows = requirements(modes) if rows is None else rows
-    core_rows = [row for row in rows if row.name.startswith(("gain_db", "ugf_hz", "margin_v:tail"))]
-    tried = 0
-    rejected_cores = set()
     best = None
-    for candidate in (candidates() if candidate_list is None else candidate_list):
-        core = (candidate.tail_units, candidate.input_length, candidate.input_units)
-        if core in rejected_cores:
-            continue
-        tried += 1
-        if tried > limit:
-            break
+    for tried, candidate in enumerate(candidate_list, 1):
         design = Design(candidate, loads)
         worst_rows, _ = assess(design, tables, corner_list, rows)
         if all(w.met for w in worst_rows):
             return _result(design, tables, corner_list, rows, worst_rows, tried)
-        if not all(w.met for w in worst_rows if w.requirement in core_rows):
-            rejected_cores.add(core)
-        score = min(w.margin / abs(w.requirement.limit) for w in worst_rows)
+        score = _score(worst_rows)
         if best is None or score > best[0]:
-            best = (score, design, worst_rows)
+            best = (score, design, worst_rows, tried)
     if best is None:
         raise ValueError("no candidate was evaluated")
-    return _result(best[1], tables, corner_list, rows, best[2], tried)
+    return _result(best[1], tables, corner_list, rows, best[2], best[3])
+
+
+_worker_search = None
+
+
+def _worker_start(loads, rows, directory, active):
+    global _worker_search
+    search = Search.__new__(Search)
+    search.loads, search.rows, search.tables = loads, rows, Tables(directory)
+    search.workers, search.active, search.corner_list, search.tried = 1, active, active, 0
+    search.pool = None
+    _worker_search = search
+
+
+def _worker_core(job):
+    before = _worker_search.tried
+    return _worker_search.core(*job), _worker_search.tried - before
+
+
+def _worker_passes(candidate):
+    before = _worker_search.tried
+    return _worker_search.passes(candidate), _worker_search.tried - before
+
+
+def _score(worst_rows):
+    return min(w.margin / abs(w.requirement.limit) for w in worst_rows)
+
+
+CORE_PREFIXES = ("gain_db", "ugf_hz", "margin_v:tail", "margin_v:input", "margin_v:ncascode", "pm_deg")
+# the smallest PMOS side, so that a core meets its phase margin without help from PMOS drain capacitance
+DEFAULT_PMOS = dict(pcascode_length=0.25, pcascode_ratio=0.5, load_length=0.5, load_ratio=0.5,
+                    load_vds=0.25, cmfb=(1, 2))
+CMFB_CHOICES = ((1, 2), (1, 4), (2, 4))
+RESTARTS = 4
+
+
+class Search:
+    """Staged search at the worst point, on an active set of corners that grows.
+
+    Every stage evaluates candidates on the active set only. A design that passes there
+    is evaluated on the whole grid, and the corners where it fails join the active set
+    before the search starts again, so the answer always holds on the whole grid.
+    """
+
+    def __init__(self, loads, modes, tables, corner_list=None, workers=1):
+        self.loads = loads
+        self.tables = tables
+        self.workers = workers
+        self.pool = None
+        self.rows = requirements(modes)
+        self.corner_list = corners() if corner_list is None else corner_list
+        self.active = []
+        self.tried = 0
+
+    def assess(self, candidate, corner_list):
+        self.tried += 1
+        design = Design(candidate, self.loads)
+        worst_rows, _ = assess(design, self.tables, corner_list, self.rows)
+        return design, worst_rows
+
+    def grow(self, worst_rows):
+        for w in worst_rows:
+            if w.point not in self.active:
+                self.active.append(w.point)
+
+    def candidate(self, tail, input_length, input_units, ncascode, input_vds, pmos, compensation=0.0):
+        ncl, ncr = ncascode
+        return Candidate(tail, input_length, input_units, ncl, max(1, round(input_units * ncr)),
+                         pmos["pcascode_length"], max(1, round(input_units * pmos["pcascode_ratio"])),
+                         pmos["load_length"], max(1, round(input_units * pmos["load_ratio"])),
+                         input_vds, pmos["load_vds"], *pmos["cmfb"], compensation)
+
+    def core_met(self, worst_rows):
+        return all(w.met for w in worst_rows if w.requirement.name.startswith(CORE_PREFIXES))
+
+    def smallest_tail(self, input_length, input_units, ncascode, input_vds, compensation):
+        """Least tail current that meets the core rows on the active set, by bisection on the units."""
+        low, high = 0, len(TAIL_UNITS) - 1
+        found = None
+        while low <= high:
+            middle = (low + high) // 2
+            candidate = self.candidate(TAIL_UNITS[middle], input_length, input_units, ncascode, input_vds,
+                                       DEFAULT_PMOS, compensation)
+            _, worst_rows = self.assess(candidate, self.active)
+            gain_ugf = all(w.met for w in worst_rows if w.requirement.name.startswith(("gain_db", "ugf_hz")))
+            if gain_ugf:
+                found = (candidate, worst_rows)
+                high = middle - 1
+            else:
+                low = middle + 1
+        return found
+
+    def core(self, input_length, input_units, compensation):
+        """The least-current core of one input pair and compensation that meets the core rows, or None."""
+        found = self.smallest_tail(input_length, input_units, NCASCODE_CHOICES[0], INPUT_VDS[1], compensation)
+        if found is None:
+            return None
+        candidate, worst_rows = found
+        if self.core_met(worst_rows):
+            return candidate
+        for ncascode, input_vds in itertools.product(NCASCODE_CHOICES, INPUT_VDS):
+            trial = self.candidate(candidate.tail_units, input_length, input_units, ncascode, input_vds,
+                                   DEFAULT_PMOS, compensation)
+            _, trial_rows = self.assess(trial, self.active)
+            if self.core_met(trial_rows):
+                return trial
+        return None
+
+    def evaluate_all(self, function, jobs):
+        """function over jobs in order, in the worker pool when there is one."""
+        if self.pool is None:
+            return [function(job) for job in jobs]
+        results = list(self.pool.map(function, jobs, chunksize=1))
+        self.tried += sum(tried for _, tried in results)
+        return [value for value, _ in results]
+
+    def cores(self):
+        """Cores that meet their rows, least tail current first, then least compensation and input area."""
+        jobs = list(itertools.product(INPUT_LENGTHS, INPUT_UNITS, COMPENSATION_CHOICES))
+        found = self.evaluate_all(_worker_core if self.pool else lambda job: self.core(*job), jobs)
+        passing = [candidate for candidate in found if candidate is not None]
+        return sorted(passing, key=lambda c: (c.tail_units, c.compensation_farads, c.input_length * c.input_units))
+
+    def pmos_candidates(self, core):
+        """The PMOS-side variants of a core, fewest PMOS units first, then least gate area."""
+        choices = sorted(itertools.product(CMFB_CHOICES, PCASCODE_CHOICES, LOAD_CHOICES, LOAD_VDS),
+                         key=lambda x: (x[1][1] + x[2][1], x[1][0] * x[1][1] + x[2][0] * x[2][1], sum(x[0])))
+        ncascode = (core.ncascode_length, core.ncascode_units / core.input_units)
+        for cmfb, (pcl, pcr), (ldl, ldr), load_vds in choices:
+            pmos = dict(pcascode_length=pcl, pcascode_ratio=pcr, load_length=ldl, load_ratio=ldr,
+                        load_vds=load_vds, cmfb=cmfb)
+            yield self.candidate(core.tail_units, core.input_length, core.input_units, ncascode,
+                                 core.input_vds, pmos, core.compensation_farads)
+
+    def passes(self, candidate):
+        _, worst_rows = self.assess(candidate, self.active)
+        return all(w.met for w in worst_rows)
+
+    def pmos_side(self, core):
+        """The smallest PMOS side that meets every row on the active set, in chunks of the pool's size."""
+        candidates = list(self.pmos_candidates(core))
+        chunk = max(1, 2 * self.workers)
+        for start in range(0, len(candidates), chunk):
+            batch = candidates[start:start + chunk]
+            verdicts = self.evaluate_all(_worker_passes if self.pool else self.passes, batch)
+            for candidate, verdict in zip(batch, verdicts):
+                if verdict:
+                    return Design(candidate, self.loads)
+        return None
+
+    def run(self):
+        seed = self.candidate(TAIL_UNITS[len(TAIL_UNITS) // 2], 0.25, 16, NCASCODE_CHOICES[0], INPUT_VDS[1],
+                              DEFAULT_PMOS)
+        _, worst_rows = self.assess(seed, self.corner_list)
+        self.grow(worst_rows)
+        best = None
+        for _ in range(RESTARTS):
+            restart = False
+            self.pool = None
+            if self.workers > 1:
+                self.pool = ProcessPoolExecutor(self.workers, initializer=_worker_start,
+                                                initargs=(self.loads, self.rows, self.tables.directory, self.active))
+            try:
+                for core in self.cores():
+                    design = self.pmos_side(core)
+                    if design is None:
+                        continue
+                    worst_rows, _ = assess(design, self.tables, self.corner_list, self.rows)
+                    self.tried += 1
+                    if all(w.met for w in worst_rows):
+                        return _result(design, self.tables, self.corner_list, self.rows, worst_rows, self.tried)
+                    score = _score(worst_rows)
+                    if best is None or score > best[0]:
+                        best = (score, design, worst_rows)
+                    before = len(self.active)
+                    self.grow([w for w in worst_rows if not w.met])
+                    if len(self.active) > before:
+                        restart = True
+                        break
+            finally:
+                if self.pool is not None:
+                    self.pool.shutdown()
+            if not restart:
+                break
+        if best is None:
+            raise ValueError("no OTA1 candidate met every requirement on the active corners")
+        return _result(best[1], self.tables, self.corner_list, self.rows, best[2], self.tried)
 
 
 def _result(design, tables, corner_list, rows, worst_rows, tried):
@@ -599,7 +848,7 @@ def _result(design, tables, corner_list, rows, worst_rows, tried):
     return result
 
 
-def size_for_modes(modes, tables="build/gmid"):
+def size_for_modes(modes, tables="build/gmid", workers=1):
     r1, _ = loop.choose_r1(modes)
     loads = {mode.name: loop.stage_one(mode, r1) for mode in modes}
-    return size(loads, modes, Tables(tables))
+    return Search(loads, modes, Tables(tables), workers=workers).run()
