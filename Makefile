@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 CELLS := ota1
 
-.PHONY: all setup gmid build gds test pytest signoff clean
+.PHONY: all setup gmid build gds views test pytest signoff clean
 
 all: gds
 
@@ -22,10 +22,17 @@ gmid: setup
 	$(PYTHON) -m nisqal.gmid build --workers $(JOBS)
 
 build: gmid
-	$(PYTHON) -m nisqal.cli build
+	$(PYTHON) -m nisqal.cli build --workers $(JOBS)
 
 gds: build
 	$(foreach cell,$(CELLS),$(PYTHON) -m nisqal.layout gds $(cell) &&) true
+
+# the committed views; signoff's rebuilt check compares them with the fresh ones in build/design
+views: build
+	cp build/design/spice/*.spice design/spice/
+	cp build/design/tcl/*.tcl design/tcl/
+	cp build/design/reports/*.rst design/reports/
+	cp build/design/benches/*.sp benches/
 
 test: gds
 	$(MAKE) -k pytest signoff

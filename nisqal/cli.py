@@ -20,20 +20,21 @@ def build(arguments):
     chosen = [all_modes[name] for name in arguments.modes] or list(all_modes.values())
 
     result = ota_telescopic.size_for_modes(chosen, tables=arguments.tables, workers=arguments.workers)
-    report = ROOT / "design/reports/ota1_sizing.rst"
+    out = Path(arguments.out)
+    report = out / "reports" / "ota1_sizing.rst"
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(result.report())
     if not result.met():
         missed = ", ".join(w.requirement.name for w in result.worst if not w.met)
         raise SystemExit(f"nisqal build: OTA1 misses {missed} at its worst point, see {report}")
     ota1 = ota_telescopic.cell(result.sizes)
-    netlist.write(ota1, ROOT / "design/spice/ota1.spice", "nisqal.size.ota_telescopic")
-    write_tcl(ota1, ROOT / "design/tcl/ota1.tcl")
+    netlist.write(ota1, out / "spice" / "ota1.spice", "nisqal.size.ota_telescopic")
+    write_tcl(ota1, out / "tcl" / "ota1.tcl")
     reference = ota_telescopic.REFERENCE_CURRENT
-    bench.write(ROOT / "benches/ota1.sp", bench.ota1_deck(ota1, result.design.loads, reference))
-    bench.write(ROOT / "benches/ota1_headroom.sp", bench.ota1_headroom_deck(ota1, result.design.loads, reference))
+    bench.write(out / "benches" / "ota1.sp", bench.ota1_deck(ota1, result.design.loads, reference))
+    bench.write(out / "benches" / "ota1_headroom.sp", bench.ota1_headroom_deck(ota1, result.design.loads, reference))
     units = sum(device.units for device in ota1.mosfets())
-    print(f"ota1: {units} MOSFET units, report in {report.relative_to(ROOT)}")
+    print(f"ota1: {units} MOSFET units, views in {out}")
 
 
 def main(argv=None):
@@ -42,7 +43,9 @@ def main(argv=None):
 
     build_parser = commands.add_parser("build", help="size the cells and write netlists and layout scripts")
     build_parser.add_argument("modes", nargs="*", help="mode names (default: every mode file)")
-    build_parser.add_argument("--tables", default=str(ROOT / "build/gmid"), help="folder of the gm/ID tables")
+    build_parser.add_argument("--tables", default="build/gmid", help="folder of the gm/ID tables")
+    build_parser.add_argument("--out", default="build/design",
+                              help="folder of the views; `make views` copies them to design/ and benches/")
     build_parser.add_argument("--workers", type=int, default=os.cpu_count() or 1,
                               help="processes for the sizing search")
     build_parser.set_defaults(run=build)

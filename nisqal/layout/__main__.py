@@ -2,30 +2,17 @@ import argparse
 import sys
 from pathlib import Path
 
-from nisqal.layout import magic, write_tcl
-
-
-def _ota1():
-    from nisqal.size import ota_telescopic
-    return ota_telescopic.cell(ota_telescopic.provisional()), "nisqal.size.ota_telescopic (provisional sizes)"
-
-
-CELLS = {"ota1": _ota1}
+from nisqal.layout import magic
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m nisqal.layout")
-    parser.add_argument("action", choices=("tcl", "gds"), help="tcl writes design/tcl/CELL.tcl, gds runs Magic on it")
-    parser.add_argument("cell", choices=sorted(CELLS))
-    parser.add_argument("--root", default=".", help="project root")
+    parser.add_argument("action", choices=("gds",), help="gds runs Magic on TCL/CELL.tcl")
+    parser.add_argument("cell")
+    parser.add_argument("--tcl", default="build/design/tcl", help="folder of the layout scripts")
+    parser.add_argument("--out", default="build/gds", help="folder of the GDS")
     args = parser.parse_args(argv)
-    root = Path(args.root)
-    tcl = root / "design" / "tcl" / f"{args.cell}.tcl"
-    if args.action == "tcl":
-        cell, source = CELLS[args.cell]()
-        print(write_tcl(cell, tcl, source))
-    else:
-        print(magic.gds(tcl, root / "build" / "gds" / f"{args.cell}.gds"))
+    print(magic.gds(Path(args.tcl) / f"{args.cell}.tcl", Path(args.out) / f"{args.cell}.gds"))
     return 0
 
 

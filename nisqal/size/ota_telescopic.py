@@ -156,6 +156,9 @@ CMFB_INPUT_LENGTH = 0.5
 SENSE_CAPACITANCE = 50e-15
 CM_PHASE_MARGIN = 50.0
 CM_ERROR = 0.025
+# phase that the layout's wiring costs beyond the model; the extracted OTA1 read 1.2 degrees
+# under the model at slow_hot before this allowance was added
+LAYOUT_PHASE_ALLOWANCE = 3.0
 # the quasi-static charge model delays a weakly inverted device's drain current; a pole at
 # this multiple of its transit frequency matched ngspice on OTA1 within a few degrees
 TRANSIT_POLE = 4.0
@@ -226,7 +229,7 @@ def requirements(modes):
         rows += [
             Requirement(f"gain_db:{mode.name}", 40.0, "min", "dB"),
             Requirement(f"ugf_hz:{mode.name}", 2 * mode.fs_hz, "min", "Hz"),
-            Requirement(f"pm_deg:{mode.name}", 60.0, "min", "deg"),
+            Requirement(f"pm_deg:{mode.name}", 60.0 + LAYOUT_PHASE_ALLOWANCE, "min", "deg"),
         ]
     rows += [Requirement(f"margin_v:{device}", 0.05, "min", "V")
              for device in ("tail", "input", "ncascode", "pcascode", "load")]
