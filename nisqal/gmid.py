@@ -78,7 +78,7 @@ def table_name(kind, process, temp, l, w):
     return f"{kind}_{process}_{temp:g}C_l{l:g}_w{w:g}"
 
 
-def table_path(kind, process, temp, l, w=2.0, directory="build/gmid"):
+def table_path(kind, process, temp, l, w=WIDTHS[0], directory="build/gmid"):
     return Path(directory) / f"{table_name(kind, process, temp, l, w)}.npz"
 
 
@@ -485,7 +485,7 @@ class Table:
         return self.at(vgs, vds, vsb)
 
 
-def load(kind, process, temp, l, w=2.0, directory="build/gmid"):
+def load(kind, process, temp, l, w=WIDTHS[0], directory="build/gmid"):
     _check_corner(kind, process)
     path = table_path(kind, process, temp, l, w, directory)
     if not path.is_file():
@@ -561,7 +561,7 @@ def main(argv=None):
     viewer.add_argument("process", choices=PROCESSES)
     viewer.add_argument("temp", type=float)
     viewer.add_argument("l", type=float)
-    viewer.add_argument("--w", type=float, default=2.0)
+    viewer.add_argument("--w", type=float, default=WIDTHS[0])
     viewer.add_argument("--vds", type=float, default=0.9)
     viewer.add_argument("--vsb", type=float, default=0.0)
     viewer.add_argument("--directory", default="build/gmid")

@@ -16,6 +16,7 @@ CASES = Path(__file__).parent / "cases"
 POINTS = (("nfet", 0.853, 0.87, 0.3), ("nfet", 1.234, 1.13, 0.1),
           ("pfet", 0.913, 0.77, 0.3), ("pfet", 1.317, 1.05, 0.1))
 OMEGA = 2 * math.pi * 1e6
+WIDTH = gmid.WIDTHS[0]
 
 
 def reference_deck():
@@ -25,8 +26,9 @@ def reference_deck():
     devices, nudges, drains, gates, drain_ac, gate_ac = [], [], [], [], [], []
     for k, (kind, vgs, vds, vsb) in enumerate(POINTS):
         sign = 1 if kind == "nfet" else -1
-        devices += [f"XM{k} d{k} g{k} 0 b{k} sky130_fd_pr__{kind}_01v8 w=2 l=0.15 m=1 "
-                    f"ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        area, perimeter = WIDTH * gmid.DIFFUSION, 2 * (WIDTH + gmid.DIFFUSION)
+        devices += [f"XM{k} d{k} g{k} 0 b{k} sky130_fd_pr__{kind}_01v8 w={WIDTH:g} l=0.15 m=1 "
+                    f"ad={area:g} as={area:g} pd={perimeter:g} ps={perimeter:g}",
                     f"vd{k} d{k} 0 dc {sign * vds} ac 0",
                     f"vg{k} g{k} 0 dc {sign * vgs} ac 0",
                     f"vb{k} b{k} 0 dc {-sign * vsb} ac 0"]
@@ -147,12 +149,12 @@ def test_vectorised_look_up_matches_single_points(nfet):
 
 
 def test_gm_id_falls_as_current_density_rises(nfet, pfet):
-    currents = np.logspace(-6.5, -3.5, 13)
+    currents = np.logspace(-6.5, -3.5, 13) * WIDTH / 2
     gm_id = nfet.from_current(currents, 0.9, 0.0).gm_id
     assert (np.diff(gm_id) < 0).all()
     assert gm_id[0] > 15 and gm_id[-1] < 5
 
-    for current in (5e-6, 2e-5, 1e-4):
+    for current in np.array((5e-6, 2e-5, 1e-4)) * WIDTH / 2:
         n = nfet.from_current(current, 0.9, 0.0)
         p = pfet.from_current(current, 0.9, 0.0)
         assert n.gm > p.gm
