@@ -38,7 +38,7 @@ First review
      - An NMOS input at 0.9 V common mode leaves the tail 0.1 V at ss, -40 C, 1.62 V.
      - serious
      - Input and virtual-ground common mode at 1.0 V, and headroom sized at the worst point.
-     - The OTA1 sizer holds Vds - Vdsat of 50 mV for tail, input, cascode and load devices at every grid point (``nisqal/size/ota_telescopic.py``, requirement ``margin_v``). The signoff row ``ota1_headroom`` measures it after extraction at -40, 27 and 125 C at every locked corner, which includes slow_hot and ss, -40 C, 1.62 V.
+     - The OTA1 sizer holds Vds - Vdsat of 50 mV for tail, input, cascode and load devices at every grid point (``nisqal/size/ota_telescopic.py``, requirement ``margin_v``). The signoff row ``ota1_headroom`` measures it after extraction at -40, 27 and 125 C at every locked corner, which includes slow_hot and ss, -40 C, 1.62 V. The least was 86 mV, at slow_hot and 125 C (:doc:`ota1`).
    * - R5
      - Without scaling, stage 3 must swing ±0.55 V per side, more than a folded cascode reaches at slow_hot.
      - serious
@@ -68,7 +68,7 @@ First review
      - The record plan of the first draft took 68 to 132 minutes on 8 cores.
      - serious
      - Image-rejection runs on ``frontend`` with a behavioural back end, a budget of 1,000 MOSFETs, and the cost per period measured.
-     - The measured cost and the projection are in :doc:`simulation_budget`.
+     - The measured cost and the projection are in :doc:`simulation_budget`. The extracted OTA1 alone holds 758 MOSFET instances against the plan's 110 for six OTAs, which is listed as ``nisqal:budget:ota1_mosfets``.
    * - R11
      - Short records read 62 dB on an ideal loop whose true SNDR is 87 dB.
      - serious

@@ -1,4 +1,3 @@
-import math
 from pathlib import Path
 
 from nisqal import grid, loop
@@ -8,12 +7,6 @@ VREF = 0.4
 SWING = 0.15
 LOAD_RES_WIDTH = 1.41
 REFERENCE_RES_WIDTH = 1.41
-
-
-def mim_side(farads):
-    card = grid.mim_card()
-    area = card["area"]["nominal"]
-    return round(math.sqrt(farads / area) - card["grow"]["nominal"], 2)
 
 
 def reference_resistor(current):
@@ -48,7 +41,7 @@ def _load(instance, load, outputs=("outp", "outn"), capacitor=True):
         lines.append(f"xrl_{instance}_{output} {output}_{instance} vcm vss {_resistor_model(LOAD_RES_WIDTH)} "
                      f"l={length:g}")
         if capacitor:
-            side = mim_side(load.load_farads)
+            side = grid.mim_side(load.load_farads)
             lines.append(f"xcl_{instance}_{output} {output}_{instance} vss sky130_fd_pr__cap_mim_m3_1 "
                          f"w={side:g} l={side:g}")
     return lines

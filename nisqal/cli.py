@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def build(arguments):
-    from nisqal import bench, loop, netlist
+    from nisqal import bench, netlist
     from nisqal.layout import write_tcl
     from nisqal.size import ota_telescopic
 

@@ -1,4 +1,5 @@
 import itertools
+import math
 import re
 from dataclasses import dataclass
 from functools import lru_cache
@@ -111,6 +112,12 @@ def mim_farads(w, l, cap="nominal"):
     card = mim_card()
     dw = card["grow"][cap]
     return card["area"][cap] * (w + dw) * (l + dw)
+
+
+def mim_side(farads, cap="nominal"):
+    """Side of a square MIM capacitor of the given value, on the 10 nm grid."""
+    card = mim_card()
+    return round(math.sqrt(farads / card["area"][cap]) - card["grow"][cap], 2)
 
 
 def rc_factor(point, w=5.73, l=80.0, cap_side=12.0, with_tc=True):
