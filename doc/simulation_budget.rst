@@ -94,63 +94,74 @@ Dummy devices of the layout count as they are simulated.
 Measured cost
 -------------
 
-The figures are those of the fastest and the slowest of three repeats, with other jobs running on the
-machine. The iteration and time-point counts were the same in every repeat. The extracted netlist is the
-one that ``signoff extract signoff/qdsm.toml ota1`` writes from the clean layout of OTA1.
+The figures come from three repeats each, one ngspice at a time. The iteration and time-point counts
+were the same in every repeat, and the table gives the fastest and the slowest. Two OTA1 netlists were
+measured. The first is the sized OTA1 of this step, extracted by
+``signoff extract signoff/qdsm.toml ota1`` from its clean layout, which is what the record plan needs.
+The second is an earlier OTA1 of hand sizes, before the sizer existed, in its schematic and extracted
+forms. It shows how the cost per MOSFET moves with the size of the circuit.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - schematic
-     - extracted
-   * - netlist
-     - ``design/spice/ota1.spice``
-     - ``build/extracted/ota1.spice``
+     - sized OTA1, extracted
+     - earlier OTA1, schematic
+     - earlier OTA1, extracted
    * - command
-     - ``python -m nisqal.cost --netlist design/spice/ota1.spice``
      - ``python -m nisqal.cost --netlist build/extracted/ota1.spice``
+     - ``--netlist design/spice/ota1.spice``
+     - ``--netlist build/extracted/ota1.spice``
    * - MOSFETs in the bench, ``m`` expanded
+     - 771
      - 127
      - 137
    * - MOSFET instances
+     - 771
      - 33
      - 137
    * - circuit equations
+     - 3,909
      - 217
      - 737
    * - Newton iterations per period
+     - 68
      - 64
      - 64
    * - accepted time points per period
      - 20
      - 20
+     - 20
    * - rejected time points per period
      - 0
      - 0
+     - 0
    * - seconds per period
+     - 0.37 to 0.41
      - 0.013 to 0.018
      - 0.042 to 0.045
    * - seconds per MOSFET per iteration
+     - 7.1 to 7.9 us
      - 1.6 to 2.2 us
      - 4.8 to 5.2 us
    * - seconds per instance per iteration
+     - 7.1 to 7.9 us
      - 6.0 to 8.6 us
      - 4.8 to 5.2 us
    * - model load time of the bench
+     - 9.0 to 9.2 s
      - 7.3 to 7.7 s
      - 7.1 to 8.1 s
    * - model load time at about 1,000 instances
+     - 11.3 to 11.7 s at 1,529
      - 9.4 to 10.4 s
      - 8.9 to 9.9 s
 
-The bench adds 13 MOSFETs to OTA1. The extracted OTA1 holds 124 MOSFET instances (the 114 fingers of the
-schematic and 10 dummies) and 159 parasitic capacitors. The sources and kit resistors of the bench are
-charged to 33 instances in the schematic and to 137 in the extracted netlist, so the schematic costs more
-per instance. Loading the kit
-library alone takes 7 to 8 s, and each MOSFET instance adds a few milliseconds. The load time excludes the
-instance setup and the operating point, which take less than a second in this bench. The device
-evaluation is 70 to 75 % of the transient analysis time.
+The bench adds 13 MOSFETs to OTA1. The sized OTA1 holds 758 MOSFET instances after extraction, each
+finger of 4 um an instance of its own, with its dummies. The earlier OTA1 held 124. The cost per
+instance and iteration rises from 5 to 7 to 8 us as the netlist grows, because the matrix grows with
+the parasitic nodes. Loading the kit library alone takes 7 to 8 s, and each MOSFET instance adds about
+3 ms. The device evaluation is 70 % of the transient analysis time in every case.
 
 Time step
 ---------
@@ -186,10 +197,10 @@ Projection of the record plan
 -----------------------------
 
 The projection takes a block of 1,000 MOSFETs, each an instance of its own as in an extracted netlist, at
-5.6 us per MOSFET per iteration, the slowest extracted repeat above. Each run adds 10 s of model loading.
-Runs take one thread each and are spread over the cores longest first.
+7.85 us per MOSFET per iteration, the slowest repeat of the sized OTA1. Each run adds 10 s of model
+loading. Runs take one thread each and are spread over the cores longest first.
 
-The first column assumes that the iterations per period of the bench, 64, carry over to the whole
+The first column assumes that the 68 iterations per period of the bench carry over to the whole
 modulator. That holds only when no part of the block needs a finer step than the integrator, because
 ngspice takes one time step for the whole circuit and the part with the finest step sets the iterations
 of every device. A clocked comparator bank needs about 210 iterations per period (R10), and ``qdsm`` holds
@@ -203,57 +214,58 @@ than 1,000 MOSFETs, and their rows are upper bounds.
      - cell
      - periods
      - runs
-     - minutes per run at 64 iterations per period
+     - minutes per run at 68 iterations per period
      - minutes per run at 210 iterations per period
    * - q2m
      - ``qdsm``
      - 1,000
      - 6
-     - 6.1
-     - 19.8
+     - 9.1
+     - 27.6
    * - nbr
      - ``qdsm``
      - 1,570
      - 3
-     - 9.5
-     - 30.9
+     - 14.1
+     - 43.3
    * - irr
      - ``frontend`` with a behavioural back end
      - 320
      - 24
-     - 2.1
-     - 6.4
+     - 3.0
+     - 9.0
    * - dll
      - ``dll``
      - 300
      - 24
-     - 2.0
-     - 6.0
+     - 2.8
+     - 8.4
    * - total
      -
      - 25,590
      - 57
-     - 2.7 core-hours
-     - 8.5 core-hours
+     - 4.0 core-hours
+     - 11.9 core-hours
 
 .. list-table::
    :header-rows: 1
 
    * - CI wall time of the benches
-     - at 64 iterations per period
+     - at 68 iterations per period
      - at 210 iterations per period
    * - 8 cores
-     - 22 min
-     - 68 min
+     - 32 min
+     - 95 min
    * - 2 cores
-     - 82 min
-     - 258 min
+     - 120 min
+     - 359 min
 
-The longest run is an nbr run, 9.5 min at 64 and 30.9 min at 210 iterations per period, so no single run
-exceeds 45 minutes. An nbr run reaches 45 minutes at about 300 iterations per period. The benches fit the
-60 minutes of CI on 8 cores up to about 185 iterations per period, so at the 210 of a comparator bank
-they do not. On 2 cores they fit only up to about 45 iterations per period. These times cover the
-benches alone, not the builds, extractions and other checks of CI.
+The longest run is an nbr run, 14.1 min at 68 and 43.3 min at 210 iterations per period, so no single
+run exceeds 45 minutes below about 219 iterations per period. The benches fit the 60 minutes of CI on
+8 cores up to about 131 iterations per period, so at the 210 of a comparator bank they do not. On 2
+cores they fit only up to about 32 iterations per period. These times cover the benches alone, not the
+builds, extractions and other checks of CI. In this step the whole of ``.ci/run`` took 7 minutes on 8 cores
+in a clean clone, of which the gm/ID tables took about 4.
 
 What changes the projection
 ---------------------------
@@ -270,10 +282,12 @@ What changes the projection
    * - more MOSFETs than 1,000
      - cost in proportion
    * - a busier machine
-     - up to 8.6 us per instance per iteration was seen on the schematic bench
+     - up to 8.6 us per instance per iteration was seen on the small schematic bench
    * - parasitics of the whole layout
      - more equations per MOSFET than OTA1 alone, which the extracted figure includes only for OTA1
 
 The device budget of the architecture allows 110 MOSFETs for the six OTAs, and the extracted OTA1 alone
-holds 124. Counted from the extracted netlist, as the budget requires, the OTAs take several times their
-share of the 1,000 MOSFETs, and the cost of every bench grows in proportion.
+holds 758. Counted from the extracted netlist, as the budget requires, two OTA1s already exceed the whole
+block's 1,000 MOSFETs, and the cost of every bench grows in proportion. Wider fingers, a merged extracted
+netlist or a lighter stage-1 load must bring the count back before ``qdsm`` is assembled. The item is
+open on the pending list as ``nisqal:budget:ota1_mosfets``.
