@@ -1,9 +1,9 @@
 Design review
 =============
 
-The plan of ``qdsm`` was reviewed twice before circuit work began. The first
-review found R1 to R13, which the plan already carries as fixes. The second
-review found S1 to S6, which are entered here with what this project found when
+Two reviews of the plan of ``qdsm`` raised the cases below before circuit work
+began. The first raised R1 to R13, which the plan already carries as fixes. The
+second raised S1 to S6, which are entered here with what this project found when
 each case was run or worked. A row names the test or run that covers it, or
 says which step of the plan will run it.
 
