@@ -1,12 +1,10 @@
 from pathlib import Path
 
 from nisqal import grid, loop
+from nisqal.size.ota_telescopic import REFERENCE_WIDTH as REFERENCE_RES_WIDTH
+from nisqal.size.ota_telescopic import SWING, VCM, VREF
 
-VCM = 1.0
-VREF = 0.4
-SWING = 0.15
 LOAD_RES_WIDTH = 1.41
-REFERENCE_RES_WIDTH = 1.41
 
 
 def reference_resistor(current):
@@ -34,10 +32,10 @@ def _header(title, bias_current, instances):
     return lines
 
 
-def _load(instance, load, outputs=("outp", "outn"), capacitor=True):
+def _load(instance, load, capacitor=True):
     length = loop.resistor_length(load.load_ohms, LOAD_RES_WIDTH)
     lines = []
-    for output in outputs:
+    for output in ("outp", "outn"):
         lines.append(f"xrl_{instance}_{output} {output}_{instance} vcm vss {_resistor_model(LOAD_RES_WIDTH)} "
                      f"l={length:g}")
         if capacitor:

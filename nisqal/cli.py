@@ -5,8 +5,6 @@ from pathlib import Path
 
 from nisqal import modes
 
-ROOT = Path(__file__).resolve().parent.parent
-
 
 def build(arguments):
     from nisqal import bench, netlist

@@ -73,3 +73,16 @@ def test_missing_tables_fail_clearly(setup, tmp_path):
     from nisqal import gmid
     with pytest.raises(gmid.TableError, match="missing"):
         design.evaluate(ota.Tables(tmp_path), [TYPICAL])
+
+
+def test_locked_corners_come_from_the_limits_file(tmp_path):
+    corners = ota.signoff_corners()
+    assert corners == (grid.Point("tt", "nominal", "nominal", 27.0, 1.8),
+                       grid.Point("ss", "low", "low", 125.0, 1.62),
+                       grid.Point("ff", "high", "high", -40.0, 1.98))
+    with pytest.raises(ValueError, match="no locked corners"):
+        ota.signoff_corners(tmp_path / "absent.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\n')
+    with pytest.raises(ValueError, match="no locked corners"):
+        ota.signoff_corners(garbled)

@@ -1,7 +1,9 @@
 import itertools
 import math
+import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -159,11 +161,18 @@ LAYOUT_PHASE_ALLOWANCE = 3.0
 TRANSIT_POLE = 4.0
 ITERATIONS = 7
 
-SIGNOFF_CORNERS = (
-    grid.Point("tt", "nominal", "nominal", 27.0, 1.8),
-    grid.Point("ss", "low", "low", 125.0, 1.62),
-    grid.Point("ff", "high", "high", -40.0, 1.98),
-)
+LIMITS = Path(__file__).resolve().parents[2] / "signoff" / "qdsm.limits.toml"
+SWING = 0.15
+
+
+def signoff_corners(path=LIMITS):
+    """The locked corners, as the grid points that signoff simulates."""
+    try:
+        table = tomllib.loads(Path(path).read_text())
+        return tuple(grid.Point(c["process"], c.get("res", "nominal"), c.get("cap", "nominal"),
+                                float(c["temp"]), float(c["vdd"])) for c in table["corner"])
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise ValueError(f"{path}: no locked corners ({error})") from None
 
 
 @dataclass(frozen=True)
@@ -201,7 +210,7 @@ class Corner:
 
 def corners(points=None):
     points = grid.points() if points is None else points
-    return [Corner(p) for p in points] + [Corner(p, False) for p in SIGNOFF_CORNERS]
+    return [Corner(p) for p in points] + [Corner(p, False) for p in signoff_corners()]
 
 
 class Tables:
@@ -238,7 +247,7 @@ def requirements(modes):
 class Design:
     """A candidate with every derived size, and its evaluation at grid points."""
 
-    def __init__(self, candidate, loads, swing=0.15):
+    def __init__(self, candidate, loads, swing=SWING):
         self.candidate = candidate
         self.loads = loads
         self.swing = swing
