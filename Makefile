@@ -4,9 +4,9 @@ PYTHON := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 CELLS := ota1
 
-.PHONY: all setup gmid build gds views test pytest signoff clean
+.PHONY: all setup gmid build gds extract views test pytest signoff clean
 
-all: gds
+all: extract
 
 setup: $(VENV)/.installed
 
@@ -27,6 +27,10 @@ build: gmid
 gds: build
 	$(foreach cell,$(CELLS),$(PYTHON) -m nisqal.layout gds $(cell) &&) true
 
+# flat netlists with merged fingers, one Magic run per cell, which signoff simulates
+extract: gds
+	$(foreach cell,$(CELLS),$(PYTHON) -m nisqal.extract $(cell) &&) true
+
 # the committed views; signoff's rebuilt check compares them with the fresh ones in build/design
 views: build
 	cp build/design/spice/*.spice design/spice/
@@ -34,7 +38,7 @@ views: build
 	cp build/design/reports/*.rst design/reports/
 	cp build/design/benches/*.sp benches/
 
-test: gds
+test: extract
 	$(MAKE) -k pytest signoff
 
 pytest: setup

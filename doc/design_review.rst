@@ -1,10 +1,10 @@
 Design review
 =============
 
-Two reviews of the plan of ``qdsm`` raised the cases below before circuit work
-began. The first raised R1 to R13, which the plan already carries as fixes. The
-second raised S1 to S6, which are entered here with what this project found when
-each case was run or worked. A row names the test or run that covers it, or
+Three reviews of the plan of ``qdsm`` raised the cases below. The first raised
+R1 to R13, which the plan already carries as fixes. The second raised S1 to S6,
+which are entered here with what this project found when each case was run or
+worked. The third came with the revision of the plan and raised V1 to V7. A row names the test or run that covers it, or
 says which step of the plan will run it.
 
 First review
@@ -68,7 +68,7 @@ First review
      - The record plan of the first draft took 68 to 132 minutes on 8 cores.
      - serious
      - Image-rejection runs on ``frontend`` with a behavioural back end, a budget of 1,000 MOSFETs, and the cost per period measured.
-     - The measured cost and the projection are in :doc:`simulation_budget`. The extracted OTA1 alone holds 758 MOSFET instances against the plan's 110 for six OTAs, which is listed as ``nisqal:budget:ota1_mosfets``.
+     - The measured cost and the projection are in :doc:`simulation_budget`. OTA1 holds 28 instances after merging (V2).
    * - R11
      - Short records read 62 dB on an ideal loop whose true SNDR is 87 dB.
      - serious
@@ -127,3 +127,35 @@ Second review
      - serious
      - Project rows in both whole-modulator benches measure clk to the DAC1 switch gates in the extracted ``qdsm`` against ±3 % of Ts, and the replica carries the real clock load. Listed as ``nisqal:case:dac_edge_in_qdsm``.
      - Not yet run (step 8).
+
+Review of the revision
+----------------------
+
+The plan was revised after the first landing. Of the cases raised with the revision, V2 and V5 are
+worked here, and V6 is measured as far as OTA1 allows. V1, V3, V4 and V7 come with the steps that
+build the parts they test.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - V2
+     - signoff's extraction makes every 4 um finger an instance, so OTA1 is 766 instances and 0.48 s per period in the integrator bench, and the block cannot be simulated in CI.
+     - serious
+     - The project's own extraction flattens the layout and merges fingers with Magic's ``ext2spice merge conservative``, and signoff simulates it as each cell's ``extracted`` netlist (:doc:`extraction`). OTA1 holds 28 MOSFET instances for 758 fingers.
+     - ``tests/test_extract.py``: at most 40 instances, the same MOSFET count after expansion and capacitance within 5 % of signoff's extraction, and ``::test_ota1_bench_agrees_on_both_netlists`` on the gain, unity-gain frequency, phase margin and common-mode error. The cost of both netlists is in :doc:`simulation_budget`.
+   * - V5
+     - The kit scales mismatch by its own multiplier, which ``M=`` does not set, so a merged device draws one finger's mismatch for the whole device.
+     - serious
+     - The own extraction and the netlister write ``mult`` beside the multiplier of every MOSFET, and ``mult`` and ``mf`` beside that of every MIM capacitor. The case as raised names ``mf`` for MIM capacitors, which holds for the kit's per-device model files. The combined library that every bench loads reads ``mult``, and ignores ``mf`` without a warning.
+     - ``tests/test_mismatch.py`` over 200 fixed-seed draws: merged over split sigma 1.126 for an eight-finger nfet and 0.894 for four MIM units, against 3.105 and 1.890 with ``M=`` alone. The split MIM sigma is checked against the library's coefficient by hand. C1's own area rule comes with ``frontend``.
+   * - V6
+     - At 210 iterations per period, 4.9 us per instance and 1,300 instances the whole-modulator runs need 7.6 core-hours, about 70 minutes of CI on 8 cores. Kit flip-flops do not merge.
+     - serious
+     - A budget of 1,100 simulated instances after merging, kit cells counted from their netlists, own small latches and counters.
+     - ``python -m nisqal.budget`` projects the plan from the cost measured on the merged OTA1 bench (:doc:`simulation_budget`). At the measured 7.1 us the plan needs 74.9 minutes of benches on 8 cores at 1,100 instances, and fits CI up to 602. Listed as ``nisqal:budget:block_instances`` until ``qdsm`` is measured. Each cell issue adds its instances and iterations.

@@ -9,5 +9,6 @@ the review of the plan.
    :maxdepth: 1
 
    ota1
+   extraction
    simulation_budget
    design_review

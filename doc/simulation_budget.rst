@@ -3,8 +3,9 @@ Simulation budget
 
 This page gives the measured cost of a clocked transistor-level ngspice run on the nisqal design, and
 the CI time that follows from it for the record plan of the architecture. Every bench run of ``qdsm``,
-``frontend`` and ``dll`` simulates the extracted netlist at transistor level, and its cost is the number
-of MOSFETs times the Newton iterations times the cost of one MOSFET in one iteration.
+``frontend`` and ``dll`` simulates the project's merged extraction (:doc:`extraction`) at transistor
+level, and its cost is the number of simulated instances times the Newton iterations times the cost of
+one instance in one iteration.
 
 The bench
 ---------
@@ -67,7 +68,7 @@ figures. The netlist under test replaces the ``.include`` of the bench, and its 
      - the bench with OTA1 repeated to about 1,000 MOSFET instances, loaded, no analysis
      - the load time per MOSFET instance
    * - ``tran64``, ``tran256``
-     - the bench over 64 and 256 periods after the two settling periods
+     - the bench over 64 and 256 periods after the two settling periods, or the counts of ``--periods``
      - the cost per period, from the difference of the two
 
 Each run is repeated three times, one ngspice at a time unless ``--jobs 2`` is given. The script reads the
@@ -87,87 +88,86 @@ run echoes ``num_threads``, which must read 1, and fails when the CPU time of th
 MOSFETs are counted from the run deck and every file that it includes, apart from the kit library. Each
 instance of a kit MOSFET subcircuit (``sky130_fd_pr__nfet_01v8``, ``sky130_fd_pr__pfet_01v8`` and the kit's
 other MOSFETs) counts once as an instance and ``m`` times as MOSFETs, with ``m`` multiplied through the
-hierarchy. ngspice evaluates an instance of ``m = 12`` once, so the cost per MOSFET of a schematic with
-multipliers is lower than that of the extracted netlist, where every finger is an instance of its own.
-Dummy devices of the layout count as they are simulated.
+hierarchy. ``mult`` and ``mf`` scale only the kit's mismatch and do not count. ngspice evaluates an
+instance of ``m = 12`` once, so the cost per MOSFET of a merged netlist is lower than that of signoff's
+extraction, where every finger is an instance of its own. Dummy devices of the layout count as they are
+simulated. ``--klu`` adds ``.options klu`` to every run deck.
 
 Measured cost
 -------------
 
-The figures come from three repeats each, one ngspice at a time. The iteration and time-point counts
-were the same in every repeat, and the table gives the fastest and the slowest. Two OTA1 netlists were
-measured. The first is the sized OTA1 of this step, extracted by
-``signoff extract signoff/qdsm.toml ota1`` from its clean layout, which is what the record plan needs.
-The second is an earlier OTA1 of hand sizes, before the sizer existed, in its schematic and extracted
-forms. It shows how the cost per MOSFET moves with the size of the circuit.
+The figures come from three repeats each, one ngspice at a time on an otherwise idle machine, except
+where the table says so. The iteration and time-point counts were the same in every repeat and on every
+netlist, and the table gives the fastest and the slowest repeat. Both netlists were extracted from the
+GDS of the OTA1 committed with this page (:doc:`extraction`).
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - sized OTA1, extracted
-     - earlier OTA1, schematic
-     - earlier OTA1, extracted
+     - merged
+     - merged, KLU
+     - signoff's extraction
    * - command
-     - ``python -m nisqal.cost --netlist build/extracted/ota1.spice``
-     - ``--netlist design/spice/ota1.spice``
-     - ``--netlist build/extracted/ota1.spice``
+     - ``python -m nisqal.cost --netlist build/extracted/own/ota1.spice --periods 64 1024``
+     - the same with ``--klu``
+     - ``python -m nisqal.cost --netlist build/extracted/unmerged/ota1.spice``
    * - MOSFETs in the bench, ``m`` expanded
      - 771
-     - 127
-     - 137
-   * - MOSFET instances
      - 771
-     - 33
-     - 137
+     - 771
+   * - MOSFET instances
+     - 41
+     - 41
+     - 771
    * - circuit equations
+     - 259
+     - 259
      - 3,909
-     - 217
-     - 737
    * - Newton iterations per period
      - 68
-     - 64
-     - 64
+     - 68
+     - 68
    * - accepted time points per period
      - 20
      - 20
      - 20
-   * - rejected time points per period
-     - 0
-     - 0
-     - 0
+   * - output swing, V peak to peak
+     - 0.188 and 0.181
+     - 0.188 and 0.181
+     - 0.188 and 0.181
    * - seconds per period
-     - 0.37 to 0.41
-     - 0.013 to 0.018
-     - 0.042 to 0.045
-   * - seconds per MOSFET per iteration
-     - 7.1 to 7.9 us
-     - 1.6 to 2.2 us
-     - 4.8 to 5.2 us
+     - 0.018 to 0.020
+     - 0.016 to 0.020
+     - 0.42 to 0.46
    * - seconds per instance per iteration
-     - 7.1 to 7.9 us
-     - 6.0 to 8.6 us
-     - 4.8 to 5.2 us
+     - 6.5 to 7.1 us
+     - 5.7 to 7.0 us
+     - 7.9 to 8.7 us
    * - model load time of the bench
-     - 9.0 to 9.2 s
-     - 7.3 to 7.7 s
-     - 7.1 to 8.1 s
-   * - model load time at about 1,000 instances
-     - 11.3 to 11.7 s at 1,529
-     - 9.4 to 10.4 s
-     - 8.9 to 9.9 s
+     - 6.6 to 7.1 s
+     - 5.5 to 6.3 s
+     - 9.7 to 9.8 s
 
-The bench adds 13 MOSFETs to OTA1. The sized OTA1 holds 758 MOSFET instances after extraction, each
-finger of 4 um an instance of its own, with its dummies. The earlier OTA1 held 124. The cost per
-instance and iteration rises from 5 to 7 to 8 us as the netlist grows, because the matrix grows with
-the parasitic nodes. Loading the kit library alone takes 7 to 8 s, and each MOSFET instance adds about
-3 ms. The device evaluation is 70 % of the transient analysis time in every case.
+The bench adds 13 MOSFETs to OTA1. Merging makes the bench 21 to 26 times faster per period with the
+same iterations, time points and output swing. The unmerged runs were made while the two merged
+measurements of 64 and 256 periods ran beside them, which gave 0.016 to 0.023 s per period. The merged
+bench charges its 177 parasitic capacitors and the bench's passive devices to 41 instances, so its cost
+per instance is close to that of the unmerged netlist, where 172 capacitors are shared by 771.
+
+KLU was compared with the default solver once more in five alternating pairs of the 1,024-period run,
+``ngspice -b`` on the two run decks in ``build/cost/own_ota1/tran1024_0`` and
+``build/cost/own_ota1_klu/tran1024_0``. The transient analysis took 17.6 to 21.6 s with the default
+solver and 19.4 to 20.8 s with KLU, means of 19.8 and 20.1 s. Device evaluation took 73 % of it in both,
+and the rest was not shorter with KLU. KLU is therefore not set in ``[spice]``.
 
 Time step
 ---------
 
 The largest step sets the iterations per period, while the cost per MOSFET per iteration stays within the
-spread of the machine. ``--max-step`` replaces the largest step of the bench.
+spread of the machine. ``--max-step`` replaces the largest step of the bench. The table was measured
+in the first step, on the extraction of an earlier OTA1 of hand sizes with 137 MOSFETs, each an
+instance, before the sizer existed.
 
 .. list-table::
    :header-rows: 1
@@ -196,76 +196,97 @@ spread of the machine. ``--max-step`` replaces the largest step of the bench.
 Projection of the record plan
 -----------------------------
 
-The projection takes a block of 1,000 MOSFETs, each an instance of its own as in an extracted netlist, at
-7.85 us per MOSFET per iteration, the slowest repeat of the sized OTA1. Each run adds 10 s of model
-loading. Runs take one thread each and are spread over the cores longest first.
-
-The first column assumes that the 68 iterations per period of the bench carry over to the whole
-modulator. That holds only when no part of the block needs a finer step than the integrator, because
-ngspice takes one time step for the whole circuit and the part with the finest step sets the iterations
-of every device. A clocked comparator bank needs about 210 iterations per period (R10), and ``qdsm`` holds
-14 StrongARM comparators, so the second column takes 210. The ``irr`` and ``dll`` benches simulate fewer
-than 1,000 MOSFETs, and their rows are upper bounds.
+``python -m nisqal.budget`` projects the record plan of the architecture from a cost per instance per
+iteration. Each run loads the kit library in 7 s and each instance in 3.8 ms. Runs take one thread
+each and are given to the first free core longest first. The projection below takes 7.1 us, the
+slowest merged repeat and the mean of the alternating runs, and 210 iterations per period, the floor
+of a clocked comparator bank (R10). ``qdsm`` is taken at the plan's 1,100 instances. ``frontend`` with
+its behavioural back end is taken at 300 instances and ``dll`` at 150, both at 210 iterations, which
+are assumptions until those cells exist.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
      - cell
-     - periods
+     - periods per run
      - runs
-     - minutes per run at 68 iterations per period
-     - minutes per run at 210 iterations per period
+     - minutes per run
    * - q2m
      - ``qdsm``
-     - 1,000
+     - 704
      - 6
-     - 9.1
-     - 27.6
+     - 19.4
+   * - q2m stability, -5 to -1 dBFS
+     - ``qdsm``
+     - 160
+     - 15
+     - 4.6
+   * - q2m stability, 0 dBFS and the return
+     - ``qdsm``
+     - 416
+     - 3
+     - 11.6
    * - nbr
      - ``qdsm``
-     - 1,570
+     - 1,280
      - 3
-     - 14.1
-     - 43.3
+     - 35.2
+   * - nbr stability, -5 to -1 dBFS
+     - ``qdsm``
+     - 320
+     - 15
+     - 8.9
+   * - nbr stability, 0 dBFS and the return
+     - ``qdsm``
+     - 576
+     - 3
+     - 15.9
    * - irr
      - ``frontend`` with a behavioural back end
      - 320
      - 24
-     - 3.0
-     - 9.0
+     - 2.5
    * - dll
      - ``dll``
      - 300
      - 24
-     - 2.8
-     - 8.4
-   * - total
-     -
-     - 25,590
-     - 57
-     - 4.0 core-hours
-     - 11.9 core-hours
+     - 1.2
+
+The plan holds 18,240 ``qdsm`` periods and costs 9.96 core-hours. That is 74.9 minutes of benches on 8
+cores and 299 minutes on 2. With the 13 minutes that the architecture sets aside for the gm/ID tables,
+model loading, DRC, LVS and extraction, CI fits 60 minutes on 8 cores only while ``qdsm`` stays at or
+below 602 simulated instances. With the whole hour for the benches the limit would be 834. The plan's
+1,100 instances fit only at 4.9 us per instance per iteration, which this machine did not reach on the
+merged bench. The longest run is an nbr run of 35 minutes at 1,100 instances and 19 minutes at 602.
 
 .. list-table::
    :header-rows: 1
 
-   * - CI wall time of the benches
-     - at 68 iterations per period
-     - at 210 iterations per period
-   * - 8 cores
-     - 32 min
-     - 95 min
-   * - 2 cores
-     - 120 min
-     - 359 min
+   * - command
+     - 8 cores
+     - 2 cores
+     - largest ``qdsm`` in 47 minutes on 8 cores
+   * - ``python -m nisqal.budget --seconds 7.1e-6 --library 7 --load 3.8e-3``
+     - 74.9 min
+     - 299 min
+     - 602 instances
+   * - the same with ``--seconds 6.5e-6``, the fastest merged repeat
+     - 68.7 min
+     - 275 min
+     - 676 instances
+   * - the same with ``--seconds 4.9e-6``, the architecture's figure
+     - 52.3 min
+     - 209 min
+     - 963 instances
+   * - the same with ``--seconds 7.1e-6 --iterations 68``, the integrator alone
+     - 25.6 min
+     - 102 min
+     - 2,238 instances
 
-The longest run is an nbr run, 14.1 min at 68 and 43.3 min at 210 iterations per period, so no single
-run exceeds 45 minutes below about 219 iterations per period. The benches fit the 60 minutes of CI on
-8 cores up to about 131 iterations per period, so at the 210 of a comparator bank they do not. On 2
-cores they fit only up to about 32 iterations per period. These times cover the benches alone, not the
-builds, extractions and other checks of CI. In this step the whole of ``.ci/run`` took 7 minutes on 8 cores
-in a clean clone, of which the gm/ID tables took about 4.
+The block therefore needs about 600 simulated instances, or fewer iterations per period than a
+comparator bank takes at Ts/40, and is listed on the pending list as ``nisqal:budget:block_instances``
+until ``qdsm`` is measured. OTA1 holds 28 MOSFET instances after merging, inside the plan's 40 per OTA.
 
 What changes the projection
 ---------------------------
@@ -276,18 +297,12 @@ What changes the projection
    * - change
      - effect
    * - a clocked comparator bank sets the time step
-     - about 210 iterations per period, 3.3 times the cost of the first column
+     - about 210 iterations per period, 3.1 times the 68 of the integrator bench
    * - a smaller largest step in a bench
      - iterations per period as in the time-step table, 148 at 200 ps and 361 at 50 ps
-   * - more MOSFETs than 1,000
+   * - more instances
      - cost in proportion
    * - a busier machine
-     - up to 8.6 us per instance per iteration was seen on the small schematic bench
-   * - parasitics of the whole layout
-     - more equations per MOSFET than OTA1 alone, which the extracted figure includes only for OTA1
-
-The device budget of the architecture allows 110 MOSFETs for the six OTAs, and the extracted OTA1 alone
-holds 758. Counted from the extracted netlist, as the budget requires, two OTA1s already exceed the whole
-block's 1,000 MOSFETs, and the cost of every bench grows in proportion. Wider fingers, a merged extracted
-netlist or a lighter stage-1 load must bring the count back before ``qdsm`` is assembled. The item is
-open on the pending list as ``nisqal:budget:ota1_mosfets``.
+     - up to 8.7 us per instance per iteration was seen on the unmerged netlist beside two other runs
+   * - kit cells
+     - no merging, so every MOSFET of a kit cell is an instance

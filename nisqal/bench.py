@@ -112,7 +112,8 @@ def _replica(name, device, nodes):
         lines.append(f"e{name}_{terminal} {node} 0 {nodes[terminal]} 0 1")
         pins.append(node)
     pins.append(nodes["b"])
-    lines.append(f"x{name} {' '.join(pins)} {device.model} w={device.w:g} l={device.l:g} m={device.units}")
+    lines.append(f"x{name} {' '.join(pins)} {device.model} w={device.w:g} l={device.l:g} "
+                 f"m={device.units} mult={device.units}")
     return lines
 
 

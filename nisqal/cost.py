@@ -188,7 +188,8 @@ def multiplier(words, name):
     value = 1.0
     for word in words:
         key, _, text = word.partition("=")
-        if key in ("m", "mult"):
+        # mult and mf only scale the kit's mismatch, so m alone multiplies
+        if key == "m":
             try:
                 value *= spice_number(text)
             except CostError:
@@ -252,7 +253,7 @@ def subckt_ports(path):
     return read_circuit(path)["ports"]
 
 
-def run_deck(deck, netlist, periods, max_step=None):
+def run_deck(deck, netlist, periods, max_step=None, klu=False):
     """The bench deck with the given netlist and periods, ready to run from any folder."""
     deck = Path(deck).resolve()
     lines = deck.read_text().splitlines()
@@ -269,7 +270,10 @@ def run_deck(deck, netlist, periods, max_step=None):
         words = lines[tran].split()
         words += ["0"] * max(0, 4 - len(words))
         lines[tran] = " ".join(words[:4] + [max_step])
-    lines.insert(one_line(lines, r"\.control$", ".control") + 1, "echo num_threads $num_threads")
+    control = one_line(lines, r"\.control$", ".control")
+    lines.insert(control + 1, "echo num_threads $num_threads")
+    if klu:
+        lines.insert(control, ".options klu")
     return "\n".join(lines) + "\n"
 
 
@@ -431,13 +435,13 @@ def figures(short, long, library, load, count, load_count):
     }
 
 
-def measure(deck, netlist, periods, out, repeat=3, jobs=1, max_step=None):
+def measure(deck, netlist, periods, out, repeat=3, jobs=1, max_step=None, klu=False):
     if len(set(periods)) != 2:
         raise CostError(f"two different period counts are needed, got {periods}")
     if not 1 <= jobs <= 2:
         raise CostError("at most two ngspice runs in parallel")
     out = Path(out)
-    bench = run_deck(deck, netlist, periods[0], max_step)
+    bench = run_deck(deck, netlist, periods[0], max_step, klu)
     count = count_mosfets(_write(out / "bench.sp", bench))
 
     # enough copies of the netlist's cells to load about a thousand MOSFETs
@@ -450,7 +454,7 @@ def measure(deck, netlist, periods, out, repeat=3, jobs=1, max_step=None):
     load_count = count_mosfets(_write(out / "load.sp", loading))
 
     plan = [("library", 0, library_deck(deck)), ("load", 0, loading)]
-    plan += [("tran", n, run_deck(deck, netlist, n, max_step)) for n in periods]
+    plan += [("tran", n, run_deck(deck, netlist, n, max_step, klu)) for n in periods]
 
     tasks = [(kind, n, text, out / f"{kind}{n or ''}_{k}") for k in range(repeat) for kind, n, text in plan]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -527,15 +531,17 @@ def main(argv=None):
     parser.add_argument("--repeat", type=int, default=3)
     parser.add_argument("--jobs", type=int, default=1)
     parser.add_argument("--max-step", help="largest transient step, in place of the bench's")
+    parser.add_argument("--klu", action="store_true", help="solve with KLU (.options klu)")
     parser.add_argument("--out", help="folder for the runs (default build/cost/FOLDER_NETLIST)")
     args = parser.parse_args(argv)
 
     netlist = Path(args.netlist)
-    name = f"{netlist.parent.name}_{netlist.stem}" + (f"_{args.max_step}" if args.max_step else "")
+    name = (f"{netlist.parent.name}_{netlist.stem}" + (f"_{args.max_step}" if args.max_step else "")
+            + ("_klu" if args.klu else ""))
     out = args.out or Path("build/cost") / name
     try:
         count, short, long, fastest, slowest = measure(args.deck, args.netlist, args.periods, out,
-                                                       args.repeat, args.jobs, args.max_step)
+                                                       args.repeat, args.jobs, args.max_step, args.klu)
     except CostError as error:
         print(f"cost: {error}", file=sys.stderr)
         return 1

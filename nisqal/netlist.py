@@ -7,11 +7,13 @@ def _number(value):
     return f"{value:.6g}"
 
 
+# The kit scales mismatch by its own multiplier, which m does not set: mult for a MOSFET, and
+# for a MIM capacitor mult in the combined library and mf in the per-device model files.
 def device_lines(device):
     if isinstance(device, Mos):
         t = device.terminals
         return [f"XM{device.name} {t['d']} {t['g']} {t['s']} {t['b']} {device.model} "
-                f"w={_number(device.w)} l={_number(device.l)} m={device.units}"]
+                f"w={_number(device.w)} l={_number(device.l)} m={device.units} mult={device.units}"]
     if isinstance(device, Resistor):
         # series segments get inner nets named after the device
         nets = [device.p] + [f"{device.name}_{k}" for k in range(1, device.units)] + [device.n]
@@ -20,7 +22,7 @@ def device_lines(device):
                 for k in range(device.units)]
     if isinstance(device, Capacitor):
         return [f"XC{device.name} {device.top} {device.bottom} {device.model} "
-                f"w={_number(device.w)} l={_number(device.l)} m=1"]
+                f"w={_number(device.w)} l={_number(device.l)} m=1 mult=1 mf=1"]
     raise TypeError(f"no netlist form for {device!r}")
 
 

@@ -79,7 +79,7 @@ def test_headroom_deck_replicates_every_checked_device(ota1):
     for short, (name, _) in bench.HEADROOM_DEVICES.items():
         device = cell.device(name)
         assert f"xrep_{short} " in deck
-        assert re.search(rf"^xrep_{short} .* {device.model} w={device.w:g} l={device.l:g} m={device.units}$", deck, re.M)
+        assert re.search(rf"^xrep_{short} .* {device.model} w={device.w:g} l={device.l:g} m={device.units} mult={device.units}$", deck, re.M)
     assert "pwl(0 0 100n 0 1.1u 0.3 3.1u -0.3)" in deck and "tran 10n 3.1u" in deck
 
 

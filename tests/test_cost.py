@@ -99,6 +99,14 @@ def test_count_through_hierarchy():
     assert count.models == {"sky130_fd_pr__nfet_01v8": 13, "sky130_fd_pr__pfet_01v8": 4}
 
 
+def test_kit_mismatch_multiplier_does_not_count(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\nxq a b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 m=8 mult=8\n"
+                    "xc a vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=4 mult=4 mf=4\n.end\n")
+    count = cost.count_mosfets(deck)
+    assert (count.devices, count.instances) == (8, 1)
+
+
 @pytest.mark.parametrize("line, message", [
     ("xq a b vss vss nokit_nfet w=1 l=1", "neither defined nor a kit device"),
     ("xq a b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m={2*n}", "can't count"),
@@ -120,8 +128,11 @@ def test_run_deck():
     assert "tran 100p $&tstop 0 50p" in lines
     assert lines[lines.index(".control") + 1] == "echo num_threads $num_threads"
     assert f".include {(CASES / 'cost_ota1_ports.spice').resolve()}" in lines
+    assert ".options klu" not in lines
     with pytest.raises(cost.CostError, match="ports"):
         cost.run_deck(BENCH, CASES / "cost_ota1_renamed.spice", 96)
+    lines = cost.run_deck(BENCH, CASES / "cost_ota1_ports.spice", 96, klu=True).splitlines()
+    assert lines[lines.index(".control") - 1] == ".options klu"
 
 
 def test_load_deck_repeats_the_cell():
