@@ -153,7 +153,7 @@ build the parts they test.
      - The kit scales mismatch by its own multiplier, which ``M=`` does not set, so a merged device draws one finger's mismatch for the whole device.
      - serious
      - The own extraction and the netlister write ``mult`` beside the multiplier of every MOSFET, and ``mult`` and ``mf`` beside that of every MIM capacitor. The case as raised names ``mf`` for MIM capacitors, which holds for the kit's per-device model files. The combined library that every bench loads reads ``mult``, and ignores ``mf`` without a warning.
-     - ``tests/test_mismatch.py`` over 200 fixed-seed draws: merged over split sigma 1.126 for an eight-finger nfet and 0.894 for four MIM units, against 3.105 and 1.890 with ``M=`` alone. The split MIM sigma is checked against the library's coefficient by hand. C1's own area rule comes with ``frontend``.
+     - ``tests/test_mismatch.py`` over 200 fixed-seed draws: merged over split sigma 1.106 for an eight-finger nfet and 0.963 for four MIM units, against 2.768 and 1.970 with ``M=`` alone. The split MIM sigma is checked against the library's coefficient by hand. C1's own area rule comes with ``frontend``.
    * - V6
      - At 210 iterations per period, 4.9 us per instance and 1,300 instances the whole-modulator runs need 7.6 core-hours, about 70 minutes of CI on 8 cores. Kit flip-flops do not merge.
      - serious

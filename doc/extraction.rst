@@ -132,6 +132,11 @@ its figure is the drain current. The MIM capacitor has four units of 5 um by 5 u
 its figure is the capacitance at 1 MHz. The test requires the sigma of the merged form over that of
 the split form to lie between 0.8 and 1.25.
 
+The seed is set by ``.options seed=1`` in the deck. ngspice 45 on this machine seeded its generator
+afresh in every run when the seed was set only in ``.spiceinit``, by ``set rndseed`` or by ``option
+seed``, so two runs of one deck drew different devices. A first CI run of this test drew that way and
+read 0.774 for the MIM capacitor.
+
 .. list-table::
    :header-rows: 1
 
@@ -142,17 +147,17 @@ the split form to lie between 0.8 and 1.25.
      - merged over split
      - ``M=`` alone over split
    * - nfet, eight fingers
-     - 1.628 %
-     - 4.492 %
-     - 1.447 %
-     - 1.126
-     - 3.105
+     - 1.751 %
+     - 4.380 %
+     - 1.583 %
+     - 1.106
+     - 2.768
    * - MIM, four units
-     - 0.042 %
-     - 0.089 %
-     - 0.047 %
-     - 0.894
-     - 1.890
+     - 0.044 %
+     - 0.090 %
+     - 0.046 %
+     - 0.963
+     - 1.970
 
 Without the multiplier the merged nfet reads close to sqrt(8) times the split sigma, and the MIM
 close to twice, as one finger's mismatch over the whole device predicts. The MIM sigma of one 25 um2

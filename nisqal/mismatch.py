@@ -43,11 +43,13 @@ DEVICES = {
 OWN = {"nfet": "mult={units}", "mim": "mult={units} mf={units}"}
 
 
-def deck(device, draws=DRAWS):
+def deck(device, draws=DRAWS, seed=SEED):
     """Three groups of DRAWS devices: merged with the kit's multiplier, merged with M= alone, and split."""
     lines = [
         f"merged and split {device.name} mismatch, {draws} draws",
         f".lib {kit_path('sky130') / 'libs.tech' / 'combined' / 'sky130.lib.spice'} tt_mm",
+        # ngspice seeds from the clock unless the deck itself sets the seed; .spiceinit is not enough
+        f".options seed={seed}",
         "vgate g 0 0.7",
         "vdrive d 0 dc 0.9 ac 1",
     ]
@@ -68,9 +70,9 @@ def deck(device, draws=DRAWS):
     return "\n".join(lines) + "\n"
 
 
-def run(text, run_dir, seed=SEED, timeout=NGSPICE_TIMEOUT):
+def run(text, run_dir, timeout=NGSPICE_TIMEOUT):
     try:
-        return spice.run(text, run_dir, timeout, f"set rndseed={seed}\n")
+        return spice.run(text, run_dir, timeout)
     except spice.SpiceError as error:
         raise MismatchError(str(error)) from None
 
@@ -106,7 +108,7 @@ def within(ratio):
 
 def measure(kind, run_dir, draws=DRAWS, seed=SEED):
     device = DEVICES[kind]
-    found = values(run(deck(device, draws), run_dir, seed), draws)
+    found = values(run(deck(device, draws, seed), run_dir), draws)
     sigmas = {group: relative_sigma(found[group]) for group in GROUPS}
     return {
         "merged": sigmas["merged"],

@@ -9,12 +9,12 @@ class SpiceError(Exception):
     pass
 
 
-def run(text, run_dir, timeout, init=""):
+def run(text, run_dir, timeout):
     """Runs a deck with one ngspice thread in its own folder and returns the log."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     (run_dir / "deck.sp").write_text(text)
-    (run_dir / ".spiceinit").write_text(SPICEINIT + init)
+    (run_dir / ".spiceinit").write_text(SPICEINIT)
     log = run_dir / "ngspice.log"
     try:
         with open(log, "w") as output:

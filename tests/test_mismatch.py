@@ -60,7 +60,8 @@ def test_bad_output_fails(change, message):
 
 
 def test_deck_writes_the_kit_multiplier():
-    text = mismatch.deck(mismatch.DEVICES["mim"], 2)
+    text = mismatch.deck(mismatch.DEVICES["mim"], 2, seed=7)
+    assert ".options seed=7" in text.splitlines()
     assert "xmerged1 merged1 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=4 mult=4 mf=4" in text
     assert "xbare1 bare1 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=4\n" in text
     assert text.count("xsplit1_") == 4
