@@ -8,7 +8,7 @@ from nisqal import spice
 from nisqal.modes import kit_path
 
 NGSPICE_TIMEOUT = 1800
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan|inf"
+NUMBER = rf"{spice.NUMBER}|nan|inf"
 FIGURE_LINE = re.compile(rf"(?P<name>[a-z_][a-z0-9_]*)\s*=\s*(?P<value>{NUMBER})(\s.*)?", re.IGNORECASE)
 
 # largest difference allowed between the two netlists, absolute or relative

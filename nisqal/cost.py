@@ -11,12 +11,13 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from nisqal import spice
+
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 NGSPICE_TIMEOUT = 3600
 MOSFET = re.compile(r"sky130_fd_pr__(special_)?[np]fet_\w+$")
 KIT_DEVICE = re.compile(r"sky130_fd_(pr|sc)_\w+$")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = spice.NUMBER
 
 # The CPU time of a one-thread run can't exceed its wall time. OpenMP threads that ngspice
 # starts by default (two) spin while they wait, so they show up as CPU time above wall time.
@@ -126,24 +127,17 @@ def check_swing(counters, name="run"):
 
 
 def spice_number(text):
-    match = re.fullmatch(rf"({NUMBER})(meg|[tgkmunpf])?[a-z]*", text.lower())
-    if not match:
-        raise CostError(f"{text!r} is not a number")
-    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+    try:
+        return spice.number(text)
+    except ValueError as error:
+        raise CostError(str(error)) from None
 
 
 def logical_lines(path):
-    lines = []
-    for raw in Path(path).read_text().splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        line = re.split(r"\s[$;]|^[$;]", line)[0].strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        elif line:
-            lines.append(line)
-    return lines
+    try:
+        return spice.logical_lines(Path(path).read_text())
+    except ValueError as error:
+        raise CostError(f"{path}: {error}") from None
 
 
 def read_circuit(path, circuit=None, seen=None):

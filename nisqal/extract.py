@@ -5,15 +5,14 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from nisqal import spice
 from nisqal.layout import magic
 
 TCL = Path(__file__).with_name("extract.tcl")
 KIT_MOSFET = re.compile(r"sky130_fd_pr__(special_)?[np]fet_\w+$", re.IGNORECASE)
 KIT_MIM = re.compile(r"sky130_fd_pr__cap_mim_m\d_\d$", re.IGNORECASE)
 KIT_RESISTOR = re.compile(r"sky130_fd_pr__res_\w+$", re.IGNORECASE)
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 CAPACITANCE_SPREAD = 0.05
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class ExtractError(Exception):
@@ -32,25 +31,17 @@ class Summary:
 
 
 def value(text, cell, line):
-    match = re.fullmatch(rf"({NUMBER})(meg|[tgkmunpf])?", text.lower())
-    if not match:
-        raise ExtractError(f"{cell}: {text!r} is not a number in {line!r}")
-    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+    try:
+        return spice.number(text)
+    except ValueError as error:
+        raise ExtractError(f"{cell}: {error} in {line!r}") from None
 
 
 def logical_lines(text, cell="netlist"):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise ExtractError(f"{cell}: continuation line {line!r} with nothing to continue")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
+    try:
+        return spice.logical_lines(text)
+    except ValueError as error:
+        raise ExtractError(f"{cell}: {error}") from None
 
 
 def schematic_ports(schematic, cell):

@@ -13,7 +13,7 @@ SEED = 1
 LEAST_RATIO = 0.8
 GREATEST_RATIO = 1.25
 NGSPICE_TIMEOUT = 600
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NUMBER = spice.NUMBER
 VALUE_LINE = re.compile(rf"(?P<group>merged|bare|split)(?P<draw>\d+)\s*=\s*(?P<value>{NUMBER})")
 GROUPS = ("merged", "bare", "split")
 

@@ -1,12 +1,42 @@
 import os
+import re
 import subprocess
 from pathlib import Path
 
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
 class SpiceError(Exception):
     pass
+
+
+def number(text):
+    """A SPICE value with an optional scale suffix; anything after the suffix is refused."""
+    match = re.fullmatch(rf"({NUMBER})(meg|[tgkmunpf])?", text.lower())
+    if not match:
+        raise ValueError(f"{text!r} is not a number")
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+
+
+def logical_lines(text):
+    """Lines of a netlist with comments dropped and continuations joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        line = re.split(r"\s[$;]|^[$;]", line)[0].strip()
+        if not line:
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise ValueError(f"continuation line {line!r} with nothing to continue")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
 
 
 def run(text, run_dir, timeout):
