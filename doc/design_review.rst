@@ -43,7 +43,7 @@ First review
      - Without scaling, stage 3 must swing ±0.55 V per side, more than a folded cascode reaches at slow_hot.
      - serious
      - Stage 3 and its feed-forward and direct paths scaled by one half, ladder at ±0.5 V differential.
-     - The scaling is in ``loop.py`` (``STAGE3_SCALE``). The swing report is not yet run (step 2).
+     - The scaling is in ``loop.py`` (``STAGE3_SCALE``), and ``behave.simulate`` returns every stage output. Stage 3 peaks higher than the quantizer input (B1). The swing report against OTA3 comes with the state scaling of the own sets.
    * - R6
      - The retiming latch and driver sit outside the DLL, so the DAC edge moves by 4 % of Ts while a tap-based row passes.
      - serious
@@ -73,7 +73,7 @@ First review
      - Short records read 62 dB on an ideal loop whose true SNDR is 87 dB.
      - serious
      - A decimation filter of at least 100 dB before a coherent rectangular FFT.
-     - Not yet run (step 2).
+     - ``tests/test_spectrum.py::test_q2m_filter_rejects_100_db``, ``::test_nbr_filter_rejects_100_db`` and the SNDR tests on synthetic records. ``tests/test_short_form.py::test_short_form_spread_holds_the_long_record`` puts the 16,384-period figure of each mode inside the band of 200 short records (:doc:`loop`). The narrowband-real short form still reads a median 9 dB low (B3).
    * - R12
      - R1 at 40 um2 gives a 5 % chance that the worst of 8 samples falls below 40 dB of image rejection.
      - serious
@@ -116,7 +116,7 @@ Second review
      - In narrowband-real a 190 kHz tone takes 341 periods, so a 48-period step of the staircase covers 51 degrees. Started at time zero, the -4 dBFS step spans 321 to 11 degrees of phase and peaks at 0.40 of full scale, about -8 dBFS. Worked by hand, the case holds.
      - serious
      - Each amplitude of the narrowband-real stability test is held for at least one whole tone cycle after settling, in separate runs. Listed as ``nisqal:case:nbr_stability_steps``.
-     - Not yet run (steps 2 and 8).
+     - The verdict on the behavioural loop is built. ``tests/test_spectrum.py::test_hold_window_three_quarters_of_a_cycle``, ``::test_counter_judged_inside_the_window_only`` and ``::test_state_leaving_its_budget_names_the_period`` check the window and the verdict. ``tests/test_behave.py::test_held_tone_reaches_both_peaks_in_the_window`` shows the full amplitude both ways within 256 periods, and ``::test_maximum_stable_input_of_the_textbook_one_bit_loop`` reads -2 dBFS. The nbr bench is not built yet (step 8).
    * - S5
      - After an overload the effective quantizer gain falls and the loop can stay in a large oscillation after the input returns to -6 dBFS. Nothing detects or clears it. Reasoned only, since the loop model is not built.
      - serious
@@ -132,8 +132,8 @@ Review of the revision
 ----------------------
 
 The plan was revised after the first landing. Of the cases raised with the revision, V2 and V5 are
-worked here, and V6 is measured as far as OTA1 allows. V1, V3, V4 and V7 come with the steps that
-build the parts they test.
+worked here, V4 comes with the behavioural loop, and V6 is measured as far as OTA1 allows. V1, V3
+and V7 come with the steps that build the parts they test.
 
 .. list-table::
    :header-rows: 1
@@ -154,8 +154,119 @@ build the parts they test.
      - serious
      - The own extraction and the netlister write ``mult`` beside the multiplier of every MOSFET, and ``mult`` and ``mf`` beside that of every MIM capacitor. The case as raised names ``mf`` for MIM capacitors, which holds for the kit's per-device model files. The combined library that every bench loads reads ``mult``, and ignores ``mf`` without a warning.
      - ``tests/test_mismatch.py`` over 200 fixed-seed draws: merged over split sigma 1.106 for an eight-finger nfet and 0.963 for four MIM units, against 2.768 and 1.970 with ``M=`` alone. The split MIM sigma is checked against the library's coefficient by hand. C1's own area rule comes with ``frontend``.
+   * - V4
+     - Two behavioural loops 1e-4 apart in one coefficient part after about 700 periods, so a 3 dB comparison of a short ngspice record with one behavioural record fails at random.
+     - serious
+     - The short form is judged against the 0.5 to 99.5 percentile band of 200 behavioural records that differ only in their initial state, and 3 dB applies to long records only.
+     - ``behave.short_form_band`` (:doc:`loop`). ``tests/test_short_form.py::test_loops_apart_in_one_coefficient_fall_in_each_others_band`` puts each loop's median and at least 97 % of its records inside the other's band, and ``::test_figure_just_outside_the_band_is_refused`` refuses 0.01 dB past either edge. The band leaves about one record in a hundred outside by construction, so each comparison of one transistor-level record carries that chance of a false failure.
    * - V6
      - At 210 iterations per period, 4.9 us per instance and 1,300 instances the whole-modulator runs need 7.6 core-hours, about 70 minutes of CI on 8 cores. Kit flip-flops do not merge.
      - serious
      - A budget of 1,100 simulated instances after merging, kit cells counted from their netlists, own small latches and counters.
      - ``python -m nisqal.budget`` projects the plan from the cost measured on the merged OTA1 bench (:doc:`simulation_budget`). At the measured 7.1 us the plan needs 74.9 minutes of benches on 8 cores at 1,100 instances, and fits CI up to 602. Listed as ``nisqal:budget:block_instances`` until ``qdsm`` is measured. Each cell issue adds its instances and iterations.
+
+Found with the behavioural loop
+-------------------------------
+
+Building the behavioural loop and the spectrum figures raised the cases below. Each was run on the
+loop, and none eases a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - B1
+     - Stage 3 integrates its inputs, so its output carries the quantizer input plus the direct path, d2/4 of full scale times the code. On the published quadrature-2M set at nominal RC it peaks at 0.82 V differential at -4 dBFS while the quantizer input peaks at 0.53 V. Review R5 budgets about 0.58 V for stage 3.
+     - serious
+     - The state scaling of the next step takes stage 3's own output, not the quantizer input, as the swing to fit, or moves the direct path into stage 3 in a form that does not add to its output.
+     - ``behave.simulate`` returns every stage output. Not yet fixed (the state scaling of the own sets).
+   * - B2
+     - ``loop.stage_one`` loads OTA1 with the a3 path. In the loop as modelled, a3 is fed from the input and a DAC at stage 3, and OTA1 drives R2, Rcross1, the Re(a2) path and the Im(a2) cross path. The load used for OTA1's sizing is heavier than the real one.
+     - minor
+     - None needed for OTA1, whose sizing errs on the safe side. The R and C of every path are computed again with the own sets.
+     - Reasoned from the structure in :doc:`loop`.
+   * - B3
+     - A 225-tap filter, the longest that the 256-period start-up of the nbr short form allows, takes off 1 dB at 0.4 MHz and 11 dB at 0.8 MHz, so the steep 1-bit noise there leaks into the three in-band bins through the rectangular window. The short form reads a median 9 dB below the 16,384-period record.
+     - moderate
+     - None in the filter, because a sharper transition needs a longer start-up. The behavioural band is computed on the same record, filter and window as the transistor-level figure, so the comparison stays fair, and the bias errs on the safe side of the SNDR row.
+     - ``tests/test_short_form.py::test_short_form_spread_holds_the_long_record`` (107.0 dB inside 90.1 to 113.2 dB).
+   * - B4
+     - With Q 90 degrees behind I, a tone switched on at I's zero crossing starts Q at its peak, a full-amplitude step. On the published quadrature-2M set at -4 dBFS the stages then peak at 0.71, 1.21 and 1.42 V against 0.24, 0.33 and 0.79 V from each path's zero crossing, and the maximum stable input of one draw reads -3 dBFS against -1 dBFS. The 1-bit stand-in fires Q's counter at -2 dBFS.
+     - serious
+     - Each path of a stability run starts at its own zero crossing, Q at the one nearest to I's start and the earlier of two equally near. This is the start that C6 below gives. The first proposal, which it replaced, is the one that C1 to C8 answer.
+     - ``tests/test_behave.py::test_a_path_started_at_its_peak_is_a_step``, ``::test_tone_starts_each_path_at_its_own_zero_crossing`` and ``::test_complex_stability_window_holds_both_paths``.
+   * - B5
+     - On the block's complex structure the published quadrature-2M set has an out-of-band gain of 3.73 at nominal RC, above the 3.5 that 3 bits hold, and its largest pole is 1.20 at RC 0.76 and 1.81 at RC 0.59. The architecture's 0.53 and 3.2 hold for the real prototype.
+     - serious
+     - The own 3-bit set of the next step is judged on the complex loop by ``loop.ntf_response`` and ``loop.ntf_poles``.
+     - ``python -m nisqal.behave`` runs the published set at nominal RC, where it holds -6 dBFS. Listed as ``nisqal:case:q2m_robust_set`` with S1.
+   * - B6
+     - The image-rejection run holds three tones at -12 dBFS each. Started in phase they add to 3 A, a peak of -2.5 dBFS, and the published quadrature-2M set diverges on it at nominal RC.
+     - moderate
+     - ``behave.image_tones`` starts tone k of N at the Newman phase pi k^2 / N, which brings the peak to -3.6 dBFS, and the published set then holds. The irr bench takes the same phases.
+     - ``tests/test_behave.py::test_three_tones_in_phase_overload_the_published_set``.
+
+Review of the stability start
+-----------------------------
+
+The first fix proposed for B4 started each path at its rising zero crossing, lengthened the
+quadrature-2M hold by a quarter cycle and drove narrowband-real in phase. One reviewer, who saw the
+plan, its reviews and the behavioural loop, ran the change on the stand-in loops over 200 draws
+each (initial states within ±1 mV, seed 1) and raised C1 to C8. The shares below are the
+reviewer's. The start of Q at its nearest zero crossing (C6) replaced the proposal, and the other
+fixes come with the parts they name.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - With Q switched on at its peak and the stages clipped at 1.5 times their settled -4 dBFS peaks, quadrature-2M leaves a budget of 1.3 times those peaks at -6 dBFS in 98 % of draws at RC 1.0 and all at RC 1.3. Narrowband-real at 90 degrees is unstable at -5 and -4 dBFS in 53 % and 82 %.
+     - serious
+     - Each path starts at its own zero crossing, as B4.
+     - ``tests/test_behave.py::test_a_path_started_at_its_peak_is_a_step``. The clipped, budgeted case is not yet a test. It comes with the swing budgets of the own sets.
+   * - C2
+     - A hold of three quarters of a cycle from zero crossings reads the maximum stable input about 1 dB above a 2,048-period hold. Narrowband-real in phase is unstable at -3 dBFS in 1 % of draws short and 47 % long, quadrature-2M at -2 dBFS in 0 % and 30 %.
+     - serious
+     - The acceptance rule of the own sets and the RC drift study take the maximum stable input from long behavioural holds, the highest amplitude with at most 1 % of 200 draws unstable.
+     - Not yet run. Comes with the acceptance rule and ``nisqal study``.
+   * - C3
+     - Just above the maximum stable input one verdict is a coin toss. Quadrature-2M at -1 dBFS is unstable in 61 % of draws, so one transistor-level verdict disagrees with the behavioural one in 35 to 48 % of CI runs there.
+     - moderate
+     - Transistor-level and behavioural verdicts are compared only where the behavioural share of unstable draws is at most 1 % or at least 99 %.
+     - Not yet run. Comes with the stability benches.
+   * - C4
+     - From zero crossings the 0 dBFS hold overloads in only 84 to 95 % of clipped draws, and with clipping the loop recovered without the integrator clear in all 200 draws, so the recovery row cannot see a broken clear.
+     - serious
+     - The recovery row also fails when no counter fired and no clear ran during the overload, and the overload part is driven hard enough to overload every draw (+2 dBFS did in 200 of 200). A planted fault with the clear disabled, kept as a listed miss if the design masks it.
+     - Not yet run. Comes with the recovery study and the stability benches.
+   * - C5
+     - Driven in phase, the two narrowband-real paths make identical codes, so a counter shared by both paths (V3) cannot be seen. At 45, 90 and 135 degrees the shared run at -4 dBFS reaches 19, 14 and 20.
+     - moderate
+     - The narrowband-real stability runs drive Q 135 degrees behind I. Q then starts 43 periods before I, inside the settling, and the window stays at 321 periods.
+     - ``tests/test_behave.py::test_held_tone_reaches_both_peaks_in_the_window`` runs that drive. The shared-counter case comes with the V3 test.
+   * - C6
+     - The proposed quarter-cycle extension adds 576 periods to the record plan, 74.9 to 77.4 minutes of benches on 8 cores at 7.1 us per instance.
+     - moderate
+     - Q starts at its falling zero crossing a quarter cycle before I, so both paths pass both peaks in periods 32 to 160 and the plan keeps its periods.
+     - ``tests/test_behave.py::test_complex_stability_window_holds_both_paths`` and ``::test_path_starts_take_the_nearest_zero_crossing``.
+   * - C7
+     - The hold window is inclusive, so a stability run is 161, 321, 417 or 577 periods, while ``budget.PLAN`` counts 160, 320, 416 and 576.
+     - minor
+     - ``budget.PLAN`` counts the last period when the stability benches are written.
+     - Not yet changed. Comes with the stability benches.
+   * - C8
+     - The first wording of B4 and of :doc:`loop` said that the tone from zero crossings holds at -2 dBFS. That was one draw. At 90 degrees it fires in 36 % of draws, and in a long hold in 99 %.
+     - minor
+     - The pages name single runs as draws and quote shares where they were run.
+     - This page and :doc:`loop`.

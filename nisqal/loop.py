@@ -1,6 +1,8 @@
 import math
 from dataclasses import dataclass
 
+import numpy as np
+
 from nisqal import grid
 
 BOLTZMANN = 1.380649e-23
@@ -116,6 +118,39 @@ def stage_one(mode, r1):
     return StageOne(mode.name, r1, c1, r2, c2, r_cross1, r_ff, r_ff_cross, c3, load, c1 + WIRING_F)
 
 
+def _pulse_halves(a, b, delay):
+    """Transition over one period and the state moved by a unit drive held before and after the DAC edge."""
+    from scipy.linalg import expm
+
+    order = a.shape[0]
+
+    def input_over(start, stop):
+        # exact integral of exp(a (1 - t)) b over [start, stop] from the augmented exponential
+        augmented = np.zeros((order + 1, order + 1), dtype=a.dtype)
+        augmented[:order, :order] = a
+        augmented[:order, order] = b
+        span = expm(augmented * (stop - start))[:order, order]
+        return expm(a * (1 - stop)) @ span
+
+    return expm(a), input_over(0.0, delay), input_over(delay, 1.0)
+
+
+def _closed_loop(a, b, c, direct, delay):
+    """Closed loop in [x, previous code], linearised with v = y + e, and its drive and output for e."""
+    order = a.shape[0]
+    transition, early, late = _pulse_halves(a, b, delay)
+
+    # the quantizer adds e and the loop filter sees -v
+    closed = np.zeros((order + 1, order + 1), dtype=a.dtype)
+    closed[:order, :order] = transition - np.outer(late, c)
+    closed[:order, order] = -early + late * direct
+    closed[order, :order] = c
+    closed[order, order] = -direct
+    drive = np.concatenate([-late, [1.0]])
+    output = np.concatenate([c, [-direct]])
+    return closed, drive, output
+
+
 def real_ntf(coefficients, direct, rc_factor=1.0, delay=0.5, points=2048):
     """NTF poles and out-of-band gain of the real prototype with its NRZ DAC delayed by `delay` periods.
 
@@ -124,40 +159,127 @@ def real_ntf(coefficients, direct, rc_factor=1.0, delay=0.5, points=2048):
     path from the DAC straight to the quantizer, and each integrator's gain scales with
     1/rc_factor. The loop is discretised exactly over the two halves of the period.
     """
-    import numpy as np
-    from scipy.linalg import expm
-
     order = len(coefficients)
     a = np.diag(np.full(order - 1, 1.0 / rc_factor), -1)
     b = np.zeros(order)
     b[0] = 1.0 / rc_factor
     c = np.asarray(coefficients, dtype=float)
-
-    def input_over(start, stop):
-        # exact integral of exp(a (1 - t)) b over [start, stop] from the augmented exponential
-        augmented = np.zeros((order + 1, order + 1))
-        augmented[:order, :order] = a
-        augmented[:order, order] = b
-        span = expm(augmented * (stop - start))[:order, order]
-        return expm(a * (1 - stop)) @ span
-
-    transition = expm(a)
-    early = input_over(0.0, delay)
-    late = input_over(delay, 1.0)
-
-    # state [x, previous code]; the quantizer adds e and the loop filter sees -v
-    closed = np.zeros((order + 1, order + 1))
-    closed[:order, :order] = transition - np.outer(late, c)
-    closed[:order, order] = -early + late * direct
-    closed[order, :order] = c
-    closed[order, order] = -direct
+    closed, drive, output = _closed_loop(a, b, c, direct, delay)
     poles = np.linalg.eigvals(closed)
 
-    drive = np.concatenate([-late, [1.0]])
-    output = np.concatenate([c, [-direct]])
     gain = 0.0
     for w in np.linspace(0, np.pi, points):
         z = np.exp(1j * w)
         response = output @ np.linalg.solve(z * np.eye(order + 1) - closed, drive) + 1.0
         gain = max(gain, abs(response))
     return poles, gain
+
+
+def _feed_forward(coefficients, rc_factor):
+    """The block's loop in state-space form, states the three stage outputs of one complex path.
+
+    Stage 1 is a resonator at j kc1 fed with e = u - v, stage 2 a resonator at j kc2 fed
+    from stage 1, and stage 3 integrates a1 times stage 2, a2 times stage 1 and a3 times e.
+    With kc1 = kc2 = 0 this is the prototype of `real_ntf`.
+    """
+    k = coefficients
+    a = np.array([[1j * k.kc1, 0, 0], [1, 1j * k.kc2, 0], [k.a2, k.a1, 0]], dtype=complex) / rc_factor
+    b = np.array([1, 0, k.a3], dtype=complex) / rc_factor
+    c = np.array([0, 0, 1], dtype=complex)
+    return a, b, c
+
+
+def ntf_response(coefficients, frequencies, rc_factor=1.0, delay=0.5):
+    """Complex NTF at frequencies given as fractions of fs, with the direct path d2/2."""
+    a, b, c = _feed_forward(coefficients, rc_factor)
+    closed, drive, output = _closed_loop(a, b, c, coefficients.d2 / 2, delay)
+    identity = np.eye(closed.shape[0])
+    return np.array([output @ np.linalg.solve(np.exp(2j * np.pi * f) * identity - closed, drive) + 1.0
+                     for f in np.atleast_1d(frequencies)])
+
+
+def stf_response(coefficients, frequencies, rc_factor=1.0, delay=0.5, weights=(1.0, 1.0)):
+    """Complex STF at frequencies given as fractions of fs.
+
+    The input reaches stage 1 through R1 and stage 3 through the a3 path, and weights
+    scales each of the two, as a mismatch of R1 or of the a3 resistor would. In steady
+    state the sampled filter output is c (j w - A)^-1 b u, and the loop shapes it by the NTF.
+    """
+    a, b, c = _feed_forward(coefficients, rc_factor)
+    drive = b * np.array([weights[0], 1.0, weights[1]])
+    identity = np.eye(a.shape[0])
+    frequencies = np.atleast_1d(frequencies)
+    filtered = np.array([c @ np.linalg.solve(2j * np.pi * f * identity - a, drive) for f in frequencies])
+    return filtered * ntf_response(coefficients, frequencies, rc_factor, delay)
+
+
+def ntf_poles(coefficients, rc_factor=1.0, delay=0.5):
+    a, b, c = _feed_forward(coefficients, rc_factor)
+    return np.linalg.eigvals(_closed_loop(a, b, c, coefficients.d2 / 2, delay)[0])
+
+
+def butterworth_ntf(order, oob_gain):
+    """Poles of a high-pass Butterworth NTF with its zeros at DC and the given out-of-band gain."""
+    from scipy import signal
+
+    def gain(cutoff):
+        _, poles, _ = signal.butter(order, cutoff, "high", output="zpk")
+        return abs((-2.0) ** order / np.prod(-1.0 - poles)), poles
+
+    low, high = 1e-4, 0.999
+    if not gain(low)[0] < oob_gain < gain(high)[0]:
+        raise ValueError(f"no order-{order} Butterworth NTF has an out-of-band gain of {oob_gain}")
+    for _ in range(80):
+        middle = (low + high) / 2
+        if gain(middle)[0] < oob_gain:
+            low = middle
+        else:
+            high = middle
+    return gain(high)[1]
+
+
+def ct_coefficients(poles, delay=0.5, zeros=None, samples=40):
+    """a1, a2, a3 and the direct weight of the real loop whose NTF has these poles.
+
+    The target loop filter L = 1/NTF - 1 is matched sample by sample to the pulse
+    responses of the three feed-forward paths and the direct path, which span every
+    third-order NTF with zeros at DC and the half-period NRZ DAC.
+    """
+    from scipy import signal
+
+    from nisqal.modes import Coefficients
+
+    poles = np.asarray(poles)
+    zeros = np.ones(len(poles)) if zeros is None else np.asarray(zeros)
+    numerator = np.real(np.poly(zeros))
+    denominator = np.real(np.poly(poles))
+    impulse = np.zeros(samples)
+    impulse[0] = 1.0
+    target = signal.lfilter(denominator - numerator, numerator, impulse)
+
+    basis = []
+    for unit in ((1, 0, 0, 0), (0, 1, 0, 0), (0, 0, 1, 0), (0, 0, 0, 1)):
+        trial = Coefficients(a1=unit[0], a2=complex(unit[1]), a3=unit[2], d1=0.0, d2=2.0 * unit[3],
+                             kc1=0.0, kc2=0.0)
+        basis.append(_pulse_response(trial, delay, samples))
+    solution, residual, _, _ = np.linalg.lstsq(np.array(basis).T, target, rcond=None)
+    if np.max(np.abs(np.array(basis).T @ solution - target)) > 1e-6 * np.max(np.abs(target)):
+        raise ValueError("the poles are not reachable with this loop and DAC delay")
+    a1, a2, a3, direct = solution
+    return Coefficients(a1=float(a1), a2=complex(a2), a3=float(a3), d1=0.0, d2=2.0 * float(direct),
+                        kc1=0.0, kc2=0.0)
+
+
+def _pulse_response(coefficients, delay, samples):
+    """Loop filter L sampled after one unit DAC level in period 0, so that y = -L v."""
+    a, b, c = _feed_forward(coefficients, 1.0)
+    transition, early, late = _pulse_halves(a, b, delay)
+    direct = coefficients.d2 / 2
+    response = np.zeros(samples)
+    state = -late
+    response[1] = -np.real(c @ state) + direct
+    state = transition @ state - early
+    for n in range(2, samples):
+        response[n] = -np.real(c @ state)
+        state = transition @ state
+    return response

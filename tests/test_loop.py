@@ -75,3 +75,17 @@ def test_published_set_at_rc_extremes():
     assert largest[0.59] == pytest.approx(1.62, abs=0.01)
     assert largest[1.0] < 0.9
     assert loop.real_ntf(PUBLISHED, 0.862, 1.5)[1] > 3.5
+
+
+def test_stf_is_unity_in_band_and_the_weights_split_it(all_modes):
+    k = all_modes["quadrature-2M"].coefficients
+    assert abs(loop.stf_response(k, 1e6 / 128e6)[0]) == pytest.approx(1.0, abs=1e-3)
+    # the two input paths add up to the whole STF
+    whole = loop.stf_response(k, [0.01, -0.02, 0.2])
+    parts = (loop.stf_response(k, [0.01, -0.02, 0.2], weights=(1.0, 0.0))
+             + loop.stf_response(k, [0.01, -0.02, 0.2], weights=(0.0, 1.0)))
+    assert parts == pytest.approx(whole)
+    # the a3 path alone feeds stage 3 only, which integrates it: a3 / (j w) times the NTF
+    f = 0.2
+    alone = loop.stf_response(k, f, weights=(0.0, 1.0))[0]
+    assert alone == pytest.approx(k.a3 / (2j * math.pi * f) * loop.ntf_response(k, f)[0], rel=1e-9)

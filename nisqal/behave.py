@@ -1,0 +1,592 @@
+import math
+from dataclasses import dataclass, replace
+
+import numpy as np
+from scipy.linalg import expm
+
+from nisqal import loop
+
+CELLS = 7
+STAGES = 3
+PATHS = 2
+
+# the cross inputs of the I path are inverted, so that both resonators sit at positive frequencies
+CROSS_SIGN = (-1.0, 1.0)
+
+
+@dataclass(frozen=True)
+class Stage:
+    capacitance: float
+    gain: float = math.inf
+    unity_gain_hz: float = math.inf
+    swing: float = math.inf
+    input_capacitance: float = 0.0
+
+
+@dataclass(frozen=True)
+class Path:
+    """Elements of one path, resistances in ohms and DAC units per cell.
+
+    r_ff1 feeds the input to stage 3, r_ff2 stage 1 to stage 3, r_ff_cross the other
+    path's stage 1 to stage 3 (the imaginary part of a2). dac1 and dac3 are the unit
+    currents of the cells into stages 1 and 3, direct the unit voltages of the direct
+    path at the quantizer, thresholds the comparator thresholds in volts.
+    """
+    stages: tuple
+    r1: float
+    r2: float
+    r3: float
+    r_ff1: float
+    r_ff2: float
+    r_cross1: float
+    r_cross2: float
+    r_ff_cross: float
+    dac1: tuple
+    dac3: tuple
+    direct: tuple
+    thresholds: tuple
+
+
+@dataclass(frozen=True)
+class Loop:
+    fs_hz: float
+    paths: tuple
+    bits: int
+    delay: float = 0.5
+    ff_cross_sign: float = 1.0
+    clear_ohms: float = math.inf
+    switch_off_ohms: float = math.inf
+    run_length: int = 16
+    clear_length: int = 4
+    substeps: int = 1
+
+
+@dataclass
+class Run:
+    """One batch of records; arrays are indexed [record, period, path, ...]."""
+    codes: np.ndarray
+    quantizer_inputs: np.ndarray
+    states: np.ndarray
+    fired: np.ndarray
+    cleared: np.ndarray
+
+    @property
+    def levels(self):
+        return (2.0 * self.codes - CELLS) / CELLS
+
+    def complex_levels(self):
+        levels = self.levels
+        return levels[..., 0] + 1j * levels[..., 1]
+
+
+def design(coefficients, fs_hz, r1, bits, rc_factor=1.0, delay=0.5, stage=None, full_scale=loop.FULL_SCALE_V):
+    """Nominal elements of both paths for a coefficient set, every R C product scaled by rc_factor.
+
+    Each path is sized from R C = 1/(fs A) with the coefficient it carries, stages 2 and 3
+    impedance-scaled and stage 3 with its paths at half weight. The DAC currents follow
+    1/R, as a reference resistor of R1's type sets them, so the DAC paths scale with the
+    resistor paths, and the direct path, a DAC current into a resistor, does not move.
+    """
+    k = coefficients
+    if k.a2.real < 0 or k.a1 < 0 or k.a3 < 0:
+        raise ValueError("a1, a3 and the real part of a2 must not be negative")
+    half = loop.STAGE3_SCALE
+    c1 = 1.0 / (fs_hz * r1)
+    c2 = c1 / loop.IMPEDANCE_SCALE[2]
+    c3 = c1 / loop.IMPEDANCE_SCALE[3]
+
+    def resistor(coefficient, capacitance):
+        return math.inf if coefficient == 0 else rc_factor / (fs_hz * abs(coefficient) * capacitance)
+
+    template = stage or Stage(capacitance=0.0)
+    stages = tuple(replace(template, capacitance=c) for c in (c1, c2, c3))
+    unit1 = full_scale / r1 / CELLS / rc_factor
+    unit3 = half * k.a3 * fs_hz * c3 * full_scale / CELLS / rc_factor
+    direct = half * (k.d2 / 2) * full_scale / CELLS
+    levels = np.arange(1, CELLS + 1)
+    thresholds = tuple(half * full_scale * (2 * levels - CELLS - 1) / CELLS)
+    path = Path(
+        stages=stages,
+        r1=r1 * rc_factor,
+        r2=resistor(1.0, c2),
+        r3=resistor(half * k.a1, c3),
+        r_ff1=resistor(half * k.a3, c3),
+        r_ff2=resistor(half * k.a2.real, c3),
+        r_cross1=resistor(k.kc1, c1),
+        r_cross2=resistor(k.kc2, c2),
+        r_ff_cross=resistor(half * k.a2.imag, c3),
+        dac1=(unit1,) * CELLS,
+        dac3=(unit3,) * CELLS,
+        direct=(direct,) * CELLS,
+        thresholds=thresholds,
+    )
+    sign = -1.0 if k.a2.imag < 0 else 1.0
+    return Loop(fs_hz=fs_hz, paths=(path, path), bits=bits, delay=delay, ff_cross_sign=sign)
+
+
+def mismatched(base, rng, resistor=0.0, capacitor=0.0, dac=0.0):
+    """A copy of the loop with every element of each path drawn with its relative sigma."""
+    def scaled(value, sigma):
+        return value * (1.0 + sigma * rng.standard_normal())
+
+    paths = []
+    for path in base.paths:
+        stages = tuple(replace(s, capacitance=scaled(s.capacitance, capacitor)) for s in path.stages)
+        resistors = {name: scaled(getattr(path, name), resistor)
+                     for name in ("r1", "r2", "r3", "r_ff1", "r_ff2", "r_cross1", "r_cross2", "r_ff_cross")}
+        cells = {name: tuple(scaled(unit, dac) for unit in getattr(path, name)) for name in ("dac1", "dac3")}
+        paths.append(replace(path, stages=stages, **resistors, **cells))
+    return replace(base, paths=tuple(paths))
+
+
+class Counters:
+    """Overload counters, one per path, each restarted by its own path's code change.
+
+    A period counts when the path sits at an end code (0 or 7 with 3 bits; with 1 bit
+    every code is an end code) equal to its code of the period before. A counter that
+    reaches the run length fires. Counters held during a clear stay at zero.
+    """
+
+    def __init__(self, codes, bits, run_length):
+        self.last = np.array(codes, dtype=int)
+        self.bits = bits
+        self.run_length = run_length
+        self.run = np.zeros(self.last.shape, dtype=int)
+
+    def update(self, codes, held=None):
+        codes = np.asarray(codes, dtype=int)
+        if codes.shape != self.last.shape or np.any((codes < 0) | (codes > CELLS)):
+            raise ValueError(f"codes must be {self.last.shape} counts from 0 to {CELLS}")
+        end = (codes == 0) | (codes == CELLS)
+        self.run = np.where(end & (codes == self.last), self.run + 1, np.where(end, 1, 0))
+        if held is not None:
+            self.run[np.asarray(held)] = 0
+        self.last = codes
+        return self.run >= self.run_length
+
+    def restart(self, records):
+        self.run[np.asarray(records)] = 0
+
+
+class _Network:
+    """Node equations of both paths: M ds/dt = K s + B_current i + B_input u."""
+
+    def __init__(self, model, clearing):
+        self.model = model
+        self.index = {}
+        count = 0
+        for p, path in enumerate(model.paths):
+            for j, stage in enumerate(path.stages):
+                self.index[p, j, "x"] = count
+                count += 1
+                if math.isfinite(stage.unity_gain_hz):
+                    self.index[p, j, "n"] = count
+                    count += 1
+        self.size = count
+        mass = np.zeros((count, count))
+        state = np.zeros((count, count))
+        current = np.zeros((count, 2 * PATHS))
+        inputs = np.zeros((count, PATHS))
+
+        switch = 1.0 / model.switch_off_ohms + (1.0 / model.clear_ohms if clearing else 0.0)
+        for p, path in enumerate(model.paths):
+            other = 1 - p
+            cross = CROSS_SIGN[p]
+            sources = {
+                0: [("u", p, path.r1, 1.0), ("x", (other, 0), path.r_cross1, cross)],
+                1: [("x", (p, 0), path.r2, 1.0), ("x", (other, 1), path.r_cross2, cross)],
+                2: [("x", (p, 1), path.r3, 1.0), ("x", (p, 0), path.r_ff2, 1.0),
+                    ("x", (other, 0), path.r_ff_cross, cross * model.ff_cross_sign), ("u", p, path.r_ff1, 1.0)],
+            }
+            dac_column = {0: 2 * p, 2: 2 * p + 1}
+            for j, stage in enumerate(path.stages):
+                if not stage.capacitance > 0:
+                    raise ValueError(f"path {p} stage {j + 1}: capacitance must be positive")
+                x = self.index[p, j, "x"]
+                n = self.index.get((p, j, "n"))
+                # the equation row is the virtual-ground node, held in n's row when it is a state
+                row = x if n is None else n
+                total = 0.0
+                for kind, source, ohms, sign in sources[j]:
+                    if not ohms > 0:
+                        raise ValueError(f"path {p} stage {j + 1}: a resistance must be positive, not {ohms}")
+                    if math.isinf(ohms):
+                        continue
+                    conductance = 1.0 / ohms
+                    total += conductance
+                    if kind == "u":
+                        inputs[row, source] += sign * conductance
+                    else:
+                        state[row, self.index[source[0], source[1], "x"]] += sign * conductance
+                if j in dac_column:
+                    current[row, dac_column[j]] = -1.0
+                c = stage.capacitance
+                if n is None:
+                    # virtual ground n = x / gain, with no OTA pole
+                    inverse = 0.0 if math.isinf(stage.gain) else 1.0 / stage.gain
+                    mass[x, x] = c * (1.0 + inverse) + stage.input_capacitance * inverse
+                    state[x, x] -= total * inverse + switch * (1.0 + inverse)
+                else:
+                    unity = 2.0 * math.pi * stage.unity_gain_hz
+                    mass[x, x] = 1.0
+                    state[x, n] = unity
+                    state[x, x] = -unity / stage.gain
+                    mass[n, n] = c + stage.input_capacitance
+                    mass[n, x] = c
+                    state[n, n] -= total + switch
+                    state[n, x] -= switch
+
+        period = 1.0 / model.fs_hz
+        self.a = np.linalg.solve(mass, state) * period
+        self.b_current = np.linalg.solve(mass, current) * period
+        self.b_input = np.linalg.solve(mass, inputs) * period
+
+    def step(self, length):
+        """Exact update over `length` periods with the currents held and the input linear in time."""
+        n = self.size
+        currents = 2 * PATHS
+        width = n + currents + 2 * PATHS
+        augmented = np.zeros((width, width))
+        augmented[:n, :n] = self.a
+        augmented[:n, n:n + currents] = self.b_current
+        augmented[:n, n + currents:n + currents + PATHS] = self.b_input
+        augmented[n + currents:n + currents + PATHS, n + currents + PATHS:] = np.eye(PATHS)
+        exponential = expm(augmented * length)[:n]
+        transition = exponential[:, :n]
+        by_current = exponential[:, n:n + currents]
+        by_input = exponential[:, n + currents:n + currents + PATHS]
+        # the last block is the response to the input slope per period, so divide by the length
+        by_slope = exponential[:, n + currents + PATHS:] / length
+        return transition, by_current, by_input, by_slope
+
+
+def _segments(model):
+    edges = [0.0, model.delay, 1.0]
+    segments = []
+    for half, (start, stop) in enumerate(zip(edges[:-1], edges[1:])):
+        if stop > start:
+            width = (stop - start) / model.substeps
+            segments += [(half, start + i * width, width) for i in range(model.substeps)]
+    return segments
+
+
+def _check(model):
+    if model.bits not in (1, 3):
+        raise ValueError(f"a {model.bits}-bit quantizer is not modelled (1 or 3 bits)")
+    if not 0.0 <= model.delay < 1.0:
+        raise ValueError(f"DAC delay {model.delay} is outside [0, 1) periods")
+    if len(model.paths) != PATHS:
+        raise ValueError("the loop has two paths")
+    if model.run_length < 1 or model.clear_length < 0 or model.substeps < 1:
+        raise ValueError("run length and substeps must be at least 1 and the clear length not negative")
+    for p, path in enumerate(model.paths):
+        if len(path.stages) != STAGES:
+            raise ValueError(f"path {p} has {len(path.stages)} stages, not {STAGES}")
+        for name in ("dac1", "dac3", "direct", "thresholds"):
+            values = np.asarray(getattr(path, name), dtype=float)
+            if values.shape != (CELLS,) or not np.all(np.isfinite(values)):
+                raise ValueError(f"path {p}: {name} must be {CELLS} finite values")
+        if np.any(np.diff(path.thresholds) <= 0):
+            raise ValueError(f"path {p}: thresholds must rise")
+
+
+def state_size(model):
+    return _Network(model, clearing=False).size
+
+
+def simulate(model, stimulus, periods, initial=None, records=1):
+    """Run `records` copies of the loop for `periods` periods from their initial states.
+
+    stimulus(t) gives the differential inputs of both paths, shape (len(t), 2), at times
+    t in periods. initial is an array (records, state size) or None for rest.
+    """
+    _check(model)
+    if periods < 1:
+        raise ValueError("at least one period")
+    normal = _Network(model, clearing=False)
+    clear = _Network(model, clearing=True) if model.clear_length and math.isfinite(model.clear_ohms) else None
+    size = normal.size
+    state = np.zeros((records, size)) if initial is None else np.array(initial, dtype=float)
+    if state.shape != (records, size):
+        raise ValueError(f"initial states must have shape {(records, size)}, not {state.shape}")
+
+    segments = _segments(model)
+    widths = sorted({width for _, _, width in segments})
+    updates = {width: normal.step(width) for width in widths}
+    clearing_updates = {width: clear.step(width) for width in widths} if clear else None
+
+    # input at every segment edge, shared by all records
+    times = np.array([start for _, start, _ in segments] + [1.0])
+    edge_times = (np.arange(periods)[:, None] + times[None, :]).ravel()
+    signal = np.asarray(stimulus(edge_times), dtype=float).reshape(periods, len(times), PATHS)
+    if not np.all(np.isfinite(signal)):
+        raise ValueError("the stimulus is not finite")
+
+    def drive(table):
+        contributions = []
+        for k, (_, _, width) in enumerate(segments):
+            _, _, by_input, by_slope = table[width]
+            start, stop = signal[:, k], signal[:, k + 1]
+            contributions.append(start @ by_input.T + (stop - start) @ by_slope.T)
+        return contributions
+
+    driven = drive(updates)
+    driven_clear = drive(clearing_updates) if clear else None
+
+    x_index = np.array([[normal.index[p, j, "x"] for j in range(STAGES)] for p in range(PATHS)])
+    swing = np.array([[s.swing for s in path.stages] for path in model.paths])
+    thresholds = np.array([path.thresholds for path in model.paths])
+    dac = np.array([[path.dac1, path.dac3] for path in model.paths])
+    direct = np.array([path.direct for path in model.paths])
+    clipped = np.any(np.isfinite(swing))
+
+    codes = np.zeros((records, periods, PATHS), dtype=np.int8)
+    quantizer = np.zeros((records, periods, PATHS))
+    stages = np.zeros((records, periods, PATHS, STAGES))
+    fired = np.zeros((records, periods, PATHS), dtype=bool)
+    cleared = np.zeros((records, periods), dtype=bool)
+
+    def decide(level_input):
+        above = level_input[:, :, None] > thresholds[None]
+        if model.bits == 1:
+            above = np.repeat(above[:, :, CELLS // 2:CELLS // 2 + 1], CELLS, axis=2)
+        return above
+
+    def currents(cells):
+        signs = 2.0 * cells - 1.0
+        return np.einsum("rpc,pkc->rpk", signs, dac).reshape(records, 2 * PATHS)
+
+    def direct_volts(cells):
+        return np.einsum("rpc,pc->rp", 2.0 * cells - 1.0, direct)
+
+    # the DAC before the first sample holds the code of the initial stage-3 outputs
+    previous = decide(state[:, x_index[:, 2]])
+    counters = Counters(np.sum(previous, axis=2), model.bits, model.run_length)
+    clear_left = np.zeros(records, dtype=int)
+
+    for n in range(periods):
+        y = state[:, x_index[:, 2]] - direct_volts(previous)
+        present = decide(y)
+        code = np.sum(present, axis=2)
+        codes[:, n] = code
+        quantizer[:, n] = y
+        stages[:, n] = state[:, x_index]
+
+        hit = counters.update(code, held=clear_left > 0)
+        fired[:, n] = hit
+        start = np.any(hit, axis=1)
+        if model.clear_length:
+            clear_left[start] = model.clear_length
+        counters.restart(start)
+        active = clear_left > 0
+        cleared[:, n] = active
+
+        held = (currents(previous), currents(present))
+        for k, (half, _, width) in enumerate(segments):
+            transition, by_current, _, _ = updates[width]
+            following = state @ transition.T + held[half] @ by_current.T + driven[k][n]
+            if clear is not None and np.any(active):
+                transition, by_current, _, _ = clearing_updates[width]
+                during = state @ transition.T + held[half] @ by_current.T + driven_clear[k][n]
+                following = np.where(active[:, None], during, following)
+            state = following
+            if clipped:
+                limited = np.clip(state[:, x_index], -swing, swing)
+                state[:, x_index] = limited
+        clear_left = np.maximum(clear_left - 1, 0)
+        previous = present
+
+    return Run(codes=codes, quantizer_inputs=quantizer, states=stages, fired=fired, cleared=cleared)
+
+
+def initial_states(model, records, scale, seed):
+    """Random stage outputs of up to `scale` volts, one set per record, from a fixed seed."""
+    rng = np.random.default_rng(seed)
+    return rng.uniform(-scale, scale, size=(records, state_size(model)))
+
+
+def tone(amplitude_dbfs, cycles, periods, complex_band, phase_degrees=90.0, start=None, full_scale=loop.FULL_SCALE_V):
+    """A coherent tone of `cycles` cycles in `periods` periods.
+
+    I is A sin(w (t - start)) and Q lags it by `phase_degrees` (always 90 for a complex
+    band, which gives a positive-frequency tone). Without a start the tone runs from
+    t = 0 on, and the settling periods absorb the step that Q makes there. With a start
+    each path is held at zero until its own zero crossing nearest to it (`path_starts`),
+    so that no path starts with a step.
+    """
+    amplitude = full_scale * 10 ** (amplitude_dbfs / 20)
+    omega = 2 * math.pi * cycles / periods
+    lag = math.radians(90.0 if complex_band else phase_degrees)
+    lags = (0.0, lag)
+    if start is not None:
+        begins = path_starts(cycles, periods, complex_band, phase_degrees, start)
+
+    def stimulus(t):
+        t = np.asarray(t, dtype=float)
+        phase = omega * (t - (start or 0))
+        paths = [amplitude * np.sin(phase - each) for each in lags]
+        if start is not None:
+            paths = [np.where(t >= begin, path, 0.0) for path, begin in zip(paths, begins)]
+        return np.stack(paths, axis=-1)
+
+    return stimulus
+
+
+def path_starts(cycles, periods, complex_band, phase_degrees, start):
+    """Period at which each path of `tone` starts: I at `start`, Q at its zero crossing nearest to it.
+
+    Of two crossings equally near, the earlier is taken, so Q 90 degrees behind I starts
+    a quarter cycle before I, at its falling zero crossing, and both paths pass both of
+    their peaks within three quarters of a cycle from `start`.
+    """
+    lag = (90.0 if complex_band else phase_degrees) % 180.0
+    offset = lag if lag < 90.0 else lag - 180.0
+    return (float(start), start + offset / 360.0 * periods / cycles)
+
+
+def image_tones(amplitude_dbfs, bins, record, full_scale=loop.FULL_SCALE_V):
+    """Complex tones at the given bins of a `record`-period record, each at the given level.
+
+    Tone k of N starts at the Newman phase pi k^2 / N. In phase, three tones at -12 dBFS
+    add to a peak of -2.5 dBFS, and these phases bring it to -3.6 dBFS.
+    """
+    amplitude = full_scale * 10 ** (amplitude_dbfs / 20)
+    count = len(bins)
+    phases = [math.pi * k * k / count for k in range(count)]
+
+    def stimulus(t):
+        t = np.asarray(t, dtype=float)
+        total = sum(amplitude * np.exp(1j * (2 * math.pi * b * t / record + phase)) for b, phase in zip(bins, phases))
+        return np.stack([total.real, total.imag], axis=-1)
+
+    if any(b != int(b) or b == 0 for b in bins) or len(set(bins)) != count:
+        raise ValueError(f"tone bins must be distinct nonzero whole bins, not {bins}")
+    return stimulus
+
+
+def stability_run(model, mode, amplitude_dbfs, tone_hz, budgets, settle=64, phase_degrees=90.0):
+    """Verdict of one amplitude held from each path's zero crossing through both its peaks.
+
+    The window runs from the first path's start to the second peak of the later path.
+    """
+    from nisqal import spectrum
+
+    complex_band = mode.band == "complex"
+    cycle = mode.fs_hz / tone_hz
+    starts = path_starts(1.0, cycle, complex_band, phase_degrees, settle)
+    first = math.floor(min(starts))
+    last = max(spectrum.hold_window(math.ceil(begin), tone_hz, mode.fs_hz)[1] for begin in starts)
+    if first < 0:
+        raise ValueError(f"a path would start at period {first}; settle {settle} periods is too short")
+    periods = last + 1
+    stimulus = tone(amplitude_dbfs, periods / cycle, periods, complex_band, phase_degrees, settle)
+    run = simulate(model, stimulus, periods)
+    return spectrum.stability(run.fired[0], run.states[0], budgets, (first, last)), run
+
+
+@dataclass(frozen=True)
+class ShortForm:
+    """The short SNDR record of a mode: settling and filter start-up, record, tone bin, filter taps."""
+    settle: int
+    record: int
+    tone_bin: int
+    taps: int
+
+
+# each filter leaves 31 periods of the settling to the loop itself
+SHORT_FORMS = {
+    "quadrature-2M": ShortForm(settle=192, record=512, tone_bin=4, taps=161),
+    "narrowband-real": ShortForm(settle=256, record=1024, tone_bin=3, taps=225),
+}
+
+
+def sndr_of_records(run, mode, form, record_length=None):
+    """SNDR of each record of a run, I + jQ for a complex band and I and Q pooled for a real one."""
+    from nisqal import spectrum
+
+    length = record_length or form.record
+    if length % form.record:
+        raise ValueError(f"a record of {length} periods is not a whole number of short records")
+    tone_bin = form.tone_bin * length // form.record
+    complex_band = mode.band == "complex"
+    taps = spectrum.decimation_filter(mode.fs_hz, mode.band_edges_hz, complex_band, form.taps)
+    if run.codes.shape[1] != form.settle + length:
+        raise ValueError(f"the run has {run.codes.shape[1]} periods, not {form.settle} + {length}")
+    values = []
+    for r in range(run.codes.shape[0]):
+        records = [run.complex_levels()[r]] if complex_band else [run.levels[r, :, 0], run.levels[r, :, 1]]
+        values.append(spectrum.sndr_db(records, mode.fs_hz, mode.band_edges_hz, tone_bin, complex_band,
+                                       taps, form.settle))
+    return np.array(values)
+
+
+def sndr_run(model, mode, form, amplitude_dbfs=-6.0, record_length=None, records=1, scale=1e-3, seed=1):
+    """Runs of the SNDR record from initial states that differ only by a seeded draw."""
+    length = record_length or form.record
+    periods = form.settle + length
+    cycles = form.tone_bin * periods / form.record
+    stimulus = tone(amplitude_dbfs, cycles, periods, mode.band == "complex")
+    initial = initial_states(model, records, scale, seed)
+    return simulate(model, stimulus, periods, initial=initial, records=records)
+
+
+def short_form_band(model, mode, records=200, seed=1, amplitude_dbfs=-6.0):
+    """The 0.5 to 99.5 percentile band of the short-form SNDR over records that differ only in their initial state."""
+    from nisqal import spectrum
+
+    form = SHORT_FORMS[mode.name]
+    run = sndr_run(model, mode, form, amplitude_dbfs, records=records, seed=seed)
+    values = sndr_of_records(run, mode, form)
+    return spectrum.percentile_band(values), values
+
+
+def stand_in_loops():
+    """The loops that stand in until each mode has its own set: the published set with 3 bits for
+    quadrature-2M, and a third-order Butterworth NTF of out-of-band gain 1.5 with 1 bit for
+    narrowband-real."""
+    from nisqal import modes
+
+    all_modes = modes.load_all()
+    q2m = all_modes["quadrature-2M"]
+    nbr = all_modes["narrowband-real"]
+    textbook = loop.ct_coefficients(loop.butterworth_ntf(3, 1.5))
+    r1, _ = loop.choose_r1(all_modes.values())
+    return {
+        q2m.name: (q2m, design(q2m.coefficients, q2m.fs_hz, r1, 3)),
+        nbr.name: (nbr, design(textbook, nbr.fs_hz, r1, 1)),
+    }
+
+
+def report():
+    import time
+
+    from nisqal import spectrum
+
+    lines = []
+    for name, (mode, model) in stand_in_loops().items():
+        form = SHORT_FORMS[name]
+        taps = spectrum.decimation_filter(mode.fs_hz, mode.band_edges_hz, mode.band == "complex", form.taps)
+        low, high = spectrum.stop_edges_hz(mode.fs_hz, mode.band_edges_hz, mode.band == "complex", form.taps)
+        rejection = spectrum.stopband_rejection_db(taps, mode.fs_hz, (low, high))
+        timings = {}
+        for label, length in (("short", form.record), ("long", 16384)):
+            start = time.perf_counter()
+            run = sndr_run(model, mode, form, record_length=length)
+            timings[label] = time.perf_counter() - start
+        long_figure = sndr_of_records(run, mode, form, record_length=16384)[0]
+        start = time.perf_counter()
+        band, values = short_form_band(model, mode)
+        timings["band"] = time.perf_counter() - start
+        lines += [
+            f"{name}: filter {form.taps} taps, stop band beyond {low / 1e6:.3f} and {high / 1e6:.3f} MHz, "
+            f"{rejection:.1f} dB",
+            f"{name}: one record of {form.settle} + {form.record} periods {timings['short']:.2f} s, "
+            f"of {form.settle} + 16384 periods {timings['long']:.2f} s, 200 records with figures {timings['band']:.2f} s",
+            f"{name}: SNDR at -6 dBFS, 16384 periods {long_figure:.1f} dB, short form median "
+            f"{np.median(values):.1f} dB, band {band.low:.1f} to {band.high:.1f} dB",
+        ]
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    print(report())
