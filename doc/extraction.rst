@@ -61,10 +61,10 @@ The figures come from ``python -m nisqal.extract ota1`` and ``python -m nisqal.e
      - signoff's extraction
    * - MOSFET instances
      - 28
-     - 758
+     - 474
    * - MOSFETs after ``M=`` expansion, dummies included
-     - 758
-     - 758
+     - 474
+     - 474
    * - MIM capacitors
      - 4
      - 4
@@ -72,16 +72,16 @@ The figures come from ``python -m nisqal.extract ota1`` and ``python -m nisqal.e
      - 4
      - 4
    * - parasitic capacitors
-     - 177
-     - 172
+     - 179
+     - 168
    * - parasitic capacitance
-     - 2,679.1 fF
-     - 2,679.1 fF
+     - 1,923.8 fF
+     - 1,923.8 fF
 
 ``tests/test_extract.py`` requires at most 40 MOSFET instances, the same MOSFET and MIM counts
 after expansion and a total capacitance within 5 % of signoff's extraction. signoff's drc, lvs and pex
 passed on the merged netlist, with ``mult`` and ``mf`` in the schematic, and its spec group, which runs
-both OTA1 benches at every corner, took 10 s in ``signoff run signoff/qdsm.toml``.
+both OTA1 benches at every corner, took 8 s in ``signoff run signoff/qdsm.toml``.
 
 ``python -m nisqal.compare build/extracted/own/ota1.spice build/extracted/unmerged/ota1.spice`` ran
 ``benches/ota1.sp`` at tt, 27 C and 1.8 V on both.
@@ -94,32 +94,32 @@ both OTA1 benches at every corner, took 10 s in ``signoff run signoff/qdsm.toml`
      - signoff's extraction
      - allowed difference
    * - gain, quadrature-2M load
-     - 44.5638 dB
-     - 44.5638 dB
+     - 45.6439 dB
+     - 45.6438 dB
      - 0.1 dB
    * - unity-gain frequency, quadrature-2M load
-     - 393.921 MHz
-     - 393.921 MHz
+     - 419.217 MHz
+     - 419.217 MHz
      - 1 %
    * - phase margin, quadrature-2M load
-     - 70.936 degrees
-     - 70.936 degrees
+     - 66.592 degrees
+     - 66.592 degrees
      - 0.5 degrees
    * - gain, narrowband-real load
-     - 46.4952 dB
-     - 46.4951 dB
+     - 47.8971 dB
+     - 47.8970 dB
      - 0.1 dB
    * - unity-gain frequency, narrowband-real load
-     - 355.348 MHz
-     - 355.348 MHz
+     - 158.066 MHz
+     - 158.066 MHz
      - 1 %
    * - phase margin, narrowband-real load
-     - 72.783 degrees
-     - 72.783 degrees
+     - 81.146 degrees
+     - 81.146 degrees
      - 0.5 degrees
    * - output common-mode error
-     - 10.8403 mV
-     - 10.8405 mV
+     - 4.5323 mV
+     - 4.5321 mV
      - 1 mV
 
 Mismatch of merged devices

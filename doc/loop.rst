@@ -82,6 +82,206 @@ k and divides every DAC current by k, because the DAC reference resistor is of R
 integrator gain then scales by 1/k while the direct path does not move. ``behave.mismatched`` draws
 each element of each path with its own relative sigma from a seeded generator.
 
+Coefficient sets
+----------------
+
+The block is built on coefficient sets of its own, one per mode, in ``modes/``. The published
+sets of the multi-standard quadrature modulator paper (its Table 1) are kept in ``modes/published/``
+to be reproduced and reported. Nothing is built from them. D1 of the paper has no path in this
+structure, and the own sets carry d1 = 0.
+
+Each mode's set is made by ``python -m nisqal.sets synthesise MODE``, which prints the table that
+the mode file carries. Narrowband-real takes a third-order Butterworth NTF with its zeros at DC,
+mapped to the loop by ``loop.ct_coefficients``. Quadrature-2M places kc1 and kc2 on the band first
+(see Zeros on the band), starts from the real Butterworth set of the same gain and moves a1, a2, a3
+and the direct path to minimise the in-band NTF power. The out-of-band gain at nominal RC is held
+to the target, and the largest pole over the study range is kept below 0.97. The targets are tried
+from the highest (1.3 for 1 bit, 1.5 for 3 bits) down in steps of 0.05, and the first set that the
+acceptance study takes is kept, rounded to four digits. An imaginary a2 under 0.01 is dropped,
+because its cross resistor would exceed 500 times R1.
+
+.. list-table:: Own sets, from ``nisqal build`` (``design/reports/loop_sets.rst``)
+   :header-rows: 1
+
+   * - mode
+     - a1
+     - a2
+     - a3
+     - d2
+     - kc1
+     - kc2
+     - largest pole
+     - out-of-band gain
+     - NTF zeros
+   * - narrowband-real
+     - 0.008944
+     - 0.08894
+     - 0.4441
+     - 0.4222
+     - 0
+     - 0
+     - 0.895
+     - 1.250
+     - DC
+   * - quadrature-2M
+     - 0.0431
+     - 0.2275
+     - 0.7986
+     - 0.7113
+     - 0.04682
+     - 0.08719
+     - 0.912
+     - 1.514
+     - 0, 0.954 and 1.776 MHz
+
+The published sets are reproduced by ``tests/test_sets.py``. The real prototype has its largest
+pole at 0.53 and an out-of-band gain of 3.2 at nominal RC, and a pole pair at 1.05 at RC 0.76 and
+1.62 at RC 0.59. With 1 bit it diverges at -60, -20 and -4 dBFS. On the complex structure the
+quadrature-2M set has a gain of 3.73 at nominal RC and a pole outside the unit circle from RC 0.76
+down.
+
+Acceptance
+----------
+
+A set is built only when it holds at every RC factor of the study range (0.59, 0.65, 0.76, 0.87,
+1.0, 1.15, 1.3 and 1.5). ``sets.accept`` runs the study, and ``nisqal build`` refuses a mode that
+fails it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - check
+     - at
+     - bound
+   * - largest NTF pole
+     - every factor
+     - inside the unit circle
+   * - out-of-band gain
+     - nominal RC
+     - 1.6 for 1 bit, 3.5 for 3 bits
+   * - overload at -4 dBFS
+     - every factor
+     - no counter fires in 200 draws of a 2,048-period hold
+   * - ideal SQNR at -6 dBFS
+     - every factor
+     - 10 dB above the mode's SNDR row
+
+The poles and the gain are screened first, and a set that fails them is refused without
+behavioural runs. The hold starts each path from its own zero crossing, at 1 MHz in quadrature-2M
+and at 189.8 kHz in narrowband-real with Q 135 degrees behind I. Its 200 draws differ in their
+initial states, within ±1 mV from seed 1. The SQNR comes from a 16,384-period record in
+quadrature-2M and a 32,768-period record in narrowband-real, with the short-form filter.
+
+.. list-table:: Acceptance of the own sets, from ``nisqal build``
+   :header-rows: 1
+
+   * - mode
+     - worst SQNR
+     - at RC
+     - largest pole over the range
+     - draws overloaded
+   * - narrowband-real
+     - 94.0 dB
+     - 1.5
+     - 0.934 at RC 1.5
+     - 0 at every factor
+   * - quadrature-2M
+     - 76.9 dB
+     - 1.5
+     - 0.946 at RC 1.5
+     - 0 at every factor
+
+Zeros on the band
+-----------------
+
+Stage 3 holds one NTF zero at DC, and the resonators put the other two at kc fs / 2 pi.
+``sets.place_zeros`` chooses them to minimise the in-band power of the NTF numerator, with the mean
+of the three zero frequencies kept within 4.5 % of the bandwidth from the band centre. The
+specification's rule, checked by ``sets.zeros_on_band`` on the zeros of the discrete-time loop, is
+every zero inside the band and the mean within 5 %. For quadrature-2M the mean is 0.910 MHz. The
+published kc put the zeros at 0.89 and 1.86 MHz at the paper's 64 MHz, and at 1.77 and 3.73 MHz at
+128 MHz, outside the band.
+
+State scaling, R and C
+----------------------
+
+Each stage output is held at a scale s of its normalised state, set through the C banks. A path
+that carries coefficient k from a stage of scale s_i into a stage of scale s_j and capacitor C has
+R = s_i / (s_j fs k C), with s_i = 1 from the input. C1 = 1/(s1 fs R1). C2 and C3 put a
+unit-coefficient path from stage 1 at five times R1, are at least 50 fF, and are large enough that
+no resistor into their stage exceeds 2 MOhm (``loop.elements``). The scale of each stage is the
+largest, to two digits, at which its peak over the study, at -4 dBFS and every RC factor, times 1.3
+fits its OTA (``loop.state_scales``). Stage 3 is held to half scale or less, with the ladder and the
+direct path scaled with it.
+
+R1 is the smaller of the noise limit and the value that puts C1 of the fastest mode at its 0.2 pF
+floor. With the scales the floor allows 144.7 kOhm, so the noise limit of narrowband-real sets R1 to
+119.6 kOhm.
+
+.. list-table:: Scales and swing requirements, from ``nisqal build``
+   :header-rows: 1
+
+   * - mode
+     - stage
+     - scale
+     - requirement, V a side
+     - OTA carries, V a side
+   * - narrowband-real
+     - 1, 2, 3
+     - 0.068, 0.036, 0.21
+     - ±0.150, ±0.285, ±0.282
+     - ±0.15, ±0.29, ±0.29
+   * - quadrature-2M
+     - 1, 2, 3
+     - 0.27, 0.18, 0.31
+     - ±0.149, ±0.280, ±0.287
+     - ±0.15, ±0.29, ±0.29
+
+OTA1 keeps the ±0.15 V a side that it was sized for. Its loads change with the scales, so it was
+sized again (:doc:`ota1`).
+
+.. list-table:: R and C of one path, from ``nisqal build``
+   :header-rows: 1
+
+   * - element
+     - narrowband-real
+     - quadrature-2M
+   * - C1
+     - 1,898 fF
+     - 242 fF
+   * - C2
+     - 50 fF
+     - 50 fF
+   * - C3
+     - 147.9 fF
+     - 52.6 fF
+   * - R2
+     - 583 kOhm
+     - 234 kOhm
+   * - R3
+     - 2.00 MOhm
+     - 2.00 MOhm
+   * - RFF1, input to stage 3
+     - 1.12 MOhm
+     - 600 kOhm
+   * - RFF2, stage 1 to stage 3
+     - 380 kOhm
+     - 568 kOhm
+   * - Rcross1
+     - none
+     - 690 kOhm
+   * - Rcross2
+     - none
+     - 1.79 MOhm
+   * - DAC1 full scale
+     - 8.36 uA
+     - 8.36 uA
+
+The paper's Tables 5 to 7 are compared as ratios only. With the published WCDMA set at the paper's
+64 MHz, R1 = 15.625 kOhm, 1 pF in every stage and every state at unit scale, ``loop.elements``
+gives R3, RFF1, RFF2, RFF3 and the two cross resistors within 0.3 % of the paper's ratios to R1.
+The paper's Ri2 carries 0.183 and Ri1 0.087.
+
 Operation
 ---------
 
@@ -164,9 +364,11 @@ Two loops that differ slightly part after a few hundred periods, so a short reco
 transistor-level run and of the behavioural loop are two independent draws. The short form is
 judged against the 0.5 to 99.5 percentile band of 200 behavioural records that differ only in their
 initial state (``behave.short_form_band``, initial stage outputs drawn uniformly within ±1 mV from
-seed 1). A band of this kind leaves about one record in a hundred outside by construction. The
-figures below come from ``python -m nisqal.behave``, at -6 dBFS, on the stand-in loops named in
-the next section.
+seed 1). A band of this kind leaves about one record in a hundred outside by construction. On the
+own quadrature-2M set a band from 200 records held 98.0 % of fresh records on average and 93.9 % at
+worst over 20 pairs of seeds, so one comparison fails falsely more often than that (B8 in
+:doc:`design_review`). The
+figures below come from ``python -m nisqal.behave``, at -6 dBFS, on the own sets.
 
 .. list-table:: Spread of the short form
    :header-rows: 1
@@ -176,29 +378,22 @@ the next section.
      - short-form median
      - band of 200 records
    * - quadrature-2M
-     - 98.7 dB
-     - 98.9 dB
-     - 93.7 to 105.2 dB
+     - 96.3 dB
+     - 90.7 dB
+     - 82.3 to 100.3 dB
    * - narrowband-real
-     - 107.0 dB
-     - 97.8 dB
-     - 90.1 to 113.2 dB
+     - 99.4 dB
+     - 90.7 dB
+     - 81.2 to 104.1 dB
 
-The long record lies inside the band in both modes. The narrowband-real short form reads a median
-9 dB low. A 225-tap filter takes off only 1 dB at 0.4 MHz and 11 dB at 0.8 MHz, and the steep
-1-bit noise there leaks into the three in-band bins through the rectangular window. The behavioural band is computed
+The long record lies inside the band in both modes, and both short forms read low, by a median of
+5.6 dB in quadrature-2M and 8.7 dB in narrowband-real. A 225-tap filter takes off only 1 dB at
+0.4 MHz and 11 dB at 0.8 MHz, and the steep 1-bit noise there leaks into the three in-band bins
+through the rectangular window. The quadrature-2M set puts its zeros inside the band, so its noise
+rises at both band edges, where the 161-tap filter is still flat. The behavioural band is computed
 on the same record, filter and window as the transistor-level figure, so the comparison holds.
-
-Stand-in loops
---------------
-
-Until each mode has its own coefficient set, quadrature-2M runs on the published set with 3 bits,
-and narrowband-real on a third-order Butterworth NTF of out-of-band gain 1.5 with its zeros at DC,
-mapped to the loop by ``loop.ct_coefficients`` with 1 bit (``behave.stand_in_loops``). The mapping
-matches the loop filter sample by sample to the pulse responses of the three paths and the direct
-path, and reproduces the published set from its own poles. On this structure the published
-quadrature-2M set has an out-of-band gain of 3.73 at nominal RC, and its largest pole is 1.20 at
-RC 0.76 and 1.81 at RC 0.59.
+``tests/test_short_form.py`` also holds the 16,384-period figure inside the band on two test loops,
+the published quadrature-2M set and a 1-bit Butterworth set of out-of-band gain 1.5.
 
 Run time
 --------
@@ -214,13 +409,13 @@ run to run on this machine.
      - one 16,384-period record
      - 200 short records with their figures
    * - quadrature-2M
-     - 0.15 s
-     - 2.34 s
-     - 1.81 s
+     - 0.14 s
+     - 3.28 s
+     - 1.72 s
    * - narrowband-real
-     - 0.28 s
-     - 2.76 s
-     - 2.18 s
+     - 0.31 s
+     - 3.17 s
+     - 3.39 s
 
 Checks
 ------
@@ -254,8 +449,8 @@ Checks
      - exp(-1) per period for a switch of R1 across C1 by hand
      - ``::test_clear_switch_discharges_by_hand``
    * - image rejection
-     - ``loop.stf_response`` at +f and -f for a 1 % R1 mismatch in the I path, 45.36, 44.98 and
-       44.55 dB against 45.36, 44.93 and 44.80 dB from the run
+     - ``loop.stf_response`` at +f and -f for a 3 % R1 mismatch in the I path of the own
+       quadrature-2M set, 35.82, 35.07 and 34.22 dB against 35.76, 34.90 and 34.37 dB from the run
      - ``tests/test_behave.py::test_image_rejection_of_an_r1_mismatch_by_hand``, within 0.4 dB
    * - SNDR, image rejection, stability
      - synthetic records with figures known by hand

@@ -51,7 +51,7 @@ branch feeds a PMOS diode, and the loads mirror that diode. A fixed NMOS current
 most of the load current, so the pair corrects only the rest. This lowers the common-mode loop gain
 and raises the pole at the diode. The diode is cascoded like the loads and
 the fixed current like the input pair's drains, so the mirror works at the loads' Vds. A differential
-compensation capacitor of 0.4 pF between the outputs is drawn as two MIM capacitors with opposite
+compensation capacitor of 0.2 pF between the outputs is drawn as two MIM capacitors with opposite
 plates on each output.
 
 Sizing
@@ -59,10 +59,12 @@ Sizing
 
 Each requirement is evaluated from the gm/ID tables at all 405 points of the grid, with the model
 card's temperature coefficient of res_xhigh_po applied, and at the three locked corners as ngspice
-sees them, without it. The load is the stage-2 input resistor, the stage-1 feed-forward resistor and
-the cross resistors of the published quadrature-2M set in parallel, 64.4 kOhm at the nominal corner,
-with C1 and 50 fF of wiring. Stages 2 and 3 are impedance-scaled up by 5 to keep it light. R1 is
-39.1 kOhm, the largest value whose C1 stays at 0.2 pF at 128 MHz, well below the 119.6 kOhm that noise
+sees them, without it. The load is each mode's R and C table at its state scales (:doc:`loop`). OTA1
+drives the stage-2 input resistor, the other path's stage-1 cross resistor and the stage-3 resistor
+that carries a2, in parallel 133.8 kOhm in quadrature-2M and 230 kOhm in narrowband-real at the
+nominal corner, with C1 and 50 fF of wiring. C1 is 242 fF in quadrature-2M and 1,898 fF in
+narrowband-real, because stage 1 is held to the ±0.15 V per side that OTA1 carries. R1 is 119.6 kOhm,
+the noise limit of narrowband-real, which is below the 144.7 kOhm that the 0.2 pF floor of C1
 allows. A search takes the least tail current, then the least compensation and input area, and the
 fewest PMOS units. The report names the worst grid point of every requirement and the requirement
 that set each size.
@@ -115,54 +117,56 @@ instance, gave the same figures to the digits shown. Each row holds at tt, slow_
      - range
    * - ota1_gain
      - at least 40 dB
-     - 43.1 dB
+     - 44.1 dB
      - slow_hot
-     - 43.1 to 45.5 dB
+     - 44.1 to 46.7 dB
    * - ota1_ugf
      - at least 256 MHz
-     - 383 MHz
+     - 398 MHz
      - fast_cold
-     - 383 to 394 MHz
+     - 398 to 426 MHz
    * - ota1_pm
      - at least 60 degrees
-     - 69.7 degrees
+     - 64.3 degrees
      - slow_hot
-     - 69.7 to 72.9 degrees
+     - 64.3 to 69.6 degrees
    * - ota1_gain_nbr
      - at least 40 dB
-     - 45.2 dB
+     - 46.5 dB
      - slow_hot
-     - 45.2 to 47.3 dB
+     - 46.5 to 48.8 dB
    * - ota1_ugf_nbr
      - at least 129.6 MHz
-     - 343 MHz
+     - 147 MHz
      - fast_cold
-     - 343 to 355 MHz
+     - 147 to 164 MHz
    * - ota1_pm_nbr
      - at least 60 degrees
-     - 71.6 degrees
+     - 80.0 degrees
      - slow_hot
-     - 71.6 to 74.7 degrees
+     - 80.0 to 82.5 degrees
    * - ota1_headroom
      - at least 50 mV
-     - 86 mV
+     - 90 mV
      - slow_hot, 125 C
-     - 86 to 151 mV
+     - 90 to 138 mV
    * - ota1_output_cm
      - at most 30 mV
-     - 14.5 mV
-     - slow_hot
-     - 8.3 to 14.5 mV
+     - 5.2 mV
+     - fast_cold
+     - 4.4 to 5.2 mV
    * - ota1_cm_ringing
      - at most 20 %
      - 0 %
      - all corners
      - no undershoot after the step
 
-The layout is 17,046 um2 and its wiring adds 2,679 fF. It is clean in drc, lvs and pex. The sizer
-estimates 632 uA from vdd at the typical point, of which 460 uA is the tail, inside the plan's 1.3 mA
-for the OTA1 of both paths. The merged extraction holds 28 MOSFET instances for 758 fingers, inside
-the plan's 40 for one OTA.
+The layout is 19,924 um2 and its wiring adds 1,924 fF. It is clean in drc, lvs and pex. The sizer
+estimates 462 uA from vdd at the typical point, of which 280 uA is the tail, inside the plan's 1.3 mA
+for the OTA1 of both paths. The merged extraction holds 28 MOSFET instances for 474 fingers, inside
+the plan's 40 for one OTA. The narrowband-real unity-gain frequency binds the tail, because the
+sizer and the bench load each output with C1 to ground, 1.9 pF in that mode (B7 in
+:doc:`design_review`).
 
 Benches
 -------

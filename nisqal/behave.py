@@ -1,5 +1,5 @@
 import math
-from dataclasses import dataclass, replace
+from dataclasses import dataclass, fields, replace
 
 import numpy as np
 from scipy.linalg import expm
@@ -24,23 +24,14 @@ class Stage:
 
 
 @dataclass(frozen=True)
-class Path:
-    """Elements of one path, resistances in ohms and DAC units per cell.
+class Path(loop.Resistors):
+    """Elements of one path: its resistors, stages and DAC units per cell.
 
-    r_ff1 feeds the input to stage 3, r_ff2 stage 1 to stage 3, r_ff_cross the other
-    path's stage 1 to stage 3 (the imaginary part of a2). dac1 and dac3 are the unit
-    currents of the cells into stages 1 and 3, direct the unit voltages of the direct
-    path at the quantizer, thresholds the comparator thresholds in volts.
+    dac1 and dac3 are the unit currents of the cells into stages 1 and 3, direct the
+    unit voltages of the direct path at the quantizer, thresholds the comparator
+    thresholds in volts.
     """
     stages: tuple
-    r1: float
-    r2: float
-    r3: float
-    r_ff1: float
-    r_ff2: float
-    r_cross1: float
-    r_cross2: float
-    r_ff_cross: float
     dac1: tuple
     dac3: tuple
     direct: tuple
@@ -79,48 +70,22 @@ class Run:
         return levels[..., 0] + 1j * levels[..., 1]
 
 
-def design(coefficients, fs_hz, r1, bits, rc_factor=1.0, delay=0.5, stage=None, full_scale=loop.FULL_SCALE_V):
-    """Nominal elements of both paths for a coefficient set, every R C product scaled by rc_factor.
-
-    Each path is sized from R C = 1/(fs A) with the coefficient it carries, stages 2 and 3
-    impedance-scaled and stage 3 with its paths at half weight. The DAC currents follow
-    1/R, as a reference resistor of R1's type sets them, so the DAC paths scale with the
-    resistor paths, and the direct path, a DAC current into a resistor, does not move.
-    """
-    k = coefficients
-    if k.a2.real < 0 or k.a1 < 0 or k.a3 < 0:
-        raise ValueError("a1, a3 and the real part of a2 must not be negative")
-    half = loop.STAGE3_SCALE
-    c1 = 1.0 / (fs_hz * r1)
-    c2 = c1 / loop.IMPEDANCE_SCALE[2]
-    c3 = c1 / loop.IMPEDANCE_SCALE[3]
-
-    def resistor(coefficient, capacitance):
-        return math.inf if coefficient == 0 else rc_factor / (fs_hz * abs(coefficient) * capacitance)
-
+def design(coefficients, fs_hz, r1, bits, rc_factor=1.0, delay=0.5, stage=None, scales=(1.0, 1.0, loop.STAGE3_SCALE),
+           full_scale=loop.FULL_SCALE_V):
+    """Both paths built from the R and C table of `loop.elements` for a set, every R C product
+    scaled by rc_factor and each stage output at its state scale."""
+    table = loop.elements(coefficients, fs_hz, r1, scales, rc_factor, full_scale)
     template = stage or Stage(capacitance=0.0)
-    stages = tuple(replace(template, capacitance=c) for c in (c1, c2, c3))
-    unit1 = full_scale / r1 / CELLS / rc_factor
-    unit3 = half * k.a3 * fs_hz * c3 * full_scale / CELLS / rc_factor
-    direct = half * (k.d2 / 2) * full_scale / CELLS
-    levels = np.arange(1, CELLS + 1)
-    thresholds = tuple(half * full_scale * (2 * levels - CELLS - 1) / CELLS)
     path = Path(
-        stages=stages,
-        r1=r1 * rc_factor,
-        r2=resistor(1.0, c2),
-        r3=resistor(half * k.a1, c3),
-        r_ff1=resistor(half * k.a3, c3),
-        r_ff2=resistor(half * k.a2.real, c3),
-        r_cross1=resistor(k.kc1, c1),
-        r_cross2=resistor(k.kc2, c2),
-        r_ff_cross=resistor(half * k.a2.imag, c3),
-        dac1=(unit1,) * CELLS,
-        dac3=(unit3,) * CELLS,
-        direct=(direct,) * CELLS,
-        thresholds=thresholds,
+        stages=tuple(replace(template, capacitance=c) for c in (table.c1, table.c2, table.c3)),
+        r1=table.r1, r2=table.r2, r3=table.r3, r_ff1=table.r_ff1, r_ff2=table.r_ff2,
+        r_cross1=table.r_cross1, r_cross2=table.r_cross2, r_ff_cross=table.r_ff_cross,
+        dac1=(table.dac1_unit,) * CELLS,
+        dac3=(table.dac3_unit,) * CELLS,
+        direct=(table.direct_unit,) * CELLS,
+        thresholds=table.thresholds,
     )
-    sign = -1.0 if k.a2.imag < 0 else 1.0
+    sign = -1.0 if coefficients.a2.imag < 0 else 1.0
     return Loop(fs_hz=fs_hz, paths=(path, path), bits=bits, delay=delay, ff_cross_sign=sign)
 
 
@@ -133,7 +98,7 @@ def mismatched(base, rng, resistor=0.0, capacitor=0.0, dac=0.0):
     for path in base.paths:
         stages = tuple(replace(s, capacitance=scaled(s.capacitance, capacitor)) for s in path.stages)
         resistors = {name: scaled(getattr(path, name), resistor)
-                     for name in ("r1", "r2", "r3", "r_ff1", "r_ff2", "r_cross1", "r_cross2", "r_ff_cross")}
+                     for name in (f.name for f in fields(loop.Resistors))}
         cells = {name: tuple(scaled(unit, dac) for unit in getattr(path, name)) for name in ("dac1", "dac3")}
         paths.append(replace(path, stages=stages, **resistors, **cells))
     return replace(base, paths=tuple(paths))
@@ -540,21 +505,14 @@ def short_form_band(model, mode, records=200, seed=1, amplitude_dbfs=-6.0):
     return spectrum.percentile_band(values), values
 
 
-def stand_in_loops():
-    """The loops that stand in until each mode has its own set: the published set with 3 bits for
-    quadrature-2M, and a third-order Butterworth NTF of out-of-band gain 1.5 with 1 bit for
-    narrowband-real."""
+def mode_loops():
+    """The loop of each mode file, on its own set and state scales, with the chosen R1."""
     from nisqal import modes
 
     all_modes = modes.load_all()
-    q2m = all_modes["quadrature-2M"]
-    nbr = all_modes["narrowband-real"]
-    textbook = loop.ct_coefficients(loop.butterworth_ntf(3, 1.5))
     r1, _ = loop.choose_r1(all_modes.values())
-    return {
-        q2m.name: (q2m, design(q2m.coefficients, q2m.fs_hz, r1, 3)),
-        nbr.name: (nbr, design(textbook, nbr.fs_hz, r1, 1)),
-    }
+    return {name: (mode, design(mode.coefficients, mode.fs_hz, r1, mode.quantizer_bits, scales=mode.scales))
+            for name, mode in all_modes.items()}
 
 
 def report():
@@ -563,7 +521,7 @@ def report():
     from nisqal import spectrum
 
     lines = []
-    for name, (mode, model) in stand_in_loops().items():
+    for name, (mode, model) in mode_loops().items():
         form = SHORT_FORMS[name]
         taps = spectrum.decimation_filter(mode.fs_hz, mode.band_edges_hz, mode.band == "complex", form.taps)
         low, high = spectrum.stop_edges_hz(mode.fs_hz, mode.band_edges_hz, mode.band == "complex", form.taps)

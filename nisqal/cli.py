@@ -7,20 +7,30 @@ from nisqal import modes
 
 
 def build(arguments):
-    from nisqal import bench, netlist
+    from nisqal import bench, loop, netlist, sets
     from nisqal.layout import write_tcl
     from nisqal.size import ota_telescopic
 
-    all_modes = modes.load_all()
+    all_modes = modes.load_all(arguments.modes_dir)
     for name in arguments.modes:
         if name not in all_modes:
             raise SystemExit(f"nisqal build: no mode {name!r} (have {', '.join(sorted(all_modes))})")
     chosen = [all_modes[name] for name in arguments.modes] or list(all_modes.values())
 
-    result = ota_telescopic.size_for_modes(chosen, tables=arguments.tables, workers=arguments.workers)
+    # each set and its state scales must stand the acceptance study before anything is sized from them
     out = Path(arguments.out)
+    (out / "reports").mkdir(parents=True, exist_ok=True)
+    studies = []
+    for mode in chosen:
+        try:
+            studies.append((mode, sets.check_build(mode, sets.accept(mode, workers=arguments.workers))))
+        except sets.SetError as error:
+            raise SystemExit(f"nisqal build: {error}") from None
+    r1, _ = loop.choose_r1(chosen)
+    (out / "reports" / "loop_sets.rst").write_text(sets.report(studies, r1))
+
+    result = ota_telescopic.size_for_modes(chosen, tables=arguments.tables, workers=arguments.workers)
     report = out / "reports" / "ota1_sizing.rst"
-    report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(result.report())
     if not result.met():
         missed = ", ".join(w.requirement.name for w in result.worst if not w.met)
@@ -41,6 +51,7 @@ def main(argv=None):
 
     build_parser = commands.add_parser("build", help="size the cells and write netlists and layout scripts")
     build_parser.add_argument("modes", nargs="*", help="mode names (default: every mode file)")
+    build_parser.add_argument("--modes-dir", default=None, help="folder of the mode files (default: modes/)")
     build_parser.add_argument("--tables", default="build/gmid", help="folder of the gm/ID tables")
     build_parser.add_argument("--out", default="build/design",
                               help="folder of the views; `make views` copies them to design/ and benches/")

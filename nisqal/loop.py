@@ -15,6 +15,9 @@ STAGE3_SCALE = 0.5
 IMPEDANCE_SCALE = {2: 5.0, 3: 5.0}
 
 C1_MIN = 0.2e-12
+STAGE_C_MIN = 50e-15
+# 1,000 squares of res_xhigh_po; longer bodies add distributed capacitance that delays a path
+R_MAX = 2e6
 R1_AREA_MIN_UM2 = 160.0
 WIRING_F = 50e-15
 NOISE_EXCESS = 3.0
@@ -30,33 +33,9 @@ class StageOne:
     mode: str
     r1: float
     c1: float
-    r2: float
-    c2: float
-    r_cross1: float
-    r_ff: float
-    r_ff_cross: float
-    c3: float
     load_ohms: float
     load_farads: float
-
-
-def path_coefficients(mode):
-    """Coefficient that each resistor carries, as 1/(fs*R*C) of the capacitor it feeds.
-
-    The loop filter is H(s) = d2/2 + (a3 s^2 + a2 s + a1)/s^3 with s normalised to fs
-    (the architecture's reading of the paper's Tables 5 to 7), and stage 1 has unit gain.
-    """
-    k = mode.coefficients
-    return {
-        "r1": 1.0,
-        "r2": 1.0,
-        "r_cross1": k.kc1,
-        "r_cross2": k.kc2,
-        "r_ff": k.a3 * STAGE3_SCALE,
-        "r_ff_cross": abs(k.a2.imag) * STAGE3_SCALE,
-        "r_ff2": k.a2.real * STAGE3_SCALE,
-        "r3": k.a1 * STAGE3_SCALE,
-    }
+    elements: object
 
 
 def in_band_noise_limit(mode_name, bandwidth_hz, complex_band):
@@ -72,8 +51,9 @@ def in_band_noise_limit(mode_name, bandwidth_hz, complex_band):
 
 def choose_r1(modes):
     noise_limit = min(in_band_noise_limit(m.name, m.bandwidth_hz, m.band == "complex") for m in modes)
-    fastest = max(m.fs_hz * path_coefficients(m)["r1"] for m in modes)
-    return min(noise_limit, 1.0 / (fastest * C1_MIN)), noise_limit
+    # C1 = 1/(s1 fs R1), so the mode with the smallest s1 fs sets the C1 floor
+    floor = min(1.0 / (m.scales[0] * m.fs_hz * C1_MIN) for m in modes)
+    return min(noise_limit, floor), noise_limit
 
 
 def r1_width(r1_ohms):
@@ -100,22 +80,120 @@ def resistor_length(ohms, width, res="nominal"):
 
 
 def stage_one(mode, r1):
-    paths = path_coefficients(mode)
-    fs = mode.fs_hz
-    c1 = 1.0 / (fs * paths["r1"] * r1)
-    c2 = c1 / IMPEDANCE_SCALE[2]
-    c3 = c1 / IMPEDANCE_SCALE[3]
+    """OTA1's load in a mode: the resistors it drives and C1 at the mode's state scales."""
+    table = elements(mode.coefficients, mode.fs_hz, r1, mode.scales)
+    return StageOne(mode.name, r1, table.c1, table.stage_one_load(), table.c1 + WIRING_F, table)
 
-    def resistor(path, capacitor):
-        coefficient = paths[path]
-        return math.inf if coefficient == 0 else 1.0 / (fs * coefficient * capacitor)
 
-    r2 = resistor("r2", c2)
-    r_cross1 = resistor("r_cross1", c1)
-    r_ff = resistor("r_ff", c3)
-    r_ff_cross = resistor("r_ff_cross", c3)
-    load = 1.0 / sum(1.0 / r for r in (r2, r_cross1, r_ff, r_ff_cross) if math.isfinite(r))
-    return StageOne(mode.name, r1, c1, r2, c2, r_cross1, r_ff, r_ff_cross, c3, load, c1 + WIRING_F)
+# differential peak that each OTA carries: OTA1 as sized (+-0.15 V a side), OTA2 and OTA3
+# the folded cascode of review R5 (+-0.29 V a side at ss, 1.62 V)
+OTA_SWING_V = (0.30, 0.58, 0.58)
+SWING_MARGIN = 1.3
+CELLS = 7
+
+
+@dataclass(frozen=True)
+class Resistors:
+    """The resistors of one path in ohms, inf where a path is absent.
+
+    r_ff1 feeds the input to stage 3, r_ff2 stage 1 to stage 3, r_ff_cross the other
+    path's stage 1 to stage 3 (the imaginary part of a2).
+    """
+    r1: float
+    r2: float
+    r3: float
+    r_ff1: float
+    r_ff2: float
+    r_cross1: float
+    r_cross2: float
+    r_ff_cross: float
+
+
+@dataclass(frozen=True)
+class Elements(Resistors):
+    """R, C and DAC units of one path."""
+    c1: float
+    c2: float
+    c3: float
+    dac1_unit: float
+    dac3_unit: float
+    direct_unit: float
+    thresholds: tuple
+    scales: tuple
+
+    def stage_one_load(self):
+        """Resistance that OTA1 drives: stage 2, the other path's stage 1 and stage 3 through a2."""
+        return 1.0 / sum(1.0 / r for r in (self.r2, self.r_cross1, self.r_ff2, self.r_ff_cross) if math.isfinite(r))
+
+
+def elements(coefficients, fs_hz, r1, scales=(1.0, 1.0, STAGE3_SCALE), rc_factor=1.0, full_scale=FULL_SCALE_V,
+             capacitors=None):
+    """Every R and C of one path for a set, with stage j's output at scales[j] of the normalised state.
+
+    A path that carries coefficient k from a stage of scale s_i into a stage of scale s_j
+    and capacitor C has R = s_i / (s_j fs k C); from the input s_i is 1. R1 is given and
+    C1 = 1/(s1 fs R1). C2 and C3 put a unit-coefficient path from stage 1 at IMPEDANCE_SCALE
+    times R1, which keeps OTA1's load light. They are at least STAGE_C_MIN, so that the wiring at
+    a virtual ground stays a small part of them, and large enough that no resistor into their
+    stage exceeds R_MAX, unless `capacitors` gives C2 and C3. The DAC reference follows R1's
+    type, so an RC factor k multiplies every R by k and divides every DAC current by k.
+    """
+    k = coefficients
+    if k.a2.real < 0 or k.a1 < 0 or k.a3 < 0:
+        raise ValueError("a1, a3 and the real part of a2 must not be negative")
+    if any(not scale > 0 for scale in scales) or len(scales) != 3:
+        raise ValueError(f"three positive state scales are needed, not {scales}")
+    s1, s2, s3 = scales
+    c1 = 1.0 / (s1 * fs_hz * r1)
+
+    def resistor(source_scale, target_scale, coefficient, capacitance):
+        if coefficient == 0:
+            return math.inf
+        return rc_factor * source_scale / (target_scale * fs_hz * abs(coefficient) * capacitance)
+
+    def capacitor(target_scale, paths):
+        # the impedance rule, the floor, and no resistor into the stage above R_MAX
+        wanted = s1 / (target_scale * fs_hz * IMPEDANCE_SCALE[2] * r1)
+        for source_scale, coefficient in paths:
+            if coefficient:
+                wanted = max(wanted, source_scale / (target_scale * fs_hz * abs(coefficient) * R_MAX))
+        return max(STAGE_C_MIN, wanted)
+
+    c2 = capacitor(s2, ((s1, 1.0), (s2, k.kc2)))
+    c3 = capacitor(s3, ((s2, k.a1), (s1, k.a2.real), (s1, k.a2.imag), (1.0, k.a3)))
+    if capacitors is not None:
+        c2, c3 = capacitors
+
+    direct = k.d2 / 2
+    levels = np.arange(1, CELLS + 1)
+    return Elements(
+        c1=c1, c2=c2, c3=c3,
+        r1=r1 * rc_factor,
+        r2=resistor(s1, s2, 1.0, c2),
+        r3=resistor(s2, s3, k.a1, c3),
+        r_ff1=resistor(1.0, s3, k.a3, c3),
+        r_ff2=resistor(s1, s3, k.a2.real, c3),
+        r_cross1=resistor(s1, s1, k.kc1, c1),
+        r_cross2=resistor(s2, s2, k.kc2, c2),
+        r_ff_cross=resistor(s1, s3, k.a2.imag, c3),
+        dac1_unit=s1 * full_scale * fs_hz * c1 / CELLS / rc_factor,
+        dac3_unit=s3 * full_scale * fs_hz * k.a3 * c3 / CELLS / rc_factor,
+        direct_unit=s3 * full_scale * direct / CELLS,
+        thresholds=tuple(float(t) for t in s3 * full_scale * (2 * levels - CELLS - 1) / CELLS),
+        scales=tuple(scales),
+    )
+
+
+def state_scales(peaks, margin=SWING_MARGIN, swings=OTA_SWING_V, ceiling=(1.0, 1.0, STAGE3_SCALE)):
+    """Scale of each stage so that its peak times the margin fits its OTA, rounded down to two digits."""
+    scales = []
+    for peak, swing, top in zip(peaks, swings, ceiling):
+        if not peak > 0 or not math.isfinite(peak):
+            raise ValueError(f"a stage peak of {peak} gives no scale")
+        wanted = min(top, swing / (margin * peak))
+        digits = 1 - math.floor(math.log10(wanted))
+        scales.append(math.floor(wanted * 10 ** digits) / 10 ** digits)
+    return tuple(scales)
 
 
 def _pulse_halves(a, b, delay):
@@ -216,6 +294,18 @@ def stf_response(coefficients, frequencies, rc_factor=1.0, delay=0.5, weights=(1
 def ntf_poles(coefficients, rc_factor=1.0, delay=0.5):
     a, b, c = _feed_forward(coefficients, rc_factor)
     return np.linalg.eigvals(_closed_loop(a, b, c, coefficients.d2 / 2, delay)[0])
+
+
+def ntf_zeros(coefficients, rc_factor=1.0, delay=0.5):
+    """NTF zeros on the unit circle, as fractions of fs, from the discrete-time equivalent.
+
+    The zeros of output (zI - A)^-1 drive + 1 are the eigenvalues of A - drive output. The
+    one at the origin, which the DAC delay adds, is left out.
+    """
+    a, b, c = _feed_forward(coefficients, rc_factor)
+    closed, drive, output = _closed_loop(a, b, c, coefficients.d2 / 2, delay)
+    zeros = np.linalg.eigvals(closed - np.outer(drive, output))
+    return tuple(float(np.angle(z) / (2 * np.pi)) for z in zeros if abs(z) > 0.5)
 
 
 def butterworth_ntf(order, oob_gain):

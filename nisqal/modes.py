@@ -38,6 +38,7 @@ class Mode:
     dac_delay: float
     cross_coupling: bool
     coefficients: Coefficients
+    scales: tuple = (1.0, 1.0, 0.5)
 
     @property
     def band_edges_hz(self):
@@ -119,7 +120,8 @@ class _Reader:
 
 
 MODE_FIELDS = ("name", "kit", "mode_pin", "fs_hz", "band", "bandwidth_hz", "centre_hz",
-               "quantizer_bits", "dac_delay", "cross_coupling", "coefficients")
+               "quantizer_bits", "dac_delay", "cross_coupling", "coefficients", "scaling")
+SCALING_FIELDS = ("stage1", "stage2", "stage3")
 COEFFICIENT_FIELDS = ("a1", "a2", "a3", "d1", "d2", "kc1", "kc2")
 
 
@@ -166,6 +168,12 @@ def parse(table, source="mode"):
     if band == "real" and cross:
         top.fail("cross_coupling", "a real band has no cross coupling")
 
+    scales = (1.0, 1.0, 0.5)
+    if "scaling" in table:
+        scaling = top.table_of("scaling")
+        scaling.no_unknown(SCALING_FIELDS)
+        scales = tuple(scaling.number(key, positive=True, allow_zero=False) for key in SCALING_FIELDS)
+
     return Mode(
         name=top.text("name"),
         kit=kit,
@@ -178,6 +186,7 @@ def parse(table, source="mode"):
         dac_delay=delay,
         cross_coupling=cross,
         coefficients=values,
+        scales=scales,
     )
 
 

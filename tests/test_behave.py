@@ -369,21 +369,22 @@ def test_image_rejection_of_an_r1_mismatch_by_hand(q2m):
 
     mode, model = q2m
     i_path, q_path = model.paths
-    model = replace(model, paths=(replace(i_path, r1=i_path.r1 * 1.01), q_path))
+    model = replace(model, paths=(replace(i_path, r1=i_path.r1 * 1.03), q_path))
     settle, record = 192, 512
     run = behave.simulate(model, behave.image_tones(-12.0, (1, 4, 7), record), settle + record)
     taps = spectrum.decimation_filter(mode.fs_hz, (0.0, mode.band_edges_hz[1]), False, 161)
     ratios = spectrum.image_ratios_db(run.complex_levels()[0], mode.fs_hz, (1, 4, 7), taps, settle)
-    # I sees 1/1.01 of the input on R1, so (1 + g)/2 of it reaches stage 1 at +f and
+    # I sees 1/1.03 of the input on R1, so (1 + g)/2 of it reaches stage 1 at +f and
     # (g - 1)/2 at -f, while the a3 path carries the tone alone; loop.py gives the STF
-    gain = 1 / 1.01
-    bins = np.array([1, 4, 7]) * mode.fs_hz / record / mode.fs_hz
+    gain = 1 / 1.03
+    bins = np.array([1, 4, 7]) / record
     tone = loop.stf_response(mode.coefficients, bins, weights=((1 + gain) / 2, 1.0))
     image = loop.stf_response(mode.coefficients, -bins, weights=((gain - 1) / 2, 0.0))
     expected = 20 * np.log10(np.abs(tone / image))
-    # the loop's own image of the three tones, 82 dB at bin 7 without mismatch, adds up to 0.13 dB
+    # the loop's own noise in the image bins, 67.6 dB below the tone at bin 7 without
+    # mismatch, moves each ratio by up to 0.25 dB
     assert ratios == pytest.approx(expected, abs=0.4)
-    # the STF differs between +f and -f, so the bare 20 log((1 + g)/(1 - g)) = 46.1 dB is off by up to 1.3 dB
+    # the STF differs between +f and -f, so the bare 20 log((1 + g)/(1 - g)) is off by more
     assert np.max(np.abs(expected - 20 * math.log10((1 + gain) / (1 - gain)))) > 0.5
 
 
@@ -393,7 +394,9 @@ def peak_dbfs(stimulus, record):
 
 
 def test_three_tones_in_phase_overload_the_published_set(q2m):
-    mode, model = q2m
+    mode, _ = q2m
+    published = modes.load_all(modes.mode_dir() / "published")["quadrature-2M"]
+    model = behave.design(published.coefficients, mode.fs_hz, R1, 3)
     record, periods = 512, 704
     amplitude = 10 ** (-12 / 20)
 
@@ -414,3 +417,23 @@ def test_image_tones_refuse_garbled_bins():
     for bins in ((1, 1, 4), (0, 4, 7), (1.5, 4, 7)):
         with pytest.raises(ValueError):
             behave.image_tones(-12.0, bins, 512)
+
+
+def test_three_tones_in_phase_leave_the_swing_of_the_own_set(all_modes):
+    mode = all_modes["quadrature-2M"]
+    model = behave.design(mode.coefficients, mode.fs_hz, R1, 3, scales=mode.scales)
+    amplitude = 10 ** (-12 / 20)
+
+    def in_phase(t):
+        t = np.asarray(t, dtype=float)
+        total = sum(amplitude * np.exp(2j * np.pi * b * t / 512) for b in (1, 4, 7))
+        return np.stack([total.real, total.imag], axis=-1)
+
+    # the own set holds both, but in phase stage 2 swings past what its OTA carries
+    peaks = {}
+    for name, stimulus in (("in phase", in_phase), ("newman", behave.image_tones(-12.0, (1, 4, 7), 512))):
+        run = behave.simulate(model, stimulus, 704)
+        assert not run.fired.any()
+        peaks[name] = np.abs(run.states[0]).max(axis=(0, 1))
+    assert peaks["in phase"][1] > loop.OTA_SWING_V[1]
+    assert np.all(peaks["newman"] < np.array(loop.OTA_SWING_V))

@@ -1,4 +1,5 @@
 import math
+from dataclasses import replace
 
 import pytest
 
@@ -12,24 +13,31 @@ def all_modes():
 
 def test_r1_and_c1_by_hand(all_modes):
     r1, noise_limit = loop.choose_r1(all_modes.values())
-    # C1 floor of 0.2 pF at 128 MHz and unit stage-1 gain: R1 = 1/(128e6 * 0.2e-12)
-    assert r1 == pytest.approx(39062.5)
     # narrowband-real binds the noise: 0.1256 V2 / 1e7 / 10**0.6 over 6 * 4kT(398 K) * 200 kHz
     assert noise_limit == pytest.approx(119.5e3, rel=2e-3)
+    # the C1 floor of 0.2 pF at stage-1 scale 0.27 and 128 MHz allows 1/(0.27 x 128e6 x 0.2e-12)
+    # = 144.7 kOhm, so the noise limit sets R1
+    assert r1 == noise_limit
 
     q2m = loop.stage_one(all_modes["quadrature-2M"], r1)
-    # stage 2 is impedance-scaled by 5: R2 = 5 R1 and C2 = C1 / 5 = 40 fF
-    assert q2m.c1 == pytest.approx(0.2e-12)
-    assert q2m.r2 == pytest.approx(195312.5)
-    assert 1 / (128e6 * q2m.r2 * q2m.c2) == pytest.approx(1.0)
-    assert q2m.r_ff == pytest.approx(1 / (128e6 * 2.0537 * 0.5 * 40e-15))
-    assert q2m.r_cross1 == pytest.approx(39062.5 / 0.183)
-    assert q2m.load_ohms == pytest.approx(1 / (1 / 195312.5 + 1 / q2m.r_ff + 1 / q2m.r_cross1 + 1 / q2m.r_ff_cross))
+    table = q2m.elements
+    assert q2m.c1 == pytest.approx(1 / (0.27 * 128e6 * r1))
+    assert q2m.load_farads == pytest.approx(q2m.c1 + loop.WIRING_F)
+    # OTA1 drives stage 2, the other path's stage 1 and stage 3 through a2
+    assert q2m.load_ohms == pytest.approx(1 / (1 / table.r2 + 1 / table.r_cross1 + 1 / table.r_ff2))
+    assert math.isinf(table.r_ff_cross)
 
     nbr = loop.stage_one(all_modes["narrowband-real"], r1)
-    assert nbr.c1 == pytest.approx(1 / (64.8e6 * 39062.5))
-    assert math.isinf(nbr.r_cross1)
-    assert nbr.load_ohms > q2m.load_ohms
+    assert math.isinf(nbr.elements.r_cross1)
+    assert nbr.c1 == pytest.approx(1 / (0.068 * 64.8e6 * r1))
+
+
+def test_r1_follows_the_c1_floor_when_noise_allows():
+    # quadrature-2M alone at unit stage-1 scale: the floor is 1/(128e6 x 0.2e-12) = 39.06 kOhm
+    fast = replace(modes.load_all()["quadrature-2M"], scales=(1.0, 1.0, 0.5))
+    r1, noise_limit = loop.choose_r1([fast])
+    assert r1 == pytest.approx(1 / (128e6 * loop.C1_MIN))
+    assert r1 < noise_limit
 
 
 def test_r1_area_rule_of_r12():

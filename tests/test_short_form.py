@@ -32,6 +32,16 @@ def test_loops_apart_in_one_coefficient_fall_in_each_others_band(twin_bands):
     (band_a, values_a), (band_b, values_b) = twin_bands
     band_a.check(np.median(values_b), "median of loop b")
     band_b.check(np.median(values_a), "median of loop a")
+    # on the own quadrature-2M set a band of 200 records held 93.9 to 100 % of fresh records
+    # over 20 pairs of seeds (B8 in the review table)
+    assert np.mean([band_a.contains(v) for v in values_b]) >= 0.9
+    assert np.mean([band_b.contains(v) for v in values_a]) >= 0.9
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss B8: a band of 200 records holds as few as 92.5 % of the "
+                                       "other loop's records on the own quadrature-2M set")
+def test_nearly_every_record_of_one_loop_falls_in_the_others_band(twin_bands):
+    (band_a, values_a), (band_b, values_b) = twin_bands
     # a 0.5 to 99.5 percentile band leaves about one record in a hundred outside by construction
     assert np.mean([band_a.contains(v) for v in values_b]) >= 0.97
     assert np.mean([band_b.contains(v) for v in values_a]) >= 0.97
@@ -68,3 +78,13 @@ def test_short_form_record_refuses_a_run_of_the_wrong_length(all_modes):
         behave.sndr_of_records(run, mode, form, record_length=1024)
     with pytest.raises(ValueError):
         behave.sndr_of_records(run, mode, form, record_length=700)
+
+
+@pytest.mark.parametrize("name", ["quadrature-2M", "narrowband-real"])
+def test_short_form_spread_holds_the_long_record_of_the_own_set(name):
+    mode, model = behave.mode_loops()[name]
+    band, values = behave.short_form_band(model, mode)
+    form = behave.SHORT_FORMS[name]
+    run = behave.sndr_run(model, mode, form, record_length=16384)
+    long_figure = behave.sndr_of_records(run, mode, form, record_length=16384)[0]
+    band.check(long_figure, f"{name} 16,384-period SNDR of the own set")

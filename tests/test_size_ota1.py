@@ -25,7 +25,9 @@ def tail_sweep():
 
 
 def gain_row():
-    return [Requirement("gain_db:quadrature-2M", 33.0, "min", "dB")]
+    # a limit that the fake tables meet with more tail at the slow point than at typical, on the
+    # loads of the own sets (the lightest tail, 4 units, already gives 33 dB at both)
+    return [Requirement("gain_db:quadrature-2M", 37.0, "min", "dB")]
 
 
 def chosen_tail(setup, corner_list):

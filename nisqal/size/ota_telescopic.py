@@ -785,11 +785,18 @@ class Search:
     def pmos_side(self, core):
         """The smallest PMOS side that meets every row on the active set, in chunks of the pool's size."""
         candidates = list(self.pmos_candidates(core))
+        if self.pool is None:
+            for candidate in candidates:
+                if self.passes(candidate):
+                    return Design(candidate, self.loads)
+            return None
         chunk = max(1, 2 * self.workers)
         for start in range(0, len(candidates), chunk):
             batch = candidates[start:start + chunk]
-            verdicts = self.evaluate_all(_worker_passes if self.pool else self.passes, batch)
-            for candidate, verdict in zip(batch, verdicts):
+            # candidates after the first that passes are not counted, so that the report
+            # reads the same whatever the number of workers
+            for candidate, (verdict, tried) in zip(batch, self.pool.map(_worker_passes, batch, chunksize=1)):
+                self.tried += tried
                 if verdict:
                     return Design(candidate, self.loads)
         return None

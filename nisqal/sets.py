@@ -1,0 +1,423 @@
+import argparse
+import math
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, replace
+
+import numpy as np
+
+from nisqal import loop, modes
+
+STUDY_RC = (0.59, 0.65, 0.76, 0.87, 1.0, 1.15, 1.3, 1.5)
+OOB_LIMITS = {1: 1.6, 3: 3.5}
+SQNR_MARGIN_DB = 10.0
+HOLD_DBFS = -4.0
+HOLD_PERIODS = 2048
+DRAWS = 200
+SEED = 1
+LONG_RECORDS = {"quadrature-2M": 16384, "narrowband-real": 32768}
+TONES_HZ = {"quadrature-2M": 1e6, "narrowband-real": 3 * 64.8e6 / 1024}
+# Q 135 degrees behind I in narrowband-real, so that each path changes code on its own (review C5)
+NBR_PHASE = 135.0
+POLE_LIMIT = 1.0
+
+# the out-of-band gains tried in turn, highest first, until a set is accepted
+OOB_TARGETS = {1: (1.3, 1.25, 1.2, 1.15), 3: (1.5, 1.45, 1.4, 1.35)}
+# the worst pole radius over the study range that the complex synthesis aims below
+POLE_AIM = 0.97
+# the mean zero frequency is kept within this share of the bandwidth from the centre, inside the 5 % rule
+ZERO_CENTRE_AIM = 0.045
+ZERO_CENTRE_LIMIT = 0.05
+
+
+class SetError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Factor:
+    """One RC factor of the acceptance study."""
+    rc: float
+    pole: float
+    oob_gain: float
+    sqnr_db: float
+    overloaded: int
+    draws: int
+    peaks: tuple
+
+    def failures(self, mode, bits):
+        found = []
+        if self.pole >= POLE_LIMIT:
+            found.append(f"RC {self.rc}: NTF pole at |z| = {self.pole:.3f}")
+        if self.overloaded:
+            found.append(f"RC {self.rc}: {self.overloaded} of {self.draws} draws overload at {HOLD_DBFS:g} dBFS")
+        floor = loop.SNDR_ROWS_DB[mode] + SQNR_MARGIN_DB
+        if not self.sqnr_db >= floor:
+            found.append(f"RC {self.rc}: SQNR {self.sqnr_db:.1f} dB at -6 dBFS, below {floor:g} dB")
+        return found
+
+
+@dataclass(frozen=True)
+class Acceptance:
+    mode: str
+    bits: int
+    factors: tuple
+    screened: tuple
+
+    def nominal(self):
+        return next(f for f in self.factors if f.rc == 1.0)
+
+    def failures(self):
+        found = list(self.screened)
+        found += [text for factor in self.factors for text in factor.failures(self.mode, self.bits)]
+        limit = OOB_LIMITS[self.bits]
+        nominal = [f for f in self.factors if f.rc == 1.0]
+        if nominal and not nominal[0].oob_gain <= limit:
+            found.append(f"RC 1.0: out-of-band gain {nominal[0].oob_gain:.3f} above {limit} for {self.bits} bits")
+        return found
+
+    @property
+    def accepted(self):
+        return not self.failures() and {f.rc for f in self.factors} == set(STUDY_RC)
+
+    def peaks(self):
+        """Largest output of each stage over the study, in full-scale units at unit state scale."""
+        return tuple(max(f.peaks[j] for f in self.factors) for j in range(3))
+
+
+def oob_gain(coefficients, rc_factor=1.0, points=4001):
+    return float(np.abs(loop.ntf_response(coefficients, np.linspace(-0.5, 0.5, points), rc_factor)).max())
+
+
+def largest_pole(coefficients, rc_factor=1.0):
+    return float(np.max(np.abs(loop.ntf_poles(coefficients, rc_factor))))
+
+
+def unit_model(mode, coefficients, rc_factor, bits):
+    """The behavioural loop with every state at unit scale, so that its outputs read in full-scale units."""
+    from nisqal import behave
+
+    r1, _ = loop.choose_r1(modes.load_all().values())
+    return behave.design(coefficients, mode.fs_hz, r1, bits, rc_factor=rc_factor, scales=(1.0, 1.0, 1.0))
+
+
+def study_factor(mode, coefficients, bits, rc, draws=DRAWS, hold=HOLD_PERIODS, long_record=None):
+    """Poles, gain, SQNR at -6 dBFS and a held -4 dBFS tone over `draws` initial states at one RC factor."""
+    from nisqal import behave
+
+    pole = largest_pole(coefficients, rc)
+    gain = oob_gain(coefficients, rc)
+    model = unit_model(mode, coefficients, rc, bits)
+    if pole >= POLE_LIMIT:
+        return Factor(rc, pole, gain, -math.inf, draws, draws, (math.inf,) * 3)
+
+    # held tone, each path from its own zero crossing
+    tone_hz = TONES_HZ[mode.name]
+    complex_band = mode.band == "complex"
+    settle = 64
+    periods = settle + hold
+    phase = 90.0 if complex_band else NBR_PHASE
+    stimulus = behave.tone(HOLD_DBFS, tone_hz / mode.fs_hz * periods, periods, complex_band, phase, settle)
+    first = math.floor(min(behave.path_starts(tone_hz / mode.fs_hz * periods, periods, complex_band, phase, settle)))
+    initial = behave.initial_states(model, draws, 1e-3, SEED)
+    run = behave.simulate(model, stimulus, periods, initial=initial, records=draws)
+    overloaded = int(np.sum(run.fired[:, first:].any(axis=(1, 2))))
+    peaks = tuple(float(p) for p in np.abs(run.states[:, first:]).max(axis=(0, 1, 2)))
+
+    # ideal SQNR on a long record
+    form = behave.SHORT_FORMS[mode.name]
+    length = long_record or LONG_RECORDS[mode.name]
+    sqnr = float(behave.sndr_of_records(behave.sndr_run(model, mode, form, record_length=length),
+                                        mode, form, record_length=length)[0])
+    return Factor(rc, pole, gain, sqnr, overloaded, draws, peaks)
+
+
+def _factor_job(arguments):
+    return study_factor(*arguments)
+
+
+def screen(coefficients, bits, factors=STUDY_RC):
+    """The checks that need no behavioural run: poles at every factor and the gain at nominal RC."""
+    found = []
+    for rc in factors:
+        pole = largest_pole(coefficients, rc)
+        if pole >= POLE_LIMIT:
+            found.append(f"RC {rc}: NTF pole at |z| = {pole:.3f}")
+    gain = oob_gain(coefficients)
+    if not gain <= OOB_LIMITS[bits]:
+        found.append(f"RC 1.0: out-of-band gain {gain:.3f} above {OOB_LIMITS[bits]} for {bits} bits")
+    return found
+
+
+def accept(mode, coefficients=None, bits=None, workers=1, factors=STUDY_RC):
+    """The acceptance study of a set at every RC factor, in parallel over the factors.
+
+    A set that fails the screen is refused without behavioural runs.
+    """
+    coefficients = coefficients or mode.coefficients
+    bits = bits or mode.quantizer_bits
+    screened = screen(coefficients, bits, factors)
+    if screened:
+        return Acceptance(mode.name, bits, (), tuple(screened))
+    jobs = [(mode, coefficients, bits, rc) for rc in factors]
+    if workers > 1:
+        with ProcessPoolExecutor(max_workers=workers) as pool:
+            results = list(pool.map(_factor_job, jobs))
+    else:
+        results = [_factor_job(job) for job in jobs]
+    return Acceptance(mode.name, bits, tuple(results), ())
+
+
+def require(acceptance):
+    failures = acceptance.failures()
+    if failures or not acceptance.accepted:
+        raise SetError(f"{acceptance.mode}: the coefficient set is refused: " + "; ".join(failures or ["study incomplete"]))
+    return acceptance
+
+
+# zeros on the band
+
+def band_noise(zeros_hz, mode, points=401):
+    """In-band power of the NTF numerator with these zeros, the quantity the zero placement minimises."""
+    low, high = mode.band_edges_hz
+    frequencies = np.linspace(low, high, points)
+    z = np.exp(2j * np.pi * frequencies / mode.fs_hz)
+    roots = np.exp(2j * np.pi * np.asarray(zeros_hz) / mode.fs_hz)
+    return float(np.mean(np.abs(np.prod(z[:, None] - roots[None, :], axis=1)) ** 2))
+
+
+def place_zeros(mode):
+    """kc1 and kc2 that put the resonator zeros on the band, stage 3 keeping its zero at DC.
+
+    The two zeros minimise the in-band power of the NTF numerator while the mean of all
+    three zero frequencies stays within 4.5 % of the bandwidth from the band centre.
+    """
+    from scipy import optimize
+
+    if mode.band != "complex":
+        return 0.0, 0.0
+    low, high = mode.band_edges_hz
+    centre, width = mode.centre_hz, mode.bandwidth_hz
+
+    def cost(x):
+        mean = (0.0 + x[0] + x[1]) / 3
+        excess = max(0.0, abs(mean - centre) - ZERO_CENTRE_AIM * width) / width
+        outside = sum(max(0.0, low - f, f - high) for f in x) / width
+        return band_noise((0.0, x[0], x[1]), mode) * (1 + 1e6 * (excess + outside) ** 2)
+
+    start = (low + 0.5 * width, low + 0.875 * width)
+    found = optimize.minimize(cost, start, method="Nelder-Mead",
+                              options={"xatol": 1.0, "fatol": 1e-18, "maxiter": 4000})
+    first, second = sorted(found.x)
+    return 2 * math.pi * first / mode.fs_hz, 2 * math.pi * second / mode.fs_hz
+
+
+def zero_frequencies(coefficients, fs_hz, rc_factor=1.0):
+    return tuple(sorted(f * fs_hz for f in loop.ntf_zeros(coefficients, rc_factor)))
+
+
+def zeros_on_band(coefficients, mode):
+    """Whether every NTF zero lies in the band and their mean within 5 % of the bandwidth from the centre."""
+    zeros = zero_frequencies(coefficients, mode.fs_hz)
+    low, high = mode.band_edges_hz
+    inside = all(low - 1.0 <= f <= high + 1.0 for f in zeros)
+    centred = abs(np.mean(zeros) - (low + high) / 2) <= ZERO_CENTRE_LIMIT * mode.bandwidth_hz
+    return inside and centred, zeros
+
+
+# synthesis
+
+def synthesise_real(oob):
+    return loop.ct_coefficients(loop.butterworth_ntf(3, oob))
+
+
+def synthesise_complex(mode, oob):
+    """A complex set on the block's structure: kc from the zero placement, the rest fitted.
+
+    a1, a2 (complex), a3 and the direct path start from the real Butterworth set of the
+    same gain and are moved to minimise the in-band NTF power, with the out-of-band gain
+    at nominal RC held to `oob` and the largest pole over the study range below 0.97.
+    """
+    from scipy import optimize
+
+    kc1, kc2 = place_zeros(mode)
+    real = synthesise_real(oob)
+    start = np.array([real.a1, real.a2.real, 0.0, real.a3, real.d2 / 2])
+    low, high = mode.band_edges_hz
+    band = np.linspace(low, high, 41) / mode.fs_hz
+
+    def build(x):
+        return modes.Coefficients(a1=float(x[0]), a2=complex(x[1], x[2]), a3=float(x[3]), d1=0.0,
+                                  d2=float(2 * x[4]), kc1=kc1, kc2=kc2)
+
+    def cost(x):
+        trial = build(x)
+        noise = 10 * np.log10(np.mean(np.abs(loop.ntf_response(trial, band)) ** 2))
+        gain = oob_gain(trial, points=2001)
+        worst = max(largest_pole(trial, rc) for rc in STUDY_RC)
+        return noise + 2e4 * max(0.0, gain - oob) ** 2 + 1e5 * max(0.0, worst - POLE_AIM) ** 2
+
+    found = optimize.minimize(cost, start, method="Nelder-Mead",
+                              options={"xatol": 1e-6, "fatol": 1e-4, "maxiter": 3000})
+    return build(found.x)
+
+
+def rounded(coefficients):
+    """The set to four significant digits, with an imaginary a2 under 0.01 dropped.
+
+    Below 0.01 the cross resistor for Im(a2) would exceed 500 times R1.
+    """
+    def digits(value):
+        return float(f"{value:.4g}")
+
+    k = coefficients
+    imaginary = digits(k.a2.imag) if abs(k.a2.imag) >= 0.01 else 0.0
+    return modes.Coefficients(a1=digits(k.a1), a2=complex(digits(k.a2.real), imaginary), a3=digits(k.a3),
+                              d1=digits(k.d1), d2=digits(k.d2), kc1=digits(k.kc1), kc2=digits(k.kc2))
+
+
+def synthesise(mode, workers=1):
+    """The first set, in falling out-of-band gain, that the acceptance study takes, rounded."""
+    bits = mode.quantizer_bits
+    tried = []
+    for oob in OOB_TARGETS[bits]:
+        if mode.band == "complex":
+            coefficients = rounded(synthesise_complex(mode, oob))
+        else:
+            coefficients = rounded(synthesise_real(oob))
+        acceptance = accept(mode, coefficients, bits, workers)
+        if acceptance.accepted:
+            return coefficients, oob, acceptance
+        tried.append(f"gain {oob}: " + "; ".join(acceptance.failures()))
+    raise SetError(f"{mode.name}: no set accepted. " + " | ".join(tried))
+
+
+def swing_failures(scales, peaks):
+    """Stages whose peak at its scale, with the margin, does not fit its OTA."""
+    found = []
+    for j, (scale, peak, swing) in enumerate(zip(scales, peaks, loop.OTA_SWING_V)):
+        need = loop.SWING_MARGIN * scale * peak
+        if not need <= swing * (1 + 1e-9):
+            found.append(f"stage {j + 1} needs {need:.3f} V differential at scale {scale}, "
+                         f"its OTA carries {swing} V")
+    return found
+
+
+def check_build(mode, acceptance):
+    """Refuse a mode whose set or state scales the acceptance study does not bear out."""
+    require(acceptance)
+    failures = swing_failures(mode.scales, acceptance.peaks())
+    if failures:
+        raise SetError(f"{mode.name}: state scales {mode.scales} refused: " + "; ".join(failures))
+    return acceptance
+
+
+def coefficients_toml(coefficients, scales, command):
+    k = coefficients
+    return "\n".join([
+        f"# written by `{command}`",
+        "[coefficients]",
+        f"a1 = {k.a1:.6g}",
+        f"a2 = {{ re = {k.a2.real:.6g}, im = {k.a2.imag:.6g} }}",
+        f"a3 = {k.a3:.6g}",
+        f"d1 = {k.d1:.6g}",
+        f"d2 = {k.d2:.6g}",
+        f"kc1 = {k.kc1:.6g}",
+        f"kc2 = {k.kc2:.6g}",
+        "",
+        "[scaling]",
+        f"stage1 = {scales[0]:.6g}",
+        f"stage2 = {scales[1]:.6g}",
+        f"stage3 = {scales[2]:.6g}",
+    ])
+
+
+def report(results, r1):
+    """The loop report of the build: each mode's set, its study, its state scales and its R and C."""
+    lines = [".. generated by nisqal.sets through nisqal build; edit the mode files or the tool, not this file",
+             "", "Loop sets report", "================", ""]
+    for mode, acceptance in results:
+        k = mode.coefficients
+        table = loop.elements(k, mode.fs_hz, r1, mode.scales)
+        zeros = zero_frequencies(k, mode.fs_hz)
+        peaks = acceptance.peaks()
+        nominal = acceptance.nominal()
+        title = f"{mode.name}, {mode.quantizer_bits} bits"
+        lines += [title, "-" * len(title), "",
+                  f"a1 = {k.a1:.6g}, a2 = {k.a2.real:.6g} + j{k.a2.imag:.6g}, a3 = {k.a3:.6g}, "
+                  f"d2 = {k.d2:.6g}, kc1 = {k.kc1:.6g}, kc2 = {k.kc2:.6g}.",
+                  f"At nominal RC the largest NTF pole is {nominal.pole:.3f} and the out-of-band gain "
+                  f"{nominal.oob_gain:.3f}. The NTF zeros lie at "
+                  + ", ".join(f"{f / 1e6:.3f}" for f in zeros) + " MHz.", "",
+                  ".. list-table:: Acceptance study", "   :header-rows: 1", "",
+                  "   * - RC factor", "     - largest pole", "     - out-of-band gain",
+                  "     - SQNR at -6 dBFS", "     - draws overloaded at -4 dBFS",
+                  "     - stage peaks at unit scale (V)"]
+        for f in acceptance.factors:
+            lines += [f"   * - {f.rc:g}", f"     - {f.pole:.3f}", f"     - {f.oob_gain:.2f}",
+                      f"     - {f.sqnr_db:.1f} dB", f"     - {f.overloaded} of {f.draws}",
+                      "     - " + ", ".join(f"{p:.2f}" for p in f.peaks)]
+        lines += ["", ".. list-table:: State scales and swing requirements", "   :header-rows: 1", "",
+                  "   * - stage", "     - scale", "     - peak at the scale (V)", "     - requirement with 30 % margin (V a side)",
+                  "     - OTA carries (V a side)"]
+        for j in range(3):
+            peak = mode.scales[j] * peaks[j]
+            lines += [f"   * - {j + 1}", f"     - {mode.scales[j]:g}", f"     - {peak:.3f}",
+                      f"     - ±{loop.SWING_MARGIN * peak / 2:.3f}", f"     - ±{loop.OTA_SWING_V[j] / 2:.3f}"]
+        lines += ["", ".. list-table:: R and C of one path", "   :header-rows: 1", "",
+                  "   * - element", "     - value"]
+        for name, value, unit in (("C1", table.c1 * 1e15, "fF"), ("C2", table.c2 * 1e15, "fF"),
+                                  ("C3", table.c3 * 1e15, "fF"), ("R1", table.r1 / 1e3, "kOhm"),
+                                  ("R2", table.r2 / 1e3, "kOhm"), ("R3", table.r3 / 1e3, "kOhm"),
+                                  ("RFF1", table.r_ff1 / 1e3, "kOhm"), ("RFF2", table.r_ff2 / 1e3, "kOhm"),
+                                  ("RFF cross", table.r_ff_cross / 1e3, "kOhm"),
+                                  ("Rcross1", table.r_cross1 / 1e3, "kOhm"), ("Rcross2", table.r_cross2 / 1e3, "kOhm"),
+                                  ("DAC1 unit", table.dac1_unit * 1e6, "uA"), ("DAC3 unit", table.dac3_unit * 1e6, "uA"),
+                                  ("direct unit", table.direct_unit * 1e3, "mV"),
+                                  ("top threshold", table.thresholds[-1] * 1e3, "mV")):
+            text = "none" if not math.isfinite(value) else f"{value:.4g} {unit}"
+            lines += [f"   * - {name}", f"     - {text}"]
+        lines.append("")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m nisqal.sets")
+    commands = parser.add_subparsers(dest="command", required=True)
+    make = commands.add_parser("synthesise", help="synthesise and accept a mode's set, print its TOML table")
+    make.add_argument("mode")
+    check = commands.add_parser("accept", help="run the acceptance study on the set of a mode file")
+    check.add_argument("file")
+    for each in (make, check):
+        each.add_argument("--workers", type=int, default=1)
+    arguments = parser.parse_args(argv)
+
+    if arguments.command == "synthesise":
+        mode = modes.load_all()[arguments.mode]
+        coefficients, oob, acceptance = synthesise(mode, arguments.workers)
+        scales = loop.state_scales(acceptance.peaks())
+        print(coefficients_toml(coefficients, scales, f"python -m nisqal.sets synthesise {mode.name}"))
+        print(f"# out-of-band gain aimed at {oob}")
+        print(report_table(acceptance))
+        return 0
+    mode = modes.load(arguments.file)
+    acceptance = accept(mode, workers=arguments.workers)
+    print(report_table(acceptance))
+    failures = acceptance.failures() + swing_failures(mode.scales, acceptance.peaks())
+    if failures:
+        print(f"{mode.name}: refused: " + "; ".join(failures), file=sys.stderr)
+        return 1
+    return 0
+
+
+def report_table(acceptance):
+    lines = [f"{acceptance.mode}, {acceptance.bits} bits",
+             "   RC  pole   gain   SQNR dB  overloaded  peaks (FS, unit scale)"]
+    for f in acceptance.factors:
+        lines.append(f"{f.rc:5.2f} {f.pole:5.3f} {f.oob_gain:6.2f} {f.sqnr_db:8.1f} {f.overloaded:5d}/{f.draws:<5d} "
+                     + " ".join(f"{p:6.2f}" for p in f.peaks))
+    return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
