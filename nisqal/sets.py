@@ -97,7 +97,8 @@ def unit_model(mode, coefficients, rc_factor, bits):
     """The behavioural loop with every state at unit scale, so that its outputs read in full-scale units."""
     from nisqal import behave
 
-    r1, _ = loop.choose_r1(modes.load_all().values())
+    # any R1 gives the same loop at unit scale
+    r1, _ = loop.choose_r1([mode])
     return behave.design(coefficients, mode.fs_hz, r1, bits, rc_factor=rc_factor, scales=(1.0, 1.0, 1.0))
 
 
