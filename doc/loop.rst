@@ -450,7 +450,9 @@ Checks
      - ``::test_clear_switch_discharges_by_hand``
    * - image rejection
      - ``loop.stf_response`` at +f and -f for a 3 % R1 mismatch in the I path of the own
-       quadrature-2M set, 35.82, 35.07 and 34.22 dB against 35.76, 34.90 and 34.37 dB from the run
+       quadrature-2M set, 35.82, 35.07 and 34.22 dB against 35.76, 34.90 and 34.37 dB from the run.
+       At 1 % the loop's own noise in the image bins, 67.6 dB below the tone at bin 7, moves that
+       bin by 0.68 dB, a listed miss.
      - ``tests/test_behave.py::test_image_rejection_of_an_r1_mismatch_by_hand``, within 0.4 dB
    * - SNDR, image rejection, stability
      - synthetic records with figures known by hand

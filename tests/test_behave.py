@@ -364,19 +364,25 @@ def test_stability_run_refuses_a_start_before_zero(all_modes):
         behave.stability_run(model, nbr, -4.0, NBR_TONE_HZ, BUDGETS, phase_degrees=90.0)
 
 
-def test_image_rejection_of_an_r1_mismatch_by_hand(q2m):
+@pytest.mark.parametrize("mismatch", [
+    1.03,
+    pytest.param(1.01, marks=pytest.mark.xfail(strict=True, reason="listed miss: at 1 % the image is 45 dB down "
+                                                                     "and the loop's own noise in the image bin, "
+                                                                     "67.6 dB down, moves bin 7 by 0.68 dB")),
+])
+def test_image_rejection_of_an_r1_mismatch_by_hand(q2m, mismatch):
     from nisqal import spectrum
 
     mode, model = q2m
     i_path, q_path = model.paths
-    model = replace(model, paths=(replace(i_path, r1=i_path.r1 * 1.03), q_path))
+    model = replace(model, paths=(replace(i_path, r1=i_path.r1 * mismatch), q_path))
     settle, record = 192, 512
     run = behave.simulate(model, behave.image_tones(-12.0, (1, 4, 7), record), settle + record)
     taps = spectrum.decimation_filter(mode.fs_hz, (0.0, mode.band_edges_hz[1]), False, 161)
     ratios = spectrum.image_ratios_db(run.complex_levels()[0], mode.fs_hz, (1, 4, 7), taps, settle)
     # I sees 1/1.03 of the input on R1, so (1 + g)/2 of it reaches stage 1 at +f and
     # (g - 1)/2 at -f, while the a3 path carries the tone alone; loop.py gives the STF
-    gain = 1 / 1.03
+    gain = 1 / mismatch
     bins = np.array([1, 4, 7]) / record
     tone = loop.stf_response(mode.coefficients, bins, weights=((1 + gain) / 2, 1.0))
     image = loop.stf_response(mode.coefficients, -bins, weights=((gain - 1) / 2, 0.0))
