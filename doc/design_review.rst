@@ -58,12 +58,12 @@ First review
      - One open stage-1 Rcross is shaped by the NTF and likely cannot fail image rejection.
      - serious
      - Predict it behaviourally and keep it as a listed miss if masked.
-     - Not yet run (steps 2 and 3).
+     - ``python -m nisqal.predict r8``: with the I path's Rcross1 open, the worst of the three tone-to-image ratios of the own quadrature-2M set is 56.6, 60.2 and 49.9 dB at RC 0.76, 1.0 and 1.28, and a linear model of the asymmetric resonator agrees within 0.25 dB at the lowest tone. The fault alone is not expected to fail ``image_rejection`` at 40 dB, though it is nearer than the 60 dB foreseen, and added in phase to a mismatch sample near 44 dB it could reach 40 dB. It stays a listed miss (``nisqal:fault:open_rcross``) until the irr fault run is made with ``frontend``.
    * - R9
      - A quartered OTA1 tail costs only 2 to 4 dB of SNDR.
      - serious
      - Predict it and keep it as a listed miss if masked. The OTA1 rows catch it.
-     - Not yet run (steps 2 and 8). The rows ``ota1_gain`` and ``ota1_ugf`` exist from step 1.
+     - ``python -m nisqal.predict r9``. The case as raised does not hold. Quartering the tail alone leaves the loads carrying at least 104 uA each against 25 uA from the tail, so the outputs rail: ngspice on the committed OTA1 with only the tail quartered reads -6.5 dB of gain with the outputs at 1.78, 1.59 and 1.96 V at tt, slow_hot and fast_cold. The behavioural loop with those figures in stage 1 gives 80.9, 70.7 and 70.8 dB at -6 dBFS, with short-form bands reaching down to 70.3, 67.9 and 61.2 dB, so ``sndr_q2m`` is expected to miss the fault, narrowly at fast_cold. A linear one-pole model of a railed amplifier is the weak part of that prediction. The OTA1 rows catch it: the gain row reads -6.5 dB and the common-mode error 0.6 to 1.0 V against 30 mV.
    * - R10
      - The record plan of the first draft took 68 to 132 minutes on 8 cores.
      - serious
@@ -83,7 +83,7 @@ First review
      - ngspice ignores the temperature coefficient of res_xhigh_po, so transistor-level runs reach RC 0.76 to 1.28 only.
      - serious
      - ``grid.py`` applies the model card's coefficient, and the behavioural study covers 0.59 to 1.5.
-     - ``tests/test_grid.py::test_rc_range_with_and_without_the_temperature_coefficient`` reads the range both ways. The OTA1 sizer evaluates the grid with the coefficient and the three locked corners without it. The three-temperature ngspice reading and the drift study are not yet run (step 2).
+     - ``tests/test_grid.py::test_rc_range_with_and_without_the_temperature_coefficient`` reads the range both ways. The OTA1 sizer evaluates the grid with the coefficient and the three locked corners without it. ``tests/test_resistor_temperature.py`` reads a 5.73 um by 80 um body in ngspice at 28.230, 28.231 and 28.222 kOhm at -40, 27 and 125 C, against 33.08, 28.09 and 22.02 kOhm with the card's coefficient. ``nisqal study`` covers RC 0.59 to 1.5 (:doc:`loop`).
 
 Second review
 -------------
@@ -116,12 +116,12 @@ Second review
      - In narrowband-real a 190 kHz tone takes 341 periods, so a 48-period step of the staircase covers 51 degrees. Started at time zero, the -4 dBFS step spans 321 to 11 degrees of phase and peaks at 0.40 of full scale, about -8 dBFS. Worked by hand, the case holds.
      - serious
      - Each amplitude of the narrowband-real stability test is held for at least one whole tone cycle after settling, in separate runs. Listed as ``nisqal:case:nbr_stability_steps``.
-     - The verdict on the behavioural loop is built. ``tests/test_spectrum.py::test_hold_window_three_quarters_of_a_cycle``, ``::test_counter_judged_inside_the_window_only`` and ``::test_state_leaving_its_budget_names_the_period`` check the window and the verdict. ``tests/test_behave.py::test_held_tone_reaches_both_peaks_in_the_window`` shows the full amplitude both ways within 256 periods, and ``::test_maximum_stable_input_of_the_textbook_one_bit_loop`` reads -2 dBFS. The nbr bench is not built yet (step 8).
+     - The verdict on the behavioural loop is built. ``tests/test_spectrum.py::test_hold_window_three_quarters_of_a_cycle``, ``::test_counter_judged_inside_the_window_only`` and ``::test_state_leaving_its_budget_names_the_period`` check the window and the verdict. ``tests/test_behave.py::test_held_tone_reaches_both_peaks_in_the_window`` shows the full amplitude both ways within 256 periods, and ``::test_maximum_stable_input_of_the_textbook_one_bit_loop`` reads -2 dBFS. ``nisqal study`` holds each amplitude for a full tone cycle from each path's zero crossing at every RC factor, and reads -3 dBFS at worst in narrowband-real (:doc:`loop`). The nbr bench is not built yet (step 8).
    * - S5
      - After an overload the effective quantizer gain falls and the loop can stay in a large oscillation after the input returns to -6 dBFS. Nothing detects or clears it. Reasoned only, since the loop model is not built.
      - serious
      - A detector of a long run of one end code that briefly shorts the integrator capacitors, and a stability bench that ends with a return from 0 to -6 dBFS and requires normal operation to resume. Listed as ``nisqal:case:overload_recovery``.
-     - Not yet run (steps 2, 5 and 8).
+     - ``nisqal study --recovery`` (:doc:`loop`). With the OTA outputs clipped at twice their swing, both own sets recover from 0 and +2 dBFS at every RC factor in 20 of 20 draws, without the detector within 51 periods of the return and with it within 27. The detector is built with a run length of 18 and a clear of 8 periods. The circuits and the stability bench are not built yet.
    * - S6
      - The DLL rows simulate the cell ``dll``, which holds only the replica. The real DAC clock load in ``qdsm`` is 14 latches and their wiring, which can move the edge by more than 3 % of Ts unseen. Reasoned only, since neither cell is built.
      - serious
@@ -132,8 +132,8 @@ Review of the revision
 ----------------------
 
 The plan was revised after the first landing. Of the cases raised with the revision, V2 and V5 are
-worked here, V1 and V4 come with the behavioural loop and the own sets, and V6 is measured as far as
-OTA1 allows. V3 and V7 come with the steps that build the parts they test.
+worked here, V1, V3, V4 and V7 come with the behavioural loop, the own sets and the study, and V6 is
+measured as far as OTA1 allows.
 
 .. list-table::
    :header-rows: 1
@@ -154,11 +154,21 @@ OTA1 allows. V3 and V7 come with the steps that build the parts they test.
      - serious
      - The project's own extraction flattens the layout and merges fingers with Magic's ``ext2spice merge conservative``, and signoff simulates it as each cell's ``extracted`` netlist (:doc:`extraction`). OTA1 holds 28 MOSFET instances for 474 fingers.
      - ``tests/test_extract.py``: at most 40 instances, the same MOSFET count after expansion and capacitance within 5 % of signoff's extraction, and ``::test_ota1_bench_agrees_on_both_netlists`` on the gain, unity-gain frequency, phase margin and common-mode error. The cost of both netlists is in :doc:`simulation_budget`.
+   * - V7
+     - The clear switches sit at 1.0 V, where a 10 um transmission gate is weak at ss, -40 C, 1.62 V, so one period clears too little.
+     - serious
+     - A clear of several periods, sized with the switch at the worst point for less than 1 % residue.
+     - ``python -m nisqal.predict v7`` measures the 10 um gate at 30.6 kOhm at ss, -40 C, 1.62 V and 1.56 kOhm at tt, not the 80 kOhm of the case. With the 1.9 pF C1 of narrowband-real it still leaves 15 % after 8 periods, so the clear is 8 periods with 25 um gates, 0.93 % left at the worst point (:doc:`loop`). The ``frontend`` row comes with ``frontend``.
    * - V5
      - The kit scales mismatch by its own multiplier, which ``M=`` does not set, so a merged device draws one finger's mismatch for the whole device.
      - serious
      - The own extraction and the netlister write ``mult`` beside the multiplier of every MOSFET, and ``mult`` and ``mf`` beside that of every MIM capacitor. The case as raised names ``mf`` for MIM capacitors, which holds for the kit's per-device model files. The combined library that every bench loads reads ``mult``, and ignores ``mf`` without a warning.
      - ``tests/test_mismatch.py`` over 200 fixed-seed draws: merged over split sigma 1.106 for an eight-finger nfet and 0.963 for four MIM units, against 2.768 and 1.970 with ``M=`` alone. The split MIM sigma is checked against the library's coefficient by hand. C1's own area rule comes with ``frontend``.
+   * - V3
+     - A counter shared by both paths counts every period in which either 1-bit code repeats, and clears the integrators during the SNDR record.
+     - serious
+     - One counter per path, restarted by its own code change; either one clears both paths.
+     - ``behave.Counters`` and ``tests/test_behave.py::test_counters_are_per_path``. ``nisqal study`` drives both modes at -6 and -4 dBFS with Q 0, 45, 90 and 135 degrees behind I and the three lowest bins at all eight RC factors, and no counter fires (``tests/test_study.py::test_no_counter_fires_at_minus_six_and_minus_four_dbfs``). The longest single-path run of the stable loop at -4 dBFS is 12, so the run length is 18.
    * - V4
      - Two behavioural loops 1e-4 apart in one coefficient part after about 700 periods, so a 3 dB comparison of a short ngspice record with one behavioural record fails at random.
      - serious

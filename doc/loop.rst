@@ -282,6 +282,149 @@ The paper's Tables 5 to 7 are compared as ratios only. With the published WCDMA 
 gives R3, RFF1, RFF2, RFF3 and the two cross resistors within 0.3 % of the paper's ratios to R1.
 The paper's Ri2 carries 0.183 and Ri1 0.087.
 
+RC drift study
+--------------
+
+``nisqal study`` runs the behavioural loop of each mode at every RC factor of the study range and
+prints the drift table. It is the only evidence at the RC extremes that ngspice cannot reach,
+because ngspice drops the temperature coefficient of res_xhigh_po. A res_xhigh_po body of 5.73 um by
+80 um reads 28.230, 28.231 and 28.222 kOhm in ngspice at -40, 27 and 125 C, where the model card's
+coefficient gives 33.08, 28.09 and 22.02 kOhm (``tests/test_resistor_temperature.py``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - run
+     - limit
+   * - SNDR at -6 dBFS
+     - 16,384 or 32,768 periods with the input noise of R1, OTA1 and DAC1 at 125 C, three times the
+       noise of the two R1 bodies, as the choice of R1 budgets it
+     - the mode's SNDR row
+   * - maximum stable input
+     - one run for each of -5 to 0 dBFS, held for a full tone cycle from each path's zero crossing,
+       unstable when a counter fires or a stage leaves its OTA's swing
+     - -4 dBFS
+   * - stage swing
+     - 200 draws of a -4 dBFS hold of 8,192 periods, at the mode's state scales
+     - the OTA's swing, ±0.15 V a side for OTA1 and ±0.29 V for OTA2 and OTA3
+   * - longest end-code run
+     - the same holds, one counter per path
+     - the run length over 1.5
+
+.. list-table:: Drift table, from ``nisqal study --workers 8``
+   :header-rows: 1
+
+   * - mode
+     - SNDR
+     - maximum stable input
+     - largest swing, V differential (stages 1, 2, 3)
+     - longest run
+   * - narrowband-real
+     - 75.6 to 75.8 dB
+     - -3 dBFS at RC 0.59, -2 dBFS elsewhere
+     - 0.247, 0.515, 0.511 at RC 0.59
+     - 12 at RC 0.59
+   * - quadrature-2M
+     - 67.4 dB at RC 1.5 to 69.2 dB
+     - -2 dBFS at RC 0.59, -1 or 0 dBFS elsewhere
+     - 0.254, 0.437, 0.445 at RC 0.59
+     - 2 at RC 0.59 and 0.65
+
+Every figure holds at every factor, so ``nisqal:study:rc_drift`` left the pending list.
+``tests/test_study.py::test_drift_over_the_rc_range_holds`` runs the study and fails when a figure
+misses without being named on that row, or when the row stays while every figure holds. The SNDR sits
+6 dB above the row in narrowband-real, which is the noise margin that R1 was chosen for, and the
+thermal noise sets it at every factor.
+
+Overload counters and the run length
+------------------------------------
+
+Each path has its own counter, restarted by its own code change, and either one clears both paths.
+``study.counter_study`` drives both modes with real tones on both paths at -6 and -4 dBFS, with Q 0,
+45, 90 and 135 degrees behind I and the tone at the three lowest bins of the short record, at all
+eight RC factors. No counter fired in any of the 384 runs, and the longest single-path end-code run
+at -4 dBFS was 9. The 200 draws of 8,192 periods of the drift study, at 189.8 kHz, reached 12 at RC 0.59
+in narrowband-real. The run length of the plan, 16, is 1.33 times that run. The detector is therefore built
+with a run length of 18, 1.5 times the longest run (``study.RUN_LENGTH``, and the default of the
+behavioural loop). A path held at one code fires at the run length
+(``tests/test_behave.py::test_counter_fires_on_the_sixteenth_end_code`` with a length of 16).
+
+Overload and recovery
+---------------------
+
+``nisqal study --recovery`` drives each mode at 0 and +2 dBFS for 256 periods and then at -6 dBFS
+for 512, with the OTA outputs clipped at twice the swing that each carries, over 20 draws at every RC
+factor. Without the detector the counters still count and nothing is cleared.
+
+.. list-table:: Periods after the return until the last firing or clear, worst over draws and factors
+   :header-rows: 1
+
+   * - mode
+     - no detector
+     - clear of 1 to 8 periods, 10 um switch at typical
+     - the same at ss, -40 C, 1.62 V
+   * - narrowband-real
+     - 51
+     - 19
+     - 27
+   * - quadrature-2M
+     - 6
+     - 15
+     - 18
+
+Both sets overloaded in every draw and came back by themselves, so the project row ``recovery``
+(no counter firing after the first 64 periods of the return) holds with and without the detector.
+The row therefore cannot see a broken clear in these sets, which review C4 foresaw and which stays on
+the pending list as ``nisqal:case:recovery_row``.
+
+A transmission gate of 10 um NMOS and PMOS at 0.15 um, with both terminals near 1.0 V, measures
+1.56 kOhm at tt, 27 C, 1.8 V, 30.6 kOhm at ss, -40 C, 1.62 V and 0.26 kOhm at ff, 125 C, 1.98 V
+(``python -m nisqal.predict v7``). With it, quadrature-2M leaves less than 1 % of its largest state
+at the worst point after 5 periods, while narrowband-real, whose C1 is 1.9 pF, still holds 15 % after
+8. The clear is therefore 8 periods long, with gates of 25 um, 12.2 kOhm at the worst point, which
+leave 0.93 % of C1 at high capacitance in narrowband-real (``nisqal study --recovery``, clear table).
+
+Long-record figures
+-------------------
+
+From ``nisqal study --long`` at nominal RC. The maximum stable input is the highest amplitude at
+which at most 1 % of 200 draws of a 2,048-period hold fail (review C2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - ideal SQNR at -6 dBFS
+     - record
+     - maximum stable input
+   * - narrowband-real
+     - 99.4 dB
+     - 32,768 periods
+     - -2 dBFS
+   * - quadrature-2M
+     - 98.0 dB
+     - 16,384 periods
+     - -1 dBFS
+
+Figures
+-------
+
+The figures are written by ``python -m nisqal.plots --workers 8``, which names itself in each PNG's
+metadata.
+
+.. figure:: figures/ntf.png
+
+   NTF magnitude of both own sets at nominal RC.
+
+.. figure:: figures/spectrum_q2m.png
+
+   Output spectrum of quadrature-2M, a -6 dBFS tone at 1 MHz, 16,384 periods, Hann window.
+
+.. figure:: figures/sndr_rc.png
+
+   SNDR at -6 dBFS over the RC range, ideal and with the input noise of R1, with the SNDR rows dotted.
+
 Operation
 ---------
 
@@ -451,8 +594,8 @@ Checks
    * - image rejection
      - ``loop.stf_response`` at +f and -f for a 3 % R1 mismatch in the I path of the own
        quadrature-2M set, 35.82, 35.07 and 34.22 dB against 35.76, 34.90 and 34.37 dB from the run.
-       At 1 % the loop's own noise in the image bins, 67.6 dB below the tone at bin 7, moves that
-       bin by 0.68 dB, a listed miss.
+       At 1 % the loop's own image spur, 67.6 dB below the tone at bin 7, moves that bin by
+       0.68 dB, a listed miss.
      - ``tests/test_behave.py::test_image_rejection_of_an_r1_mismatch_by_hand``, within 0.4 dB
    * - SNDR, image rejection, stability
      - synthetic records with figures known by hand

@@ -47,7 +47,7 @@ class Loop:
     ff_cross_sign: float = 1.0
     clear_ohms: float = math.inf
     switch_off_ohms: float = math.inf
-    run_length: int = 16
+    run_length: int = 18
     clear_length: int = 4
     substeps: int = 1
 
@@ -259,11 +259,13 @@ def state_size(model):
     return _Network(model, clearing=False).size
 
 
-def simulate(model, stimulus, periods, initial=None, records=1):
+def simulate(model, stimulus, periods, initial=None, records=1, noise=None):
     """Run `records` copies of the loop for `periods` periods from their initial states.
 
-    stimulus(t) gives the differential inputs of both paths, shape (len(t), 2), at times
-    t in periods. initial is an array (records, state size) or None for rest.
+    stimulus(t) gives the differential inputs of both paths at times t in periods, shape
+    (len(t), 2) for all records or (len(t), records, 2) for each. initial is an array
+    (records, state size) or None for rest. noise is (density in V^2/Hz, seed) of white
+    noise added to each path's input, one draw per record.
     """
     _check(model)
     if periods < 1:
@@ -280,18 +282,31 @@ def simulate(model, stimulus, periods, initial=None, records=1):
     updates = {width: normal.step(width) for width in widths}
     clearing_updates = {width: clear.step(width) for width in widths} if clear else None
 
-    # input at every segment edge, shared by all records
-    times = np.array([start for _, start, _ in segments] + [1.0])
-    edge_times = (np.arange(periods)[:, None] + times[None, :]).ravel()
-    signal = np.asarray(stimulus(edge_times), dtype=float).reshape(periods, len(times), PATHS)
+    # input at every segment edge, shared by all records unless the stimulus gives one per record
+    starts = np.array([start for _, start, _ in segments])
+    edge_times = np.append((np.arange(periods)[:, None] + starts[None, :]).ravel(), float(periods))
+    signal = np.asarray(stimulus(edge_times), dtype=float)
+    if signal.shape not in ((len(edge_times), PATHS), (len(edge_times), records, PATHS)):
+        raise ValueError(f"the stimulus gives shape {signal.shape}, not ({len(edge_times)}, [{records},] {PATHS})")
+    if noise is not None:
+        density, seed = noise
+        # white noise of one-sided density S at edges spaced Ts / (2 substeps) has variance S f_edge / 2
+        spacing = 1.0 / (len(segments) * model.fs_hz)
+        sigma = math.sqrt(density / (2 * spacing))
+        rng = np.random.default_rng(seed)
+        if signal.ndim == 2:
+            signal = np.repeat(signal[:, None, :], records, axis=1)
+        signal = signal + sigma * rng.standard_normal(signal.shape)
     if not np.all(np.isfinite(signal)):
         raise ValueError("the stimulus is not finite")
+    count = len(segments)
 
     def drive(table):
         contributions = []
         for k, (_, _, width) in enumerate(segments):
             _, _, by_input, by_slope = table[width]
-            start, stop = signal[:, k], signal[:, k + 1]
+            start = signal[k:len(edge_times) - 1:count]
+            stop = signal[k + 1::count]
             contributions.append(start @ by_input.T + (stop - start) @ by_slope.T)
         return contributions
 
@@ -429,10 +444,11 @@ def image_tones(amplitude_dbfs, bins, record, full_scale=loop.FULL_SCALE_V):
     return stimulus
 
 
-def stability_run(model, mode, amplitude_dbfs, tone_hz, budgets, settle=64, phase_degrees=90.0):
+def stability_run(model, mode, amplitude_dbfs, tone_hz, budgets, settle=64, phase_degrees=90.0, hold_cycles=None):
     """Verdict of one amplitude held from each path's zero crossing through both its peaks.
 
-    The window runs from the first path's start to the second peak of the later path.
+    The window runs from the first path's start to the second peak of the later path, or
+    for `hold_cycles` tone cycles after the later path's start.
     """
     from nisqal import spectrum
 
@@ -440,7 +456,10 @@ def stability_run(model, mode, amplitude_dbfs, tone_hz, budgets, settle=64, phas
     cycle = mode.fs_hz / tone_hz
     starts = path_starts(1.0, cycle, complex_band, phase_degrees, settle)
     first = math.floor(min(starts))
-    last = max(spectrum.hold_window(math.ceil(begin), tone_hz, mode.fs_hz)[1] for begin in starts)
+    if hold_cycles is None:
+        last = max(spectrum.hold_window(math.ceil(begin), tone_hz, mode.fs_hz)[1] for begin in starts)
+    else:
+        last = math.ceil(max(starts) + hold_cycles * cycle)
     if first < 0:
         raise ValueError(f"a path would start at period {first}; settle {settle} periods is too short")
     periods = last + 1

@@ -59,6 +59,13 @@ def main(argv=None):
                               help="processes for the sizing search")
     build_parser.set_defaults(run=build)
 
+    # the study parses its own options, so its arguments pass through whole
+    commands.add_parser("study", help="the behavioural RC drift, counter and recovery study (nisqal study -h)")
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["study"]:
+        from nisqal import study
+        return study.main(argv[1:])
+
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)

@@ -1,5 +1,6 @@
 import argparse
 import math
+import multiprocessing
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, replace
@@ -162,7 +163,8 @@ def accept(mode, coefficients=None, bits=None, workers=1, factors=STUDY_RC):
         return Acceptance(mode.name, bits, (), tuple(screened))
     jobs = [(mode, coefficients, bits, rc) for rc in factors]
     if workers > 1:
-        with ProcessPoolExecutor(max_workers=workers) as pool:
+        # spawn, because a forked child of a process whose BLAS runs threads can deadlock
+        with ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("spawn")) as pool:
             results = list(pool.map(_factor_job, jobs))
     else:
         results = [_factor_job(job) for job in jobs]

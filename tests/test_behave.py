@@ -104,7 +104,7 @@ def test_clear_switch_discharges_by_hand(all_modes):
     for p, path in enumerate(model.paths):
         paths.append(replace(path, dac1=(0.0,) * 7, dac3=(0.0,) * 7, direct=(0.0,) * 7,
                              thresholds=tuple(np.arange(7) - 10.0) if p == 0 else path.thresholds))
-    model = replace(model, paths=tuple(paths), clear_ohms=R1, clear_length=3)
+    model = replace(model, paths=tuple(paths), clear_ohms=R1, clear_length=3, run_length=16)
     initial = np.zeros((1, behave.state_size(model)))
     initial[0, 0] = 0.2
     run = behave.simulate(model, constant(0.0), 22, initial=initial)
@@ -367,7 +367,7 @@ def test_stability_run_refuses_a_start_before_zero(all_modes):
 @pytest.mark.parametrize("mismatch", [
     1.03,
     pytest.param(1.01, marks=pytest.mark.xfail(strict=True, reason="listed miss: at 1 % the image is 45 dB down "
-                                                                     "and the loop's own noise in the image bin, "
+                                                                     "and the loop's own image spur, "
                                                                      "67.6 dB down, moves bin 7 by 0.68 dB")),
 ])
 def test_image_rejection_of_an_r1_mismatch_by_hand(q2m, mismatch):
@@ -387,8 +387,8 @@ def test_image_rejection_of_an_r1_mismatch_by_hand(q2m, mismatch):
     tone = loop.stf_response(mode.coefficients, bins, weights=((1 + gain) / 2, 1.0))
     image = loop.stf_response(mode.coefficients, -bins, weights=((gain - 1) / 2, 0.0))
     expected = 20 * np.log10(np.abs(tone / image))
-    # the loop's own noise in the image bins, 67.6 dB below the tone at bin 7 without
-    # mismatch, moves each ratio by up to 0.25 dB
+    # the loop's own image spur, 67.6 dB below the tone at bin 7 without mismatch, moves
+    # each ratio by up to 0.25 dB
     assert ratios == pytest.approx(expected, abs=0.4)
     # the STF differs between +f and -f, so the bare 20 log((1 + g)/(1 - g)) is off by more
     assert np.max(np.abs(expected - 20 * math.log10((1 + gain) / (1 - gain)))) > 0.5
@@ -443,3 +443,26 @@ def test_three_tones_in_phase_leave_the_swing_of_the_own_set(all_modes):
         peaks[name] = np.abs(run.states[0]).max(axis=(0, 1))
     assert peaks["in phase"][1] > loop.OTA_SWING_V[1]
     assert np.all(peaks["newman"] < np.array(loop.OTA_SWING_V))
+
+
+def test_input_noise_sets_the_sndr_by_hand(all_modes):
+    mode = all_modes["quadrature-2M"]
+    _, model = behave.mode_loops()[mode.name]
+    form = behave.SHORT_FORMS[mode.name]
+    periods = form.settle + 16384
+    stimulus = behave.tone(-6.0, form.tone_bin * periods / form.record, periods, True)
+    # each path takes S one-sided, so I + jQ carries S two-sided and S x 2 MHz in the band:
+    # 0.25 / (1.25e-13 x 2e6) is 60 dB, far above the quantization noise
+    run = behave.simulate(model, stimulus, periods, noise=(1.25e-13, 3))
+    figure = behave.sndr_of_records(run, mode, form, record_length=16384)[0]
+    assert figure == pytest.approx(60.0, abs=0.5)
+
+
+def test_noise_draws_differ_by_record_and_repeat_by_seed(q2m):
+    _, model = q2m
+    first = behave.simulate(model, constant(0.0), 64, records=2, noise=(1e-12, 5)).quantizer_inputs
+    again = behave.simulate(model, constant(0.0), 64, records=2, noise=(1e-12, 5)).quantizer_inputs
+    assert np.array_equal(first, again)
+    assert not np.array_equal(first[0], first[1])
+    with pytest.raises(ValueError):
+        behave.simulate(model, lambda t: np.zeros((len(t), 3)), 8)

@@ -1,0 +1,405 @@
+import math
+import multiprocessing
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from nisqal import behave, loop, modes, sets, spectrum
+
+AMPLITUDES_DBFS = (-5.0, -4.0, -3.0, -2.0, -1.0, 0.0)
+MSI_LIMIT_DBFS = -4.0
+# the longest end-code run of the stable loop at -4 dBFS is 12 periods (narrowband-real,
+# RC 0.59, 200 draws of 8,192 periods), and the run length keeps half again above it
+RUN_LENGTH = 18
+RUN_MARGIN = 1.5
+PLAN_RUN_LENGTH = 16
+# the -4 dBFS hold of the study, long enough to show the tail of the end-code runs
+STUDY_HOLD = 8192
+PENDING = Path(__file__).resolve().parent.parent / "signoff" / "pending"
+DRIFT_ROW = "nisqal:study:rc_drift"
+
+
+def noise_density(r1, temp_c=loop.WORST_NOISE_TEMP_C):
+    """One-sided differential input noise of R1, OTA1 and DAC1 in V^2/Hz, as the R1 choice budgets it."""
+    return loop.NOISE_EXCESS * 2 * 4 * loop.BOLTZMANN * (temp_c + 273.15) * r1
+
+
+@dataclass(frozen=True)
+class Drift:
+    """The figures of one mode at one RC factor."""
+    mode: str
+    rc: float
+    sndr_db: float
+    msi_dbfs: float
+    swings: tuple
+    longest_run: int
+
+    def misses(self):
+        found = []
+        if not self.sndr_db >= loop.SNDR_ROWS_DB[self.mode]:
+            found.append(f"SNDR {self.sndr_db:.1f} dB")
+        if not self.msi_dbfs >= MSI_LIMIT_DBFS:
+            found.append(f"maximum stable input {self.msi_dbfs:g} dBFS")
+        for j, (swing, budget) in enumerate(zip(self.swings, loop.OTA_SWING_V)):
+            if not swing <= budget:
+                found.append(f"stage {j + 1} swing {swing:.3f} V over {budget} V")
+        if not self.longest_run * RUN_MARGIN <= RUN_LENGTH:
+            found.append(f"end-code run {self.longest_run} against a run length of {RUN_LENGTH}")
+        return found
+
+
+def longest_runs(codes, bits):
+    """Longest run of one end code in each path, as the overload counter counts it, over a run's records."""
+    counters = behave.Counters(codes[:, 0], bits, RUN_LENGTH)
+    longest = np.zeros(codes.shape[2], dtype=int)
+    for n in range(codes.shape[1]):
+        counters.update(codes[:, n])
+        longest = np.maximum(longest, counters.run.max(axis=0))
+    return longest
+
+
+def mode_model(mode, rc, r1, clip=False):
+    model = behave.design(mode.coefficients, mode.fs_hz, r1, mode.quantizer_bits, rc_factor=rc, scales=mode.scales)
+    if not clip:
+        return model
+    paths = tuple(replace(path, stages=tuple(replace(stage, swing=limit) for stage, limit in
+                                             zip(path.stages, clip_levels())))
+                  for path in model.paths)
+    return replace(model, paths=paths)
+
+
+def clip_levels():
+    """Where each OTA output saturates, twice the swing that it carries with its headroom kept."""
+    return tuple(2 * swing for swing in loop.OTA_SWING_V)
+
+
+def drift_factor(mode, rc, r1, draws=sets.DRAWS, hold=STUDY_HOLD):
+    """SNDR with R1 noise, maximum stable input, stage swings and end-code runs at one RC factor."""
+    model = mode_model(mode, rc, r1)
+    form = behave.SHORT_FORMS[mode.name]
+    length = sets.LONG_RECORDS[mode.name]
+    periods = form.settle + length
+    stimulus = behave.tone(-6.0, form.tone_bin * periods / form.record, periods, mode.band == "complex")
+    run = behave.simulate(model, stimulus, periods, noise=(noise_density(r1), 1))
+    sndr = float(behave.sndr_of_records(run, mode, form, record_length=length)[0])
+
+    # each amplitude held for a full tone cycle from each path's zero crossing
+    tone_hz = sets.TONES_HZ[mode.name]
+    phase = sets.NBR_PHASE
+    verdicts = {}
+    for amplitude in AMPLITUDES_DBFS:
+        verdicts[amplitude], _ = behave.stability_run(model, mode, amplitude, tone_hz, loop.OTA_SWING_V,
+                                                      phase_degrees=phase, hold_cycles=1.0)
+    msi = spectrum.max_stable_input_dbfs(verdicts)
+
+    # swings and end-code runs of the stable loop at -4 dBFS over many draws
+    complex_band = mode.band == "complex"
+    settle = 64
+    periods = settle + hold
+    cycles = tone_hz / mode.fs_hz * periods
+    stimulus = behave.tone(-4.0, cycles, periods, complex_band, phase, settle)
+    first = math.floor(min(behave.path_starts(cycles, periods, complex_band, phase, settle)))
+    held = behave.simulate(model, stimulus, periods, initial=behave.initial_states(model, draws, 1e-3, sets.SEED),
+                           records=draws)
+    swings = tuple(float(v) for v in np.abs(held.states[:, first:]).max(axis=(0, 1, 2)))
+    longest = int(longest_runs(held.codes[:, first:], model.bits).max())
+    return Drift(mode.name, rc, sndr, msi, swings, longest)
+
+
+def _drift_job(arguments):
+    return drift_factor(*arguments)
+
+
+def pool(workers):
+    # spawn, because a forked child of a process whose BLAS runs threads can deadlock
+    return ProcessPoolExecutor(max_workers=workers, mp_context=multiprocessing.get_context("spawn"))
+
+
+def drift(chosen, workers=1, factors=sets.STUDY_RC):
+    r1, _ = loop.choose_r1(modes.load_all().values())
+    jobs = [(mode, rc, r1) for mode in chosen for rc in factors]
+    if workers > 1:
+        with pool(workers) as executor:
+            return list(executor.map(_drift_job, jobs))
+    return [_drift_job(job) for job in jobs]
+
+
+def drift_table(results):
+    lines = ["mode              RC    SNDR dB  MSI dBFS  swings V (stages 1, 2, 3)   longest run  misses"]
+    for d in results:
+        misses = "; ".join(d.misses()) or "none"
+        lines.append(f"{d.mode:16s} {d.rc:5.2f} {d.sndr_db:8.1f} {d.msi_dbfs:8g}  "
+                     + " ".join(f"{v:6.3f}" for v in d.swings) + f"   {d.longest_run:11d}  {misses}")
+    return "\n".join(lines)
+
+
+def drift_misses(results):
+    return [f"{d.mode} at RC {d.rc:g}: {text}" for d in results for text in d.misses()]
+
+
+def pending_drift_row(path=PENDING):
+    """The drift row of the pending list, or None when it is not on the list."""
+    for line in Path(path).read_text().splitlines():
+        if line.split(maxsplit=1)[:1] == [DRIFT_ROW]:
+            return line
+    return None
+
+
+def check_pending(results, path=PENDING):
+    """The drift study as a test: every miss is named on the pending row, and the row goes when none is left."""
+    misses = drift_misses(results)
+    row = pending_drift_row(path)
+    if not misses:
+        return [] if row is None else [f"{DRIFT_ROW} is on the pending list, but every figure holds"]
+    if row is None:
+        return [f"not on the pending list: {miss}" for miss in misses]
+    return [f"not named on {DRIFT_ROW}: {miss}" for miss in misses if miss not in row]
+
+
+# per-path counters (V3)
+
+V3_LEVELS_DBFS = (-6.0, -4.0)
+V3_PHASES = (0.0, 45.0, 90.0, 135.0)
+V3_BINS = (1, 2, 3)
+
+
+def tone_batch(tones, periods):
+    """One stimulus giving each record its own tone, from (amplitude, cycles, complex, phase, start) tuples."""
+    stimuli = [behave.tone(amplitude, cycles, periods, complex_band, phase, start)
+               for amplitude, cycles, complex_band, phase, start in tones]
+
+    def stimulus(t):
+        return np.stack([each(t) for each in stimuli], axis=1)
+
+    return stimulus
+
+
+def counter_runs(mode, rc, r1, run_length=RUN_LENGTH):
+    """Firings and longest single-path end-code run over the V3 matrix of levels, phases and low bins.
+
+    Each record holds one tone from each path's own zero crossing after 512 settling
+    periods, which the latest start of a lagging path needs, for one short record.
+    """
+    model = replace(mode_model(mode, rc, r1), run_length=run_length, clear_length=0)
+    form = behave.SHORT_FORMS[mode.name]
+    start = 512
+    periods = start + form.record
+    tones, labels = [], []
+    for level in V3_LEVELS_DBFS:
+        for phase in V3_PHASES:
+            for tone_bin in V3_BINS:
+                # the complex mode takes the same real tones, so that its paths are driven out of quadrature too
+                tones.append((level, tone_bin * periods / form.record, False, phase, start))
+                labels.append((level, phase, tone_bin))
+    run = behave.simulate(model, tone_batch(tones, periods), periods, records=len(tones))
+    fired = run.fired.any(axis=(1, 2))
+    longest = [int(longest_runs(run.codes[r:r + 1], model.bits).max()) for r in range(len(tones))]
+    return [(label, bool(f), n) for label, f, n in zip(labels, fired, longest)]
+
+
+def _counter_job(arguments):
+    return arguments[0].name, arguments[1], counter_runs(*arguments)
+
+
+def counter_study(chosen, workers=1, factors=sets.STUDY_RC, run_length=RUN_LENGTH):
+    r1, _ = loop.choose_r1(modes.load_all().values())
+    jobs = [(mode, rc, r1, run_length) for mode in chosen for rc in factors]
+    if workers > 1:
+        with pool(workers) as executor:
+            return list(executor.map(_counter_job, jobs))
+    return [_counter_job(job) for job in jobs]
+
+
+def chosen_run_length(results, margin=RUN_MARGIN):
+    """The run length that the longest stable end-code run at -4 dBFS needs with the margin, the
+    plan's 16 at least, and that run."""
+    longest = max(n for _, _, rows in results for (level, _, _), _, n in rows if level == -4.0)
+    return max(PLAN_RUN_LENGTH, math.ceil(margin * longest)), longest
+
+
+# overload and recovery (S5)
+
+OVERLOAD_DBFS = (0.0, 2.0)
+OVERLOAD_PERIODS = 256
+RETURN_PERIODS = 512
+QUIET_AFTER = 64
+RECOVERY_DRAWS = 20
+
+
+def recovery_run(mode, rc, r1, level, run_length, clear_length, clear_ohms, draws=RECOVERY_DRAWS):
+    """Overload at `level` for 256 periods, then -6 dBFS; firings after the first 64 periods of the return.
+
+    The OTA outputs clip at clip_levels(). With clear_length 0 the counters still count
+    but nothing is cleared, which is the loop without the detector.
+    """
+    model = replace(mode_model(mode, rc, r1, clip=True), run_length=run_length, clear_length=clear_length,
+                    clear_ohms=clear_ohms)
+    complex_band = mode.band == "complex"
+    tone_hz = sets.TONES_HZ[mode.name]
+    periods = OVERLOAD_PERIODS + RETURN_PERIODS
+    cycles = tone_hz / mode.fs_hz * periods
+    loud = behave.tone(level, cycles, periods, complex_band, sets.NBR_PHASE)
+    quiet = behave.tone(-6.0, cycles, periods, complex_band, sets.NBR_PHASE)
+
+    def stimulus(t):
+        t = np.asarray(t, dtype=float)
+        return np.where((t < OVERLOAD_PERIODS)[:, None], loud(t), quiet(t))
+
+    run = behave.simulate(model, stimulus, periods, initial=behave.initial_states(model, draws, 1e-3, sets.SEED),
+                          records=draws)
+    overloaded = run.fired[:, :OVERLOAD_PERIODS].any(axis=(1, 2))
+    after = run.fired[:, OVERLOAD_PERIODS + QUIET_AFTER:].any(axis=(1, 2))
+    events = run.fired[:, OVERLOAD_PERIODS:].any(axis=2) | run.cleared[:, OVERLOAD_PERIODS:]
+    last = [int(np.flatnonzero(row)[-1]) + 1 if row.any() else 0 for row in events]
+    return {"overloaded": int(overloaded.sum()), "unrecovered": int(after.sum()), "draws": draws,
+            "periods_to_recover": max(last)}
+
+
+def clear_residue(clear_length, clear_ohms, capacitance, fs_hz):
+    """Share of a state left after the clear, exp(-L Ts / (R C)), with an ideal OTA holding the virtual ground."""
+    return math.exp(-clear_length / (fs_hz * clear_ohms * capacitance))
+
+
+def switch_for_clear(clear_length, capacitance, fs_hz, residue=0.01):
+    """Largest switch resistance that leaves less than `residue` of the state in `clear_length` periods."""
+    return clear_length / (fs_hz * capacitance * math.log(1 / residue))
+
+
+CLEAR_LENGTHS = tuple(range(1, 9))
+
+
+def _recovery_job(arguments):
+    mode, rc, r1, level, run_length, clear_length, corner, ohms = arguments
+    result = recovery_run(mode, rc, r1, level, run_length, clear_length, ohms)
+    return dict(result, mode=mode.name, rc=rc, level=level, clear_length=clear_length, corner=corner)
+
+
+def recovery_study(chosen, switch_ohms, workers=1, factors=sets.STUDY_RC, run_length=RUN_LENGTH):
+    """Recovery from 0 and +2 dBFS without the detector and with clears of 1 to 8 periods.
+
+    switch_ohms maps a corner name to the clear switch's resistance there.
+    """
+    r1, _ = loop.choose_r1(modes.load_all().values())
+    jobs = []
+    for mode in chosen:
+        for rc in factors:
+            for level in OVERLOAD_DBFS:
+                jobs.append((mode, rc, r1, level, run_length, 0, "none", math.inf))
+                for corner, ohms in switch_ohms.items():
+                    for length in CLEAR_LENGTHS:
+                        jobs.append((mode, rc, r1, level, run_length, length, corner, ohms))
+    if workers > 1:
+        with pool(workers) as executor:
+            return list(executor.map(_recovery_job, jobs))
+    return [_recovery_job(job) for job in jobs]
+
+
+CAP_HIGH = 1.136
+
+
+def clear_table(chosen, switch_ohms, residue=0.01):
+    """For each mode and clear length, the residue of the largest capacitor with the given switch
+    at the worst point, and the switch resistance that would leave less than `residue`."""
+    r1, _ = loop.choose_r1(modes.load_all().values())
+    rows = []
+    for mode in chosen:
+        table = loop.elements(mode.coefficients, mode.fs_hz, r1, mode.scales)
+        largest = max(table.c1, table.c2, table.c3) * CAP_HIGH
+        for length in CLEAR_LENGTHS:
+            rows.append((mode.name, length, clear_residue(length, switch_ohms, largest, mode.fs_hz),
+                         switch_for_clear(length, largest, mode.fs_hz, residue)))
+    return rows
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    parser = argparse.ArgumentParser(prog="nisqal study")
+    parser.add_argument("modes", nargs="*", help="mode names (default: every mode file)")
+    parser.add_argument("--workers", type=int, default=1)
+    parser.add_argument("--recovery", action="store_true", help="also run the overload and recovery study")
+    parser.add_argument("--long", action="store_true", help="also give the long-record SQNR and stable input")
+    parser.add_argument("--switch-ohms", type=float, nargs=2, metavar=("TYPICAL", "WORST"),
+                        help="clear switch resistance at the typical and the worst point")
+    arguments = parser.parse_args(argv)
+    all_modes = modes.load_all()
+    chosen = [all_modes[name] for name in arguments.modes] if arguments.modes else list(all_modes.values())
+
+    results = drift(chosen, arguments.workers)
+    print(drift_table(results))
+    counters = counter_study(chosen, arguments.workers)
+    fired = [(name, rc, label) for name, rc, rows in counters for label, f, _ in rows if f]
+    length, longest = chosen_run_length(counters)
+    print(f"\ncounters: {len(fired)} firings over levels {V3_LEVELS_DBFS}, phases {V3_PHASES}, bins {V3_BINS}; "
+          f"longest single-path run at -4 dBFS {longest}, run length {RUN_LENGTH}")
+    if arguments.recovery:
+        if not arguments.switch_ohms:
+            parser.error("--recovery needs --switch-ohms")
+        typical, worst = arguments.switch_ohms
+        rows = recovery_study(chosen, {"typical": typical, "worst": worst}, arguments.workers)
+        print("\nmode              RC   level  clear  corner   overloaded  unrecovered  periods to recover")
+        for r in rows:
+            print(f"{r['mode']:16s} {r['rc']:5.2f} {r['level']:5g} {r['clear_length']:6d}  {r['corner']:8s} "
+                  f"{r['overloaded']:5d}/{r['draws']:<5d} {r['unrecovered']:6d}  {r['periods_to_recover']:8d}")
+        print("\nmode              clear  residue at the worst point  switch for 1 %")
+        for name, length, left, ohms in clear_table(chosen, worst):
+            print(f"{name:16s} {length:6d}  {left:10.3g}  {ohms / 1e3:10.2f} kOhm")
+    if arguments.long:
+        print("\nmode              ideal SQNR at -6 dBFS, nominal RC   maximum stable input, 200 long holds")
+        for mode in chosen:
+            sqnr = sets.study_factor(mode, mode.coefficients, mode.quantizer_bits, 1.0).sqnr_db
+            msi, _ = long_msi(mode, arguments.workers)
+            print(f"{mode.name:16s}  {sqnr:6.1f} dB over {sets.LONG_RECORDS[mode.name]} periods"
+                  f"             {msi:g} dBFS")
+    problems = check_pending(results)
+    for problem in problems:
+        print(f"nisqal study: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
+
+
+UNSTABLE_SHARE = 0.01
+
+
+def held_share(mode, amplitude, r1, draws=sets.DRAWS, hold=sets.HOLD_PERIODS):
+    """Share of draws in which a held tone fires a counter or takes a stage past its OTA's swing."""
+    model = mode_model(mode, 1.0, r1)
+    complex_band = mode.band == "complex"
+    tone_hz = sets.TONES_HZ[mode.name]
+    settle = 64
+    periods = settle + hold
+    cycles = tone_hz / mode.fs_hz * periods
+    stimulus = behave.tone(amplitude, cycles, periods, complex_band, sets.NBR_PHASE, settle)
+    first = math.floor(min(behave.path_starts(cycles, periods, complex_band, sets.NBR_PHASE, settle)))
+    run = behave.simulate(model, stimulus, periods, initial=behave.initial_states(model, draws, 1e-3, sets.SEED),
+                          records=draws)
+    fired = run.fired[:, first:].any(axis=(1, 2))
+    over = (np.abs(run.states[:, first:]) > np.array(loop.OTA_SWING_V)).any(axis=(1, 2, 3))
+    return float(np.mean(fired | over))
+
+
+def _share_job(arguments):
+    return arguments[1], held_share(*arguments)
+
+
+def long_msi(mode, workers=1, amplitudes=AMPLITUDES_DBFS):
+    """Highest amplitude, at nominal RC, below the first at which more than 1 % of 200 long holds fail."""
+    r1, _ = loop.choose_r1(modes.load_all().values())
+    jobs = [(mode, amplitude, r1) for amplitude in amplitudes]
+    if workers > 1:
+        with pool(workers) as executor:
+            shares = dict(executor.map(_share_job, jobs))
+    else:
+        shares = dict(_share_job(job) for job in jobs)
+    best = -math.inf
+    for amplitude in sorted(shares):
+        if shares[amplitude] > UNSTABLE_SHARE:
+            break
+        best = amplitude
+    return best, shares
