@@ -184,7 +184,10 @@ Found with the behavioural loop
 -------------------------------
 
 Building the behavioural loop and the spectrum figures raised the cases below. Each was run on the
-loop, and none eases a limit.
+loop, and none eases a limit. The peaks and gains quoted in B1, B4 and B5 come from short scratch
+runs of the behavioural loop made while it was built, which are not kept in the repository. The
+tests in the last column reproduce each case, not every number, and ``python -m nisqal.behave``
+gives the filter figures of B3.
 
 .. list-table::
    :header-rows: 1
@@ -206,7 +209,7 @@ loop, and none eases a limit.
      - ``loop.stage_one`` now takes OTA1's load from the R and C table of the own sets: R2, Rcross1 and the a2 paths, with C1. OTA1 was sized again on it.
      - ``tests/test_loop.py::test_r1_and_c1_by_hand``.
    * - B3
-     - A 225-tap filter, the longest that the 256-period start-up of the nbr short form allows, takes off 1 dB at 0.4 MHz and 11 dB at 0.8 MHz, so the steep 1-bit noise there leaks into the three in-band bins through the rectangular window. The short form reads a median 9 dB below the 16,384-period record.
+     - A 225-tap filter, the longest that the 256-period start-up of the nbr short form allows, takes off 1.0 dB at 0.4 MHz and 10.8 dB at 0.8 MHz, so the steep 1-bit noise there leaks into the three in-band bins through the rectangular window. The short form reads a median 9 dB below the 16,384-period record.
      - moderate
      - None in the filter, because a sharper transition needs a longer start-up. The behavioural band is computed on the same record, filter and window as the transistor-level figure, so the comparison stays fair, and the bias errs on the safe side of the SNDR row.
      - ``tests/test_short_form.py::test_short_form_spread_holds_the_long_record`` (107.0 dB inside 90.1 to 113.2 dB).
@@ -291,7 +294,7 @@ fixes come with the parts they name.
      - The rows stay as they are until the resonator is built. ``frontend`` measures the loop around OTA1 in place, and the resonator's pole-frequency row judges the stage as a whole. Listed as ``nisqal:case:ota1_feedback_factor``.
      - Reasoned and estimated only. Comes with ``frontend``.
    * - B8
-     - The band of 200 records is meant to leave about one fresh record in a hundred outside. On the own quadrature-2M set, bands from five seeds of 1,000 records each held on average 98.0 % of another seed's records when built from 200 of them, and 93.9 % in the worst of 20 pairs. From 1,000 records they held 98.8 % on average and 97.9 % at worst. One transistor-level record compared with a 200-record band therefore fails falsely up to about 6 % of the time.
+     - The band of 200 records is meant to leave about one fresh record in a hundred outside. On the own quadrature-2M set, bands from five seeds of 1,000 records each held on average 98.2 % of another seed's records when built from 200 of them, and 96.9 % in the worst of 20 pairs (``python -m nisqal.behave coverage``). From 1,000 records they held 98.9 % on average and 98.1 % at worst. One transistor-level record compared with a 200-record band therefore fails falsely up to about 3 % of the time, and the two loops of the test below, each with its own 200 records, held only 92.5 % of each other's.
      - moderate
      - None yet. The comparison of a transistor-level short form takes the band from 1,000 records, about 9 s of behavioural run, or states its false-failure rate. Listed as ``nisqal:case:band_coverage``.
      - ``tests/test_short_form.py::test_nearly_every_record_of_one_loop_falls_in_the_others_band`` is a listed miss (92.5 % of records inside). ``::test_loops_apart_in_one_coefficient_fall_in_each_others_band`` holds the medians and 90 %.

@@ -508,9 +508,9 @@ transistor-level run and of the behavioural loop are two independent draws. The 
 judged against the 0.5 to 99.5 percentile band of 200 behavioural records that differ only in their
 initial state (``behave.short_form_band``, initial stage outputs drawn uniformly within ±1 mV from
 seed 1). A band of this kind leaves about one record in a hundred outside by construction. On the
-own quadrature-2M set a band from 200 records held 98.0 % of fresh records on average and 93.9 % at
-worst over 20 pairs of seeds, so one comparison fails falsely more often than that (B8 in
-:doc:`design_review`). The
+own quadrature-2M set a band from 200 records held 98.2 % of fresh records on average and 96.9 % at
+worst over 20 pairs of seeds (``python -m nisqal.behave coverage``), so one comparison fails falsely
+more often than that (B8 in :doc:`design_review`). The
 figures below come from ``python -m nisqal.behave``, at -6 dBFS, on the own sets.
 
 .. list-table:: Spread of the short form
@@ -530,10 +530,10 @@ figures below come from ``python -m nisqal.behave``, at -6 dBFS, on the own sets
      - 81.2 to 104.1 dB
 
 The long record lies inside the band in both modes, and both short forms read low, by a median of
-5.6 dB in quadrature-2M and 8.7 dB in narrowband-real. A 225-tap filter takes off only 1 dB at
-0.4 MHz and 11 dB at 0.8 MHz, and the steep 1-bit noise there leaks into the three in-band bins
+5.6 dB in quadrature-2M and 8.7 dB in narrowband-real. A 225-tap filter takes off only 1.0 dB at
+0.4 MHz and 10.8 dB at 0.8 MHz (``python -m nisqal.behave``), and the steep 1-bit noise there leaks into the three in-band bins
 through the rectangular window. The quadrature-2M set puts its zeros inside the band, so its noise
-rises at both band edges, where the 161-tap filter is still flat. The behavioural band is computed
+rises at both band edges, where the 161-tap filter takes off 0.2 dB at 2.2 MHz and 0.9 dB at 2.6 MHz. The behavioural band is computed
 on the same record, filter and window as the transistor-level figure, so the comparison holds.
 ``tests/test_short_form.py`` also holds the 16,384-period figure inside the band on two test loops,
 the published quadrature-2M set and a 1-bit Butterworth set of out-of-band gain 1.5.

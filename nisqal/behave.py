@@ -554,9 +554,15 @@ def report():
         start = time.perf_counter()
         band, values = short_form_band(model, mode)
         timings["band"] = time.perf_counter() - start
+        from scipy import signal
+
+        # how little the filter takes off just past the band, where the 1-bit noise climbs (review B3)
+        points = mode.band_edges_hz[1] + np.array([0.2e6, 0.6e6])
+        _, response = signal.freqz(taps, worN=points, fs=mode.fs_hz)
         lines += [
             f"{name}: filter {form.taps} taps, stop band beyond {low / 1e6:.3f} and {high / 1e6:.3f} MHz, "
-            f"{rejection:.1f} dB",
+            f"{rejection:.1f} dB, " + ", ".join(f"{-20 * np.log10(abs(r)):.1f} dB down at {f / 1e6:g} MHz"
+                                             for f, r in zip(points, response)),
             f"{name}: one record of {form.settle} + {form.record} periods {timings['short']:.2f} s, "
             f"of {form.settle} + 16384 periods {timings['long']:.2f} s, 200 records with figures {timings['band']:.2f} s",
             f"{name}: SNDR at -6 dBFS, 16384 periods {long_figure:.1f} dB, short form median "
@@ -565,5 +571,33 @@ def report():
     return "\n".join(lines)
 
 
+def band_coverage(model, mode, seeds=(1, 2, 3, 4, 5), records=1000, sizes=(200, 1000)):
+    """Share of fresh records inside a percentile band built from `size` records of another seed.
+
+    For each size, the mean and the least share over every ordered pair of seeds.
+    """
+    from nisqal import spectrum
+
+    form = SHORT_FORMS[mode.name]
+    values = {seed: sndr_of_records(sndr_run(model, mode, form, records=records, seed=seed), mode, form)
+              for seed in seeds}
+    found = {}
+    for size in sizes:
+        shares = []
+        for a in seeds:
+            band = spectrum.percentile_band(values[a][:size])
+            shares += [np.mean([band.contains(v) for v in values[b]]) for b in seeds if b != a]
+        found[size] = (float(np.mean(shares)), float(np.min(shares)))
+    return found
+
+
 if __name__ == "__main__":
-    print(report())
+    import sys
+
+    if sys.argv[1:] == ["coverage"]:
+        mode, model = mode_loops()["quadrature-2M"]
+        for size, (mean, least) in band_coverage(model, mode).items():
+            print(f"{mode.name}: a band from {size} records holds {100 * mean:.1f} % of fresh records on average, "
+                  f"{100 * least:.1f} % at worst over 20 pairs of seeds")
+    else:
+        print(report())

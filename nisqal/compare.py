@@ -1,6 +1,4 @@
 import argparse
-import math
-import re
 import sys
 from pathlib import Path
 
@@ -8,8 +6,6 @@ from nisqal import spice
 from nisqal.modes import kit_path
 
 NGSPICE_TIMEOUT = 1800
-NUMBER = rf"{spice.NUMBER}|nan|inf"
-FIGURE_LINE = re.compile(rf"(?P<name>[a-z_][a-z0-9_]*)\s*=\s*(?P<value>{NUMBER})(\s.*)?", re.IGNORECASE)
 
 # largest difference allowed between the two netlists, absolute or relative
 TOLERANCES = {
@@ -45,20 +41,10 @@ def run(text, run_dir, timeout=NGSPICE_TIMEOUT):
 
 
 def figures(text, names, source="log"):
-    found = {}
-    for line in text.splitlines():
-        stripped = line.strip()
-        if re.match(r"error\b", stripped, re.IGNORECASE):
-            raise CompareError(f"{source}: ngspice reported {stripped!r}")
-        match = FIGURE_LINE.fullmatch(stripped)
-        if match and match["name"].lower() in names:
-            found[match["name"].lower()] = float(match["value"])
-    for name in names:
-        if name not in found:
-            raise CompareError(f"{source}: no {name} in the ngspice output")
-        if not math.isfinite(found[name]):
-            raise CompareError(f"{source}: {name} is {found[name]}")
-    return found
+    try:
+        return spice.printed_values(text, names)
+    except spice.SpiceError as error:
+        raise CompareError(f"{source}: {error}") from None
 
 
 def difference(name, first, second):

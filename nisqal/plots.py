@@ -19,6 +19,17 @@ def _pyplot():
     return pyplot
 
 
+def _save(pyplot, figure, axes, path, xlabel, ylabel, title, legend_size=None):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, alpha=0.3)
+    axes.legend(loc="lower right", fontsize=legend_size)
+    axes.set_title(title)
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI, metadata=METADATA)
+    pyplot.close(figure)
+
+
 def ntf_figure(path):
     pyplot = _pyplot()
     figure, axes = pyplot.subplots(figsize=(7, 3.5))
@@ -30,15 +41,8 @@ def ntf_figure(path):
         # a zero at DC lands exactly on a grid point
         response = np.maximum(np.abs(loop.ntf_response(mode.coefficients, fractions)), 1e-12)
         axes.plot(fractions * mode.fs_hz / 1e6, 20 * np.log10(response), label=f"{mode.name}, fs {mode.fs_hz / 1e6:g} MHz")
-    axes.set_xlabel("frequency (MHz)")
-    axes.set_ylabel("|NTF| (dB)")
     axes.set_ylim(-120, 10)
-    axes.grid(True, alpha=0.3)
-    axes.legend(loc="lower right")
-    axes.set_title("NTF of the own sets at nominal RC")
-    figure.tight_layout()
-    figure.savefig(path, dpi=DPI, metadata=METADATA)
-    pyplot.close(figure)
+    _save(pyplot, figure, axes, path, "frequency (MHz)", "|NTF| (dB)", "NTF of the own sets at nominal RC")
 
 
 def spectrum_figure(path):
@@ -54,16 +58,10 @@ def spectrum_figure(path):
     figure, axes = pyplot.subplots(figsize=(7, 3.5))
     axes.plot(frequencies, 10 * np.log10(power + 1e-30), linewidth=0.5)
     axes.axvspan(*(edge / 1e6 for edge in mode.band_edges_hz), color="tab:green", alpha=0.15, label="band")
-    axes.set_xlabel("frequency (MHz)")
-    axes.set_ylabel("power per bin (dBFS, Hann)")
     axes.set_xlim(-8, 8)
     axes.set_ylim(-160, 0)
-    axes.grid(True, alpha=0.3)
-    axes.legend(loc="lower right")
-    axes.set_title("quadrature-2M output, -6 dBFS at 1 MHz, 16,384 periods")
-    figure.tight_layout()
-    figure.savefig(path, dpi=DPI, metadata=METADATA)
-    pyplot.close(figure)
+    _save(pyplot, figure, axes, path, "frequency (MHz)", "power per bin (dBFS, Hann)",
+          "quadrature-2M output, -6 dBFS at 1 MHz, 16,384 periods")
 
 
 def sndr_figure(path, workers=1):
@@ -79,14 +77,8 @@ def sndr_figure(path, workers=1):
         axes.plot(*zip(*noisy), marker="s", linestyle="--", color=line.get_color(),
                   label=f"{mode.name}, with R1 noise at 125 C")
         axes.axhline(loop.SNDR_ROWS_DB[mode.name], color=line.get_color(), linewidth=0.8, linestyle=":")
-    axes.set_xlabel("RC factor")
-    axes.set_ylabel("SNDR at -6 dBFS (dB)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(loc="lower right", fontsize="small")
-    axes.set_title("SNDR over the RC range, rows dotted")
-    figure.tight_layout()
-    figure.savefig(path, dpi=DPI, metadata=METADATA)
-    pyplot.close(figure)
+    _save(pyplot, figure, axes, path, "RC factor", "SNDR at -6 dBFS (dB)", "SNDR over the RC range, rows dotted",
+          legend_size="small")
 
 
 def main(argv=None):

@@ -50,30 +50,11 @@ class PredictError(ValueError):
 
 # ngspice output
 
-VALUE_LINE = re.compile(rf"\s*(?P<name>[a-z_][a-z0-9_]*)\s*=\s*(?P<value>{spice.NUMBER}|nan|-?inf)(\s.*)?",
-                        re.IGNORECASE)
-
-
 def ngspice_values(log, names):
-    """The value printed once for each name as `name = value`; an error line, a missing,
-    repeated or non-finite value fails."""
-    found = {}
-    for line in log.splitlines():
-        if re.match(r"\s*error\b", line, re.IGNORECASE):
-            raise PredictError(f"ngspice reported {line.strip()!r}")
-        match = VALUE_LINE.fullmatch(line)
-        if not match or match["name"].lower() not in names:
-            continue
-        name = match["name"].lower()
-        if name in found:
-            raise PredictError(f"{name} is printed more than once")
-        found[name] = float(match["value"])
-    for name in names:
-        if name not in found:
-            raise PredictError(f"no {name} in the ngspice output")
-        if not math.isfinite(found[name]):
-            raise PredictError(f"{name} is {found[name]}")
-    return found
+    try:
+        return spice.printed_values(log, names)
+    except spice.SpiceError as error:
+        raise PredictError(str(error)) from None
 
 
 def run_deck(text, run_dir, names):

@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -10,6 +11,31 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 class SpiceError(Exception):
     pass
+
+
+VALUE_LINE = re.compile(rf"\s*(?P<name>[a-z_][a-z0-9_]*)\s*=\s*(?P<value>{NUMBER}|nan|-?inf)(\s.*)?", re.IGNORECASE)
+
+
+def printed_values(log, names):
+    """The value printed once for each name as `name = value`; an error line, a missing,
+    repeated or non-finite value fails."""
+    found = {}
+    for line in log.splitlines():
+        if re.match(r"\s*error\b", line, re.IGNORECASE):
+            raise SpiceError(f"ngspice reported {line.strip()!r}")
+        match = VALUE_LINE.fullmatch(line)
+        if not match or match["name"].lower() not in names:
+            continue
+        name = match["name"].lower()
+        if name in found:
+            raise SpiceError(f"{name} is printed more than once")
+        found[name] = float(match["value"])
+    for name in names:
+        if name not in found:
+            raise SpiceError(f"no {name} in the ngspice output")
+        if not math.isfinite(found[name]):
+            raise SpiceError(f"{name} is {found[name]}")
+    return found
 
 
 def number(text):

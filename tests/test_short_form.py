@@ -32,8 +32,8 @@ def test_loops_apart_in_one_coefficient_fall_in_each_others_band(twin_bands):
     (band_a, values_a), (band_b, values_b) = twin_bands
     band_a.check(np.median(values_b), "median of loop b")
     band_b.check(np.median(values_a), "median of loop a")
-    # on the own quadrature-2M set a band of 200 records held 93.9 to 100 % of fresh records
-    # over 20 pairs of seeds (B8 in the review table)
+    # a band of 200 records holds as little as 96.9 % of fresh records of the own quadrature-2M
+    # set (python -m nisqal.behave coverage), and these two loops 92.5 % (B8 in the review table)
     assert np.mean([band_a.contains(v) for v in values_b]) >= 0.9
     assert np.mean([band_b.contains(v) for v in values_a]) >= 0.9
 

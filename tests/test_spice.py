@@ -23,3 +23,20 @@ def test_logical_lines():
 def test_continuation_with_nothing_before_fails():
     with pytest.raises(ValueError, match="nothing to continue"):
         spice.logical_lines("* comment\n+ w=1\n")
+
+
+def test_printed_values_read_each_name_once():
+    log = "gain_db = 4.4e+01\nnoise line\n  ugf_mhz = 393.9 extra\n"
+    assert spice.printed_values(log, ("gain_db", "ugf_mhz")) == {"gain_db": 44.0, "ugf_mhz": 393.9}
+
+
+@pytest.mark.parametrize("log, message", [
+    ("gain_db = 1\ngain_db = 2\n", "more than once"),
+    ("gain_db = nan\n", "gain_db is nan"),
+    ("gain_db = 1\nError: measure failed\n", "reported"),
+    ("gain_db = 1x\n", "no gain_db"),
+    ("", "no gain_db"),
+])
+def test_printed_values_refuse_a_garbled_log(log, message):
+    with pytest.raises(spice.SpiceError, match=message):
+        spice.printed_values(log, ("gain_db",))
