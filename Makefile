@@ -2,9 +2,9 @@ PYTHON_BASE ?= /usr/bin/python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
-CELLS := ota1
+CELLS := ota1 dac1
 
-.PHONY: all setup gmid build gds extract views test pytest signoff clean
+.PHONY: all setup gmid build gds extract views test pytest rings signoff clean
 
 all: extract
 
@@ -39,10 +39,14 @@ views: build
 	cp build/design/benches/*.sp benches/
 
 test: extract
-	$(MAKE) -k pytest signoff
+	$(MAKE) -k pytest rings signoff
 
 pytest: setup
 	$(PYTHON) -m pytest -q
+
+# the project's own layout rule: every device group inside a closed guard ring
+rings: gds
+	$(PYTHON) -m nisqal.checks.guard_ring $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 
 signoff:
 	signoff run signoff/qdsm.toml

@@ -298,3 +298,135 @@ fixes come with the parts they name.
      - moderate
      - None yet. The comparison of a transistor-level short form takes the band from 1,000 records, about 9 s of behavioural run, or states its false-failure rate. Listed as ``nisqal:case:band_coverage``.
      - ``tests/test_short_form.py::test_nearly_every_record_of_one_loop_falls_in_the_others_band`` is a listed miss (92.5 % of records inside). ``::test_loops_apart_in_one_coefficient_fall_in_each_others_band`` holds the medians and 90 %.
+
+Found with DAC1
+---------------
+
+Building DAC1 raised the cases below. D2 to D4 were found in scratch runs of the extracted cell at tt
+that are not kept in the repository; the rows name what covers each case now. None eases a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - The paper's complex DAC has 16 cells for eight code lines. The flash here has seven lines a path, so two of 16 cells would have no line, and any fixed code on them offsets the DAC by a unit in the band.
+     - moderate
+     - 14 cells switch in seven pairs. The two free places of the 4 by 4 core hold the reference diode, which then matches the units as well as they match each other.
+     - ``tests/test_dac.py`` checks the swap rule for all 64 code pairs and the cell's switches against it. ``tests/test_tile.py`` checks the placement.
+   * - D2
+     - A V-to-I converter first drawn inside DAC1, a PMOS-input amplifier driving the gate of the PMOS that feeds the reference resistor, saturated at tt. The amplifier's output stopped at 0.07 V, because the PMOS gate level lies above the amplifier's range, and the reference node sat 15 mV below vref.
+     - serious
+     - The amplifier drove an NMOS into a PMOS diode, which sets the gate line. That converter then met D3 and left the cell.
+     - No converter is in DAC1 now. The bias cell comes with ``nisqal:cell:bias``.
+   * - D3
+     - With the converter inside DAC1, code lines ran beside the reference node and the amplifier output for long lengths, with 13 to 20 fF of extracted coupling each. A code change kicked the reference node by up to 0.47 V. The charge of such a kick leaves through the reference resistor, so the area that the amplifier integrates is the charge times the resistor whatever the node's decoupling, and the reference current moved for hundreds of ns.
+     - serious
+     - The converter belongs to the bias cell, as the plan's Bias section has it, and DAC1 takes iref. The cascode bias is held by a MIM capacitor. The static bench runs as DC operating points, so no kick from a previous code is read as nonlinearity.
+     - ``benches/dac1.sp`` rows at three corners. The bias cell's own layout must keep code lines away from its reference node, which is listed with ``nisqal:cell:bias``.
+   * - D4
+     - The clocked bench first read every output as unsettled for the whole half period. The current of a bench source that holds a node with capacitance on it rang from step to step under trapezoidal integration, about 2.5 uA either side of a settled value, and ten-point sampling showed it as a slow drift. The cell's own nodes had settled within 0.3 ns.
+     - moderate
+     - The settling bench integrates by Gear, and the settled level is the one that the code sets, not a mean of the same period.
+     - ``benches/dac1_settle.sp`` and ``tests/test_dacbench.py``, whose synthetic exponentials give the settling time by hand.
+   * - D5
+     - The retiming latch is open while clk_dac is high, so it closes at the falling edge, Ts/2 plus the clock's high time after the sampling edge. If the high time exceeds Ts/2 plus the comparator delay less the latch's hold time, the next decision passes early. The ports table of the plan says that a 50 % duty cycle of clk is not required.
+     - moderate
+     - None yet. A duty limit on clk, or a pulse from the DLL's line, is chosen with the comparator bank and the DLL. Listed as ``nisqal:case:dac_clock_high_time``.
+     - Reasoned only.
+   * - D6
+     - The sizer's settling requirement is a small-signal estimate from the switch conductance and the junction capacitance. It does not see the gate feedthrough of up to 60 uA that the clocked bench shows at each edge.
+     - minor
+     - The clocked bench's row judges settling. The sizer's figure is named an estimate in the report and in :doc:`dac1`.
+     - ``qdsm.toml`` row ``dac1_settle``.
+   * - D7
+     - The placer filled rows up to the cell's width. With many distinct nets a row's channel held up to 110 tracks, and Magic reported 431 places where a diffusion lay more than 15 um from a tap (LU.2 and LU.3).
+     - serious
+     - A row takes no more devices than leave 20 nets in the channel on either side.
+     - signoff drc on DAC1. OTA1's layout is unchanged by the rule.
+   * - D8
+     - Each sign-off mismatch sample estimates the unit sigma from 14 units, which spreads by about 19 %, and every one of the 8 samples must hold.
+     - minor
+     - The sizer keeps its predicted sigma a factor of 1.3 below the 1 % budget.
+     - ``qdsm.toml`` row ``dac1_unit_mismatch``, and ``tests/test_dac_prediction.py``.
+   * - D9
+     - The clocked bench on the extracted cell does not settle within a quarter period. Over 14 edges at 128 MHz the worst edge reads 3.52 ns, the whole window, at tt and slow_hot and 3.04 ns at fast_cold, against 1.953 ns. The schematic settles in 0.53 ns at tt through the same bench, a scratch run of ``benches/dac1_settle.sp`` on ``design/spice/dac1.spice``. In the extracted cell the code and swap lines carry about 100 fF of wiring each, which slowed the latch outputs to about 1.5 ns with the first drivers. The gate and clock edges couple up to 150 uA into the outputs through the extracted wiring, and the clock and logic lines that run beside the bias lines kick them, the inverted clock by 12.6 fF into the cascode bias and a latch node by 9.9 fF into the return gate line. With units of 1.2 uA the junctions and bias lines then recover with time constants near 0.6 ns, and a level stays up to 0.5 uA off its code's for several ns.
+     - serious
+     - Not met. Three attempts are recorded below. The next steps are a channel order that keeps bias lines out of channels with logic, or shields beside them, and a swap decision retimed in a latch of its own. Listed as ``qdsm:spec:dac1_settle`` with the best figure.
+     - ``qdsm.toml`` row ``dac1_settle`` in every ``signoff run``.
+
+The three attempts on D9, each run through layout, extraction and the settling bench at tt, are in the
+table below. The third is the cell as built.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - worst settling on the extracted cell
+   * - 1
+     - Latch stage and output inverter of one finger, and the swap signal's inverse from an inverter
+     - the whole window, read before D4 was found
+   * - 2
+     - Latch stage of two fingers, a buffered inverse on every line, drivers of four fingers, the swap
+       signal and its inverse from parallel transmission gates, Gear integration and levels from the code.
+       A run with weakened pull-downs, so that each switch turns on before its partner turns off, read no
+       better and was dropped
+     - 3.52 ns at all three corners (``signoff run``); the schematic 0.54 ns at tt
+   * - 3
+     - Latch stage of four fingers, drivers of eight, transmission gates of six, a clock inverter of 16, and
+       a MIM capacitor on the return gate line
+     - 3.52 ns at tt and slow_hot and 3.04 ns at fast_cold (``signoff run``)
+
+Review of DAC1
+--------------
+
+One reviewer, who saw the plan, its reviews, this page's D rows, the cell, its sizer and its benches,
+ran the extracted cell and the behavioural loop and raised E1 to E5, entered here as D10 to D14. The
+figures are the reviewer's, from scratch runs that are not kept in the repository. None is fixed in
+this step, and each is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D10
+     - Code lines couple into the outputs of the other path through shared channels: the retimed line q2 has 22.1 fF to ip and 0.3 fF to in, and qb0 has 20.9 fF to qp. In the settling bench at tt the I pair took an extra -48.5 to +40.4 fC in exactly the periods where q2 toggled, about 4 unit periods. In the behavioural q2m loop with those charges the image ratios at -12 dBFS were 48.1, 36.4 and 30.4 dB at 0.25, 1.0 and 1.75 MHz, against the 40 dB row, and 26.5 dB at RC 1.28 and 1.98 V. The static bench cannot see it, and the settling row reads it only as slow settling. Once ``frontend`` carries it, the image row would fail on the base design, and the two image faults would prove nothing.
+     - serious
+     - A row on the charge of each path over a period against its code's level, 50 % of a unit period, is added (``dac1_charge``). It fails, and is listed as ``qdsm:spec:dac1_charge``. The outputs must leave the channels of code, swap and held lines, or run beside vss shields, before ``frontend`` is built.
+     - ``qdsm.toml`` row ``dac1_charge``; ``tests/test_dacbench.py`` checks the figure by hand.
+   * - D11
+     - DAC1's noise is far above its share of the stage-1 noise budget. At 125 C over 2 to 200 kHz one unit under its cascode has 3.74 times the current noise of the R1 body, a return unit 1.36 times, and seven units on the shared reference diode 60 times in all, against the 6 R1 bodies that ``NOISE_EXCESS`` allows a path with R1 included. The noise-limited SNR of narrowband-real would be about 65 to 67 dB against the 70 dB row. The ratio does not depend on R1, since the unit current scales with 1/R1. The transient benches carry no noise and the sizer has no noise requirement.
+     - serious
+     - None yet. The sizer needs a noise requirement and the cell a ``.noise`` row on the extracted netlist at 125 C, and the units a lower gm/ID or source degeneration within the headroom, with a filtered gate line. Listed as ``nisqal:case:dac1_noise``.
+     - The reviewer's ngspice noise decks with the kit models. No row yet.
+   * - D12
+     - Mismatch of the return cells leaves a DC offset in the quadrature-2M band, and ``spectrum.sndr_db`` counts the DC bin of the 0 to 2 MHz band. 200 draws of a return cell gave 0.82 % of 4.17 uA, so the offset of a path is 5.8 mV at the input (one sigma), -35.8 dBc against the -6 dBFS tone. With unit mismatch of 0.63 % in the behavioural loop the SNDR read 48 to 56 dB with the DC bin and 80 to 87 dB without it. The unit mismatch row ties its limit to image rejection, while the swapper makes pair mismatch a complex gain that makes no image. The INL and DNL rows run without mismatch and read zero.
+     - serious if the SNDR rows count DC
+     - None yet. The mismatch samples get an offset and an INL figure limited from the SNDR budget, the irr Monte Carlo reports the DC bin, and whether ``sndr_q2m`` counts DC is settled with the closed-loop bench. Listed as ``nisqal:case:dac1_offset``.
+     - The reviewer's 200-draw run and behavioural loops. No row yet.
+   * - D13
+     - No row bounds DAC1's own delay after the switch gates. On the extracted cell at tt the charge centroid of the I steps lands 0.66 to 0.87 ns after the clock edge and the retimed lines cross mid-rail at 0.32 to 0.61 ns, 2.6 to 5 % of Ts past the gates where the DLL rows look. In the loop at RC 0.59 the out-of-band gain grows from 3.96 to 4.65 and 7.37 for delays of 0.5, 0.53 and 0.595 Ts.
+     - moderate
+     - None yet. A row on the step-charge centroid after the switch gates, budgeted with the DLL's 3 %, or the output junction in the replica. Listed as ``nisqal:case:dac1_output_delay``.
+     - Ran by the reviewer on the extracted cell; no row yet.
+   * - D14
+     - The DLL replica of the plan, latch, swapper gate and switch driver in series, no longer follows DAC1's timing path. The current moves with the data-switch gates, which the latch inverters drive directly, and the swap gates trail them by 0.08 to 0.55 ns. clk_dac drives 14 latch stages of four fingers, a clock inverter of 16 and 87 fF of wiring, not 14 dummy latch inputs.
+     - moderate
+     - None yet. The replica and the DLL rows follow the path to the data-switch gates with the real clock loads, when the DLL is built. Listed as ``nisqal:case:dll_replica_path``.
+     - Reasoned from the reviewer's measured crossing times.
+
+The reviewer found no failing case in the cell count of D1, in the two switch levels apart from D10 and
+D14, in the latch beyond D5, or in the iref stand-in apart from D11. In the behavioural loop an inverted
+Q DAC1 sign drives the loop unstable, with image ratios of 2.5 to 8.5 dB, so that planted fault stays
+visible once D10 is fixed.

@@ -9,6 +9,7 @@ spectrum figures, the cost of simulating them and the review of the plan.
    :maxdepth: 1
 
    ota1
+   dac1
    loop
    extraction
    simulation_budget

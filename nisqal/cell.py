@@ -101,6 +101,8 @@ class Cell:
     devices: list
     matched: list = field(default_factory=list)
     report: dict = field(default_factory=dict)
+    arrays: list = field(default_factory=list)
+    order: dict = field(default_factory=dict)
 
     def device(self, name):
         for device in self.devices:

@@ -6,10 +6,19 @@ from pathlib import Path
 from nisqal import modes
 
 
+def _report(out, name, result):
+    """Writes a cell's sizing report and stops the build when a requirement is missed at its worst point."""
+    report = out / "reports" / f"{name}_sizing.rst"
+    report.write_text(result.report())
+    if not result.met():
+        missed = ", ".join(w.requirement.name for w in result.worst if not w.met)
+        raise SystemExit(f"nisqal build: {name.upper()} misses {missed} at its worst point, see {report}")
+
+
 def build(arguments):
     from nisqal import bench, loop, netlist, sets
     from nisqal.layout import write_tcl
-    from nisqal.size import ota_telescopic
+    from nisqal.size import dac, ota_telescopic
 
     all_modes = modes.load_all(arguments.modes_dir)
     for name in arguments.modes:
@@ -30,11 +39,7 @@ def build(arguments):
     (out / "reports" / "loop_sets.rst").write_text(sets.report(studies, r1))
 
     result = ota_telescopic.size_for_modes(chosen, tables=arguments.tables, workers=arguments.workers)
-    report = out / "reports" / "ota1_sizing.rst"
-    report.write_text(result.report())
-    if not result.met():
-        missed = ", ".join(w.requirement.name for w in result.worst if not w.met)
-        raise SystemExit(f"nisqal build: OTA1 misses {missed} at its worst point, see {report}")
+    _report(out, "ota1", result)
     ota1 = ota_telescopic.cell(result.sizes)
     netlist.write(ota1, out / "spice" / "ota1.spice", "nisqal.size.ota_telescopic")
     write_tcl(ota1, out / "tcl" / "ota1.tcl")
@@ -43,6 +48,16 @@ def build(arguments):
     bench.write(out / "benches" / "ota1_headroom.sp", bench.ota1_headroom_deck(ota1, result.design.loads, reference))
     units = sum(device.units for device in ota1.mosfets())
     print(f"ota1: {units} MOSFET units, views in {out}")
+
+    dac_result = dac.size(r1, workers=arguments.workers)
+    _report(out, "dac1", dac_result)
+    dac1 = dac.cell(dac_result.design)
+    netlist.write(dac1, out / "spice" / "dac1.spice", "nisqal.size.dac")
+    write_tcl(dac1, out / "tcl" / "dac1.tcl")
+    bench.write(out / "benches" / "dac1.sp", bench.dac1_static_deck(dac1, dac_result.design))
+    bench.write(out / "benches" / "dac1_settle.sp", bench.dac1_settle_deck(dac1, dac_result.design))
+    units = sum(device.units for device in dac1.mosfets())
+    print(f"dac1: {units} MOSFET units, views in {out}")
 
 
 def main(argv=None):

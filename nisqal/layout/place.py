@@ -2,11 +2,14 @@ import math
 from dataclasses import dataclass, field
 
 from nisqal.cell import Capacitor, Mos, Resistor
+from nisqal.layout import tile
 from nisqal.layout.units import CAP_LIMITS, GRID, cap_unit, gap_for, mos_unit, on_grid, res_unit
 
 NMOS_ROLES = ("bias", "cmfb", "tail", "input", "ncascode")
 PMOS_ROLES = ("pcascode", "load", "bias", "cmfb")
 CHANNEL_ALLOWANCE = 5000
+# 20 tracks keep a device within about 11.5 um of a tap bar, against the 15 um of LU.2 and LU.3
+MOST_TRACKS = 20
 
 
 @dataclass
@@ -184,18 +187,50 @@ def matched_mos_rows(prefix, cell, group, limit, ring):
     return rows
 
 
-def fill_rows(slots, limit):
+def array_rows(prefix, cell, array, ring):
+    """The tiler's grid with a ring of dummies: a dummy at each end of every row, and a row of them
+    above and below."""
+    devices = [cell.device(name) for name in array.names()]
+    sizes = {(d.kind, d.w, d.l) for d in devices}
+    if len(sizes) != 1:
+        raise ValueError(f"{cell.name}: the array's devices differ in kind or size: {sorted(sizes)}")
+    if cell.device(array.centre).units != array.centre_units or any(d.units != 1 for d in devices
+                                                                     if d.name != array.centre):
+        raise ValueError(f"{cell.name}: the array's pairs must be single units and its centre {array.centre_units}")
+    unit = mos_unit(prefix, devices[0].kind, devices[0].w, devices[0].l)
+    slots = {device.name: mos_slots(prefix, device) for device in devices}
+    rows = [Row([dummy_slot(unit, ring) for _ in range(array.columns + 2)])]
+    # regions stack rows from the bottom and the tiler lists its grid from the top
+    for grid_row in reversed(tile.order(array)):
+        row = [dummy_slot(unit, ring)] + [slots[name][k] for name, k in grid_row] + [dummy_slot(unit, ring)]
+        rows.append(Row(row))
+    rows.append(Row([dummy_slot(unit, ring) for _ in range(array.columns + 2)]))
+    return rows
+
+
+def _nets(slot, side, ring):
+    return {slot.nets[pin.terminal] for pin in slot.unit.pins if pin.side == side} - {ring}
+
+
+def fill_rows(slots, limit, ring=None):
+    """Slots in rows no wider than limit, each row with at most MOST_TRACKS nets in the channel on
+    either side, so that no device sits further from a tap bar than the latch-up rules allow."""
     rows = []
     current = []
     width = 0
+    nets = {"bottom": set(), "top": set()}
     for slot in slots:
         extra = slot.unit.width + (gap(current[-1], slot) if current else 0)
-        if current and width + extra > limit:
+        crowded = any(len(nets[side] | _nets(slot, side, ring)) > MOST_TRACKS for side in nets)
+        if current and (width + extra > limit or crowded):
             rows.append(Row(current))
             current, width = [], 0
+            nets = {"bottom": set(), "top": set()}
             extra = slot.unit.width
         current.append(slot)
         width += extra
+        for side in nets:
+            nets[side] |= _nets(slot, side, ring)
     if current:
         rows.append(Row(current))
     return rows
@@ -267,19 +302,19 @@ def _rows_for(cell, prefix, blocks, limit, ring):
                 rows.extend(matched_mos_rows(prefix, cell, content, limit, ring))
             elif isinstance(first, Capacitor):
                 slots = [slot for name in content for slot in cap_slots(prefix, cell.device(name))]
-                for row in fill_rows(slots, limit):
+                for row in fill_rows(slots, limit, ring):
                     row.group = tuple(content)
                     rows.append(row)
             else:
                 for name in content:
-                    for row in fill_rows(res_slots(prefix, cell.device(name)), limit):
+                    for row in fill_rows(res_slots(prefix, cell.device(name)), limit, ring):
                         row.group = tuple(content)
                         rows.append(row)
         else:
             slots = []
             for device in content:
                 slots.extend(slots_of(prefix, device))
-            rows.extend(fill_rows(slots, limit))
+            rows.extend(fill_rows(slots, limit, ring))
     return rows
 
 
@@ -288,11 +323,14 @@ def place(cell):
     PMOS above in an n-well."""
     _validate(cell)
     prefix = cell.name
-    nmos = [d for d in cell.devices if isinstance(d, Mos) and d.kind == "nfet"]
+    arrayed = {name for array in cell.arrays for name in array.names()}
+    nmos = [d for d in cell.devices if isinstance(d, Mos) and d.kind == "nfet" and d.name not in arrayed]
     pmos = [d for d in cell.devices if isinstance(d, Mos) and d.kind == "pfet"]
     resistors = [d for d in cell.devices if isinstance(d, Resistor)]
     capacitors = [d for d in cell.devices if isinstance(d, Capacitor)]
     limit = row_limit(cell, prefix)
+    if cell.order:
+        return _ordered_regions(cell, prefix, nmos + resistors + capacitors, pmos, limit), limit
 
     regions = []
     p_devices = nmos + resistors
@@ -307,8 +345,29 @@ def place(cell):
         matched = [d for d in resistors if d.name in grouped]
         blocks = (_join(_blocks(cell, single, ()) + _blocks(cell, nmos, NMOS_ROLES)) + _blocks(cell, matched, ())
                   + _blocks(cell, capacitors, ()))
-        regions.append(Region("p", net, _rows_for(cell, prefix, blocks, limit, net)))
+        rows = [row for array in cell.arrays for row in array_rows(prefix, cell, array, net)]
+        regions.append(Region("p", net, rows + _rows_for(cell, prefix, blocks, limit, net)))
     if pmos:
         net = _ring_net(cell, pmos, "PMOS")
         regions.append(Region("n", net, _rows_for(cell, prefix, _blocks(cell, pmos, PMOS_ROLES), limit, net)))
     return regions, limit
+
+
+def _ordered_regions(cell, prefix, p_devices, pmos, limit):
+    """Regions whose rows follow the cell's own role order, bottom first; a role left out of the
+    order is refused, so that no device is dropped."""
+    regions = []
+    for tap, devices, what in (("p", p_devices, "NMOS, resistor and capacitor"), ("n", pmos, "PMOS")):
+        if not devices:
+            continue
+        roles = cell.order[tap]
+        unplaced = sorted({d.role for d in devices} - set(roles))
+        if unplaced:
+            raise ValueError(f"{cell.name}: roles {', '.join(unplaced)} are not in the {tap} order")
+        net = _ring_net(cell, [d for d in devices if isinstance(d, (Mos, Resistor))], what)
+        rows = [row for array in cell.arrays for row in array_rows(prefix, cell, array, net)] if tap == "p" else []
+        blocks = []
+        for role in roles:
+            blocks += _blocks(cell, [d for d in devices if d.role == role], ())
+        regions.append(Region(tap, net, rows + _rows_for(cell, prefix, blocks, limit, net)))
+    return regions

@@ -9,7 +9,7 @@ import numpy as np
 
 from nisqal import grid, loop
 from nisqal.cell import Capacitor, Cell, Mos, Resistor
-from nisqal.size.worst import Requirement, worst
+from nisqal.size.worst import Requirement, worst, worst_table
 
 PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "ibias"]
 
@@ -576,19 +576,13 @@ class Result:
             " the full grid with the res_xhigh_po temperature coefficient and the three locked corners as ngspice"
             " sees them.",
             "",
-            ".. list-table:: Worst point of each requirement",
-            "   :header-rows: 1",
-            "",
-            "   * - requirement",
-            "     - limit",
-            "     - worst value",
-            "     - worst point",
         ]
-        for w in self.worst:
-            value, unit = _display(w.requirement, w.value)
-            limit, _ = _display(w.requirement, w.requirement.limit)
-            lines += [f"   * - {w.requirement.name}", f"     - {w.requirement.describe().split()[0]} {limit} {unit}",
-                      f"     - {value}", f"     - {w.point}"]
+
+        def limit_text(w):
+            limit, unit = _display(w.requirement, w.requirement.limit)
+            return f"{w.requirement.describe().split()[0]} {limit} {unit}"
+
+        lines += worst_table(self.worst, limit_text, lambda w: _display(w.requirement, w.value)[0])
         lines += ["", ".. list-table:: Sizes and what set them", "   :header-rows: 1", "",
                   "   * - size", "     - value", "     - set by", "     - at"]
         for size, (value, requirement, point) in self.binding.items():

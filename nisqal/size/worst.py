@@ -45,3 +45,13 @@ def worst(requirement, values):
         raise ValueError(f"{requirement.name}: no grid point was evaluated")
     point, value = min(values, key=lambda pair: requirement.margin(pair[1]))
     return Worst(requirement, value, point)
+
+
+def worst_table(rows, limit_text, value_text):
+    """The report's list-table of each requirement's worst value and the point that gave it."""
+    lines = [".. list-table:: Worst point of each requirement", "   :header-rows: 1", "",
+             "   * - requirement", "     - limit", "     - worst value", "     - worst point"]
+    for w in rows:
+        lines += [f"   * - {w.requirement.name}", f"     - {limit_text(w)}", f"     - {value_text(w)}",
+                  f"     - {w.point}"]
+    return lines

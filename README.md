@@ -9,11 +9,11 @@ A fresh machine needs two commands, run from the root of the repository.
 | command | action |
 |---|---|
 | `make` | sets up the Python environment in `.venv` and builds the gm/ID tables, then every netlist and layout from the mode files in `modes/`, the GDS, and the merged extraction of every cell |
-| `make test` | builds as `make` does, then runs pytest and `signoff run signoff/qdsm.toml` whole |
+| `make test` | builds as `make` does, then runs pytest, the guard-ring check on every built cell and `signoff run signoff/qdsm.toml` whole |
 
-`make gmid` sweeps the 150 gm/ID tables (nfet_01v8 and pfet_01v8, five processes, three temperatures, five lengths, 4 um fingers) into `build/gmid/`. It took 371 s with 5 workers here (`python -m nisqal.gmid build --workers 5`), and afterwards rebuilds only tables older than `nisqal/gmid.py`. `nisqal build` then runs the acceptance study of each mode's coefficient set and state scales, refuses a mode that fails it, sizes OTA1 at the worst of 408 grid points and writes the views to `build/design/` in about a minute on 8 workers. `make views` copies them to `design/` and `benches/`, where they are committed, and signoff's rebuilt check compares the two. `make extract` flattens each cell's GDS in Magic and writes a netlist with merged fingers to `build/extracted/own/`, which signoff simulates in place of its own extraction (`doc/extraction.rst`).
+`make gmid` sweeps the 150 gm/ID tables (nfet_01v8 and pfet_01v8, five processes, three temperatures, five lengths, 4 um fingers) into `build/gmid/`. It took 371 s with 5 workers here (`python -m nisqal.gmid build --workers 5`), and afterwards rebuilds only tables older than `nisqal/gmid.py`. `nisqal build` then runs the acceptance study of each mode's coefficient set and state scales, refuses a mode that fails it, sizes OTA1 at the worst of 408 grid points and DAC1 at the worst of 135 (`doc/dac1.rst`), and writes the views to `build/design/` in a few minutes on 8 workers. `make views` copies them to `design/` and `benches/`, where they are committed, and signoff's rebuilt check compares the two. `make extract` flattens each cell's GDS in Magic and writes a netlist with merged fingers to `build/extracted/own/`, which signoff simulates in place of its own extraction (`doc/extraction.rst`).
 
-`python -m nisqal.sets synthesise MODE` makes a mode's own coefficient set and state scales and prints the table that its mode file carries, and `python -m nisqal.sets accept FILE` runs the acceptance study on a mode file. `nisqal study --workers N` runs the behavioural RC drift study and the counter study and prints the drift table; `--recovery --switch-ohms TYPICAL WORST` adds the overload and recovery study and `--long` the long-record figures. `python -m nisqal.predict` predicts the planted faults, and `python -m nisqal.plots` writes the figures of `doc/loop.rst`. `python -m nisqal.behave` runs the behavioural loop of each mode and prints the decimation filter, the run time of a short and a long record, and the spread of the short-form SNDR over 200 records (`doc/loop.rst`).
+`python -m nisqal.sets synthesise MODE` makes a mode's own coefficient set and state scales and prints the table that its mode file carries, and `python -m nisqal.sets accept FILE` runs the acceptance study on a mode file. `nisqal study --workers N` runs the behavioural RC drift study and the counter study and prints the drift table; `--recovery --switch-ohms TYPICAL WORST` adds the overload and recovery study and `--long` the long-record figures. `python -m nisqal.predict` predicts the planted faults, and `python -m nisqal.plots` writes the figures of `doc/loop.rst`. `python -m nisqal.checks.guard_ring GDS...` fails any device group of a layout that no closed guard ring encloses. `python -m nisqal.behave` runs the behavioural loop of each mode and prints the decimation filter, the run time of a short and a long record, and the spread of the short-form SNDR over 200 records (`doc/loop.rst`).
 
 The environment is made with `/usr/bin/python3`, which must be Python 3.11 or newer with venv and pip. `make PYTHON_BASE=...` names another interpreter. An existing `.venv` is kept.
 
@@ -30,7 +30,7 @@ The project needs these tools on PATH. They are not installed by `make` or `.ci/
 | ngspice | gm/ID sweeps and the benches |
 | Magic | device generation, GDS from the Tcl layout, extraction |
 | netgen | LVS |
-| KLayout | DRC and the guard-ring check |
+| KLayout | signoff's DRC; the guard-ring check uses its Python module, `klayout`, which `make` installs in `.venv` |
 | sky130A | the process kit, under `$PDK_ROOT` |
 | `signoff` | the sign-off command, which judges the built cells against the locked limits |
 
