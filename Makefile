@@ -44,8 +44,9 @@ test: extract
 pytest: setup
 	$(PYTHON) -m pytest -q
 
-# the project's own layout rule: every device group inside a closed guard ring
-rings: gds
+# the project's own layout rule: every device group inside a closed guard ring, on the GDS that
+# make test has just built; run alone, a missing GDS fails the check
+rings:
 	$(PYTHON) -m nisqal.checks.guard_ring $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 
 signoff:

@@ -160,7 +160,7 @@ Verification
 
 The guard-ring check, ``python -m nisqal.checks.guard_ring``, reads each built GDS and fails any device
 group that no closed ring of the right tap encloses. ``make test`` runs it on OTA1 and DAC1, where it finds
-38 groups and passes all of them. Its tests cut one side bar and remove the n-tap ring of each built cell,
+37 groups in the CI run and passes all of them. Its tests cut one side bar and remove the n-tap ring of each built cell,
 and each copy fails.
 
 The static bench holds the latches open and sets the code lines by tables of a swept step number, so each

@@ -2,7 +2,8 @@ Simulation budget
 =================
 
 This page gives the measured cost of a clocked transistor-level ngspice run on the nisqal design, and
-the CI time that follows from it for the record plan of the architecture. Every bench run of ``qdsm``,
+the CI time that follows from it for the record plan of the architecture. It is measured on OTA1 in an
+active-RC integrator and on DAC1 with its latches, swapper and return cells. Every bench run of ``qdsm``,
 ``frontend`` and ``dll`` simulates the project's merged extraction (:doc:`extraction`) at transistor
 level, and its cost is the number of simulated instances times the Newton iterations times the cost of
 one instance in one iteration.
@@ -194,6 +195,88 @@ instance, before the sizer existed.
      - 163
      - 0.21 to 0.22
      - 4.3 to 4.5 us
+
+DAC1
+----
+
+``benches/cost/dac1.sp`` clocks DAC1 (:doc:`dac1`) at 128 MHz, with its retiming latches, swapper and
+return cells, at the 10 ps largest step of its settling bench. It uses the kit models as the integrator
+bench does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - devices
+     - value
+   * - DAC1
+     - ``dac1`` from the netlist under test
+     -
+   * - reference current
+     - ideal source into ``iref``
+     - 2.39 uA, two units of 1/(7 R1) at R1 = 119.56 kOhm
+   * - virtual grounds
+     - a resistor to ``vcm`` and a capacitor to ``vss`` on each of ``ip``, ``in``, ``qp`` and ``qn``
+     - 100 kOhm and 0.5 pF, ``vcm`` at 1.0 V
+   * - DAC clock
+     - ideal pulse with 50 ps edges, rising at the start of each period
+     - 1.8 V
+   * - code lines
+     - ideal PWL sources with 50 ps edges, set up three quarters into each period
+     - (I, Q) = (3,4), (4,3), (7,0), (0,7), repeated
+
+The clock starts high, so that the latches are transparent at the operating point. The code changes
+every period. The swapper changes between (4,3) and (7,0) and between (0,7) and (3,4), and the data
+switches change at every step. A full-scale step moves a virtual ground by about 65 mV in a period on
+the schematic.
+
+``python -m nisqal.cost benches/cost/dac1.sp --netlist build/extracted/own/dac1.spice --periods 16 64
+--repeat 3 --jobs 2`` refuses the bench with ``swing_n is 0.0688 V, below 0.1 V``, because its swing
+check was set for the outputs of the integrator. The figures below were therefore made by a scratch
+script, not kept in the repository, that calls the same functions of ``nisqal.cost`` on the run decks
+that it writes, with the swing check reported instead of raised. Each run was repeated three times, two ngspice at a time on a
+machine shared with other runs, on a copy of the extraction. The iteration and time-point counts were the
+same in every repeat, and the table gives the fastest and the slowest repeat.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - MOSFETs in the bench, ``m`` expanded
+     - 1,189
+   * - MOSFET instances
+     - 267
+   * - circuit equations
+     - 1,492
+   * - Newton iterations per period
+     - 1,949
+   * - accepted time points per period
+     - 799
+   * - output swing, V peak to peak
+     - 0.116 and 0.063
+   * - seconds per period
+     - 8.8 to 10.9
+   * - seconds per instance per iteration
+     - 17.0 to 20.8 us
+   * - model load time of the bench
+     - 6.0 to 7.1 s
+
+The run of the refused command itself took 10.1 s per period, 19.4 us per instance per iteration. The
+extraction of DAC1 holds 3,991 parasitic capacitors, against 177 in the integrator bench's OTA1. At the
+10 ps step DAC1 takes 9.3 times the 210 iterations per period and 2.4 to 2.9
+times the 7.1 us per instance per iteration that the projection below assumes. If the ``qdsm`` benches
+keep this step, DAC1 alone costs 45 to 55 core-hours over the plan's 18,240 ``qdsm`` periods. The plan's
+``qdsm`` benches take a largest step near Ts/40, at which DAC1 was not measured. ``ip``
+swings more than ``in`` because the extraction couples about 22 fF from the Q latch output ``q2`` into
+``ip``, which adds about 40 fC at each change of ``q2``.
+
+DAC1 holds 269 merged instances, the 267 MOSFET instances of the ``nisqal.extract`` summary of
+``make extract`` and 2 MIM instances. 170 of them are the clock buffer, the retiming latches with their
+buffers and the swapper, and 99 are the array, the bias, the return cells, the decoupling capacitors
+and the two dummy instances. The plan gives 180 instances to the retiming latches, swapper and drivers
+and 100 to DAC1, DAC2 and DAC3 with return cells, 280 together. DAC1 alone is inside those two lines
+with 11 instances left for DAC2, DAC3 and their drivers and return cells, which are not built yet.
 
 Projection of the record plan
 -----------------------------
