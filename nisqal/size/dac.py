@@ -210,21 +210,10 @@ def candidates():
         yield Candidate(unit_length, bias_length, switch_width)
 
 
-@dataclass(frozen=True)
-class Variant:
-    """A grid point's reference current: the res level, and whether the card's temperature coefficient applies."""
-
-    res: str
-    with_tc: bool
-
-    @property
-    def name(self):
-        return f"res-{self.res}{'' if self.with_tc else ' ngspice'}"
-
-
-# The card's coefficient spans a wider current range than ngspice sees, and every figure here is
-# monotonic in the current, so the ngspice points lie inside these.
-VARIANTS = tuple(Variant(res, True) for res in grid.LEVELS)
+# Each grid point takes the reference current of each res level with the card's temperature
+# coefficient. That spans a wider current range than ngspice sees, and every figure here is monotonic
+# in the current, so the points that ngspice simulates lie inside these.
+VARIANTS = grid.LEVELS
 QUANTITIES = ("iu", "unit_margin", "cascode_margin", "tau", "return_margin")
 
 
@@ -237,9 +226,8 @@ def _op(name, kind, field):
     return f"@m.x{name}.msky130_fd_pr__{kind}_01v8[{field}]"
 
 
-def reference_current(design, point, variant):
-    ohms = grid.xhigh_po_ohms(design.r1_width, design.reference_length, variant.res, point.temp, variant.with_tc)
-    return VREF / ohms
+def reference_current(design, point):
+    return VREF / grid.xhigh_po_ohms(design.r1_width, design.reference_length, point.res, point.temp)
 
 
 def deck(designs, process, temp, vdd):
@@ -254,8 +242,8 @@ def deck(designs, process, temp, vdd):
         c = design.candidate
         unit = (UNIT_WIDTH, c.unit_length)
         switch = (c.switch_width, SWITCH_LENGTH)
-        for v, variant in enumerate(VARIANTS):
-            iref = reference_current(design, grid.Point(process, variant.res, "nominal", temp, vdd), variant)
+        for v, res in enumerate(VARIANTS):
+            iref = reference_current(design, grid.Point(process, res, "nominal", temp, vdd))
             t = f"d{d}v{v}"
             lines += [
                 f"iref{t} vdd vbn{t} {iref:.6g}",
@@ -300,7 +288,7 @@ def _evaluate(job):
 
 
 def figures(designs, workers=1, run_root=None):
-    """Every quantity of every design at every process, temperature, supply and reference variant."""
+    """Every quantity of every design at every process, temperature, supply and res level."""
     points = list(itertools.product(grid.PROCESSES, grid.TEMPERATURES, grid.SUPPLIES))
     with tempfile.TemporaryDirectory(dir=run_root) as scratch:
         jobs = [(designs, process, temp, vdd, Path(scratch) / f"{process}_{temp:g}_{vdd:g}")
@@ -313,9 +301,9 @@ def figures(designs, workers=1, run_root=None):
     table = {d: {q: [] for q in QUANTITIES} for d in range(len(designs))}
     for process, temp, vdd, values in results:
         for d, design in enumerate(designs):
-            for v, variant in enumerate(VARIANTS):
-                point = f"{process} {variant.name} {temp:g}C {vdd:g}V"
-                iref = reference_current(design, grid.Point(process, variant.res, "nominal", temp, vdd), variant)
+            for v, res in enumerate(VARIANTS):
+                point = f"{process} res-{res} {temp:g}C {vdd:g}V"
+                iref = reference_current(design, grid.Point(process, res, "nominal", temp, vdd))
                 for quantity in QUANTITIES:
                     value = values[f"d{d}v{v}_{quantity}"]
                     if quantity == "iu":
