@@ -81,8 +81,8 @@ each made by two transmission gates from the retimed lines, so both change toget
 
 Each code line has one latch, a clocked-CMOS stage of four fingers with two buffering inverters of
 eight fingers that give both senses, and each transmission gate has six fingers. The code and swap
-lines run across the cell and carry about 100 fF of wiring each, which these sizes drive within about
-0.5 ns at tt. The latch is open while clk_dac is high. It passes the comparator's code at the rising edge,
+lines run across the cell and carry about 100 fF of wiring each in the merged extraction, which these
+sizes drive within about 0.5 ns at tt in a scratch run of the settling bench on the extracted cell. The latch is open while clk_dac is high. It passes the comparator's code at the rising edge,
 Ts/2 after the sampling edge, and holds it while clk_dac is low. This is a timing exception: the high
 time of clk_dac must stay below Ts/2 plus the comparator's clock-to-output delay less the latch's hold
 time, or the next decision passes early. The clock inverter is shared by the 14 latches.
@@ -228,11 +228,12 @@ layout. The mismatch row holds each of its eight fixed-seed samples at tt.
 Without mismatch the cells are identical and the outputs sit at fixed voltages, so the corner runs read
 no nonlinearity. Mismatch enters through the unit row, and the loop's own benches will see its effect.
 
-The settling row is not met on the extracted cell, while the same bench on the schematic settles in
-0.53 ns at tt. Review D9 gives the analysis and the three attempts, and the row stays on the pending list
-with its best figure. The charge row is not met either: the schematic reads 92 % at tt, the gate
-feedthrough of the switches alone, and the extracted cell five to six unit periods, most of it the
-coupling of D10.
+The settling row is not met on the extracted cell. A scratch run of the same bench on the schematic,
+``design/spice/dac1.spice`` at tt, settles in 0.53 ns. Review D9 gives the analysis and the three
+attempts, and the row stays on the pending list with its best figure. The charge row is not met either.
+The same scratch run of the schematic reads 92 % at tt, the gate feedthrough of the switches alone,
+and the extracted cell five to six unit periods in ``signoff run``, most of it the coupling of D10.
+The scratch runs are not kept in the repository.
 
 The sizer's predictions were compared once with the bench at tt by
 ``tests/test_dac_prediction.py``, which runs ``benches/dac1.sp`` on the extracted netlist at tt and at

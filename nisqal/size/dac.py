@@ -1,5 +1,4 @@
 import itertools
-import math
 import tempfile
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
@@ -7,6 +6,7 @@ from multiprocessing import get_context
 from pathlib import Path
 
 from nisqal import grid, loop, spice
+from nisqal.mismatch import relative_sigma
 from nisqal.cell import Capacitor, Cell, Mos
 from nisqal.layout.tile import CommonCentroid
 from nisqal.modes import kit_path
@@ -336,7 +336,10 @@ def mismatch_deck(unit_length, gate, draws=MISMATCH_DRAWS, seed=MISMATCH_SEED):
              f"vg g 0 {gate:.6g}", "vd d 0 0.5"]
     for k in range(draws):
         lines += [f"v{k} d n{k} 0", _mos(f"u{k}", "nfet", (UNIT_WIDTH, unit_length), f"n{k}", "g", "0", "0")]
-    lines += [".control", "op"] + [f"print i(v{k})" for k in range(draws)] + [".endc", ".end"]
+    lines += [".control", "op"]
+    for k in range(draws):
+        lines += [f"let unit{k} = i(v{k})", f"print unit{k}"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -353,17 +356,8 @@ def unit_sigma(unit_length, current, run_dir):
     """Relative sigma of one unit's current over the draws, in percent."""
     gate = unit_gate(unit_length, current, Path(run_dir) / "gate")
     log = spice.run(mismatch_deck(unit_length, gate), Path(run_dir) / "draws", NGSPICE_TIMEOUT)
-    names = [f"i(v{k})" for k in range(MISMATCH_DRAWS)]
-    values = []
-    for line in log.splitlines():
-        parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip() in names:
-            values.append(spice.number(parts[1].strip().lower()))
-    if len(values) != MISMATCH_DRAWS:
-        raise spice.SpiceError(f"{len(values)} of {MISMATCH_DRAWS} unit currents in the mismatch run")
-    mean = sum(values) / len(values)
-    spread = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
-    return 100 * spread / abs(mean)
+    found = spice.printed_values(log, [f"unit{k}" for k in range(MISMATCH_DRAWS)])
+    return 100 * relative_sigma(list(found.values()))
 
 
 @dataclass
