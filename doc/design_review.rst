@@ -430,3 +430,21 @@ The reviewer found no failing case in the cell count of D1, in the two switch le
 D14, in the latch beyond D5, or in the iref stand-in apart from D11. In the behavioural loop an inverted
 Q DAC1 sign drives the loop unstable, with image ratios of 2.5 to 8.5 dB, so that planted fault stays
 visible once D10 is fixed.
+
+Found with the mode reader
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - M1
+     - A mode file wrong in more than one field at once loaded when each value was valid alone. A real band of fs/2 loaded and would size a loop with an oversampling ratio of one, a complex band could lie on the other side of DC from its zeros, and only the first bad field was named.
+     - moderate
+     - Cross-field rules in ``nisqal.modes`` (:doc:`loop`, Mode files), every broken rule reported in one error with its fields and values.
+     - ``tests/test_modes.py``, a file just past and one just inside each bound in ``tests/cases/``, and a file that breaks five rules at once.

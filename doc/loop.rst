@@ -82,6 +82,50 @@ k and divides every DAC current by k, because the DAC reference resistor is of R
 integrator gain then scales by 1/k while the direct path does not move. ``behave.mismatched`` draws
 each element of each path with its own relative sigma from a seeded generator.
 
+Mode files
+----------
+
+``nisqal.modes`` reads each field of a mode file on its own first and names the first field that is
+missing, of the wrong type or out of its range. It then applies the rules below across fields and
+reports every rule that the file breaks in one error, each with the fields involved and their
+values. The resonator zeros lie at kc fs / 2 pi, so the signs of kc1 and kc2 give the side of a
+complex band. A complex band with kc1 = kc2 = 0 has its zeros at DC and may lie on either side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - band
+     - rule
+     - fields
+   * - real
+     - bandwidth below fs/2
+     - ``bandwidth_hz``, ``fs_hz``
+   * - real
+     - centre at 0
+     - ``centre_hz``
+   * - real
+     - no cross coupling
+     - ``cross_coupling``
+   * - complex
+     - centre ± bandwidth/2 strictly inside ±fs/2
+     - ``centre_hz``, ``bandwidth_hz``, ``fs_hz``
+   * - complex
+     - kc1 and kc2 of one sign, and the band on that side of DC (an edge at DC is allowed)
+     - ``centre_hz``, ``bandwidth_hz``, ``coefficients.kc1``, ``coefficients.kc2``
+   * - real
+     - fs / (2 bandwidth) at least 16
+     - ``fs_hz``, ``bandwidth_hz``
+   * - complex
+     - fs / bandwidth at least 16
+     - ``fs_hz``, ``bandwidth_hz``
+   * - both
+     - DAC delay at least 0 and below 1 period
+     - ``dac_delay``
+
+The oversampling rule is the tighter of the two for a real band, so a real band just below fs/2 is
+refused by it alone. Each rule has a file just past and one just inside its bound in ``tests/cases/``
+(``tests/test_modes.py``).
+
 Coefficient sets
 ----------------
 

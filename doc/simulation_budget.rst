@@ -37,7 +37,8 @@ in the modulator, and drives it from one DAC unit cell at 128 MHz. It uses the k
      - cascoded ``nfet_01v8`` source, fed by a cascoded mirror, and an ``nfet_01v8`` switch pair
      - 16 uA
    * - switch drivers
-     - one kit inverter per switch gate, driven by an ideal PWL source with 50 ps edges
+     - one inverter per switch gate, drawn in the bench from a ``pfet_01v8`` of 1/0.15 um and an
+       ``nfet_01v8`` of 0.5/0.15 um and driven by an ideal PWL source with 50 ps edges
      -
    * - half-scale return cells
      - ``pfet_01v8`` mirror from an ideal 8 uA reference

@@ -14,6 +14,22 @@ class ModeError(ValueError):
         super().__init__(f"{source}: {field}: {message}")
 
 
+def _shown(value):
+    return str(value).lower() if isinstance(value, bool) else f"{value:g}"
+
+
+class ModeConflict(ModeError):
+    """Every cross-field rule that a mode breaks, each with the fields involved and their values."""
+
+    def __init__(self, source, problems):
+        self.problems = problems
+        self.fields = tuple(dict.fromkeys(name for fields, _ in problems for name in fields))
+        lines = [", ".join(f"{name} = {_shown(value)}" for name, value in fields.items()) + f": {rule}"
+                 for fields, rule in problems]
+        ValueError.__init__(self, f"{source}: " + "; ".join(lines))
+        self.field = ", ".join(self.fields)
+
+
 @dataclass(frozen=True)
 class Coefficients:
     a1: float
@@ -139,16 +155,7 @@ def parse(table, source="mode"):
     band = top.text("band", BANDS)
     bandwidth = top.number("bandwidth_hz", positive=True, allow_zero=False)
     centre = top.number("centre_hz")
-    if band == "real" and centre != 0:
-        top.fail("centre_hz", f"a real band is centred at 0, not {centre}")
-    edges = (0.0, bandwidth) if band == "real" else (centre - bandwidth / 2, centre + bandwidth / 2)
-    if max(abs(edge) for edge in edges) > fs / 2:
-        field = "bandwidth_hz" if band == "real" or bandwidth > fs else "centre_hz"
-        top.fail(field, f"band edge {max(abs(e) for e in edges):g} Hz is above fs/2 = {fs / 2:g} Hz")
-
     delay = top.number("dac_delay")
-    if not 0 <= delay < 1:
-        top.fail("dac_delay", f"must lie in [0, 1) periods: {delay}")
 
     coefficients = top.table_of("coefficients")
     coefficients.no_unknown(COEFFICIENT_FIELDS)
@@ -165,8 +172,9 @@ def parse(table, source="mode"):
     cross = top.flag("cross_coupling")
     if not cross and (values.kc1 or values.kc2 or values.a2.imag):
         top.fail("cross_coupling", "false, but kc1, kc2 or the imaginary part of a2 is not zero")
-    if band == "real" and cross:
-        top.fail("cross_coupling", "a real band has no cross coupling")
+    problems = conflicts(fs, band, bandwidth, centre, delay, cross, values)
+    if problems:
+        raise ModeConflict(source, problems)
 
     scales = (1.0, 1.0, 0.5)
     if "scaling" in table:
@@ -188,6 +196,49 @@ def parse(table, source="mode"):
         coefficients=values,
         scales=scales,
     )
+
+
+MIN_OVERSAMPLING = 16
+
+
+def conflicts(fs, band, bandwidth, centre, delay, cross, coefficients):
+    """The cross-field rules that a mode breaks, as (fields and values, rule) pairs.
+
+    The resonator zeros lie at kc fs / 2 pi, so the signs of kc1 and kc2 give the side of a
+    complex band. A complex band without cross coupling has its zeros at DC and may lie on either side.
+    """
+    problems = []
+    if band == "real":
+        if bandwidth >= fs / 2:
+            problems.append(({"bandwidth_hz": bandwidth, "fs_hz": fs},
+                             f"a real band must lie below fs/2 = {fs / 2:g} Hz"))
+        if centre != 0:
+            problems.append(({"centre_hz": centre}, "a real band is centred at 0"))
+        if cross:
+            problems.append(({"cross_coupling": cross}, "a real band has no cross coupling"))
+        oversampling = fs / (2 * bandwidth)
+    else:
+        low, high = centre - bandwidth / 2, centre + bandwidth / 2
+        band_fields = {"centre_hz": centre, "bandwidth_hz": bandwidth}
+        if low <= -fs / 2 or high >= fs / 2:
+            problems.append(({**band_fields, "fs_hz": fs},
+                             f"the band {low:g} to {high:g} Hz must lie inside +-fs/2 = {fs / 2:g} Hz"))
+        sides = {math.copysign(1, kc) for kc in (coefficients.kc1, coefficients.kc2) if kc}
+        zero_fields = {**band_fields, "coefficients.kc1": coefficients.kc1, "coefficients.kc2": coefficients.kc2}
+        if len(sides) > 1:
+            problems.append((zero_fields, "kc1 and kc2 place the zeros on both sides of DC"))
+        elif sides == {1} and low < 0:
+            problems.append((zero_fields, f"the zeros lie above DC, but the band reaches down to {low:g} Hz"))
+        elif sides == {-1} and high > 0:
+            problems.append((zero_fields, f"the zeros lie below DC, but the band reaches up to {high:g} Hz"))
+        oversampling = fs / bandwidth
+    if oversampling < MIN_OVERSAMPLING:
+        rule = "fs / bandwidth" if band == "complex" else "fs / (2 bandwidth)"
+        problems.append(({"fs_hz": fs, "bandwidth_hz": bandwidth},
+                         f"the {band} band's oversampling ratio {rule} = {oversampling:.6g} is below {MIN_OVERSAMPLING}"))
+    if not 0 <= delay < 1:
+        problems.append(({"dac_delay": delay}, "the DAC delay must lie in [0, 1) periods"))
+    return problems
 
 
 def load(path):

@@ -58,13 +58,61 @@ def test_kit_not_on_this_machine():
         modes.parse(data, "case")
 
 
-def test_band_edge_just_past_half_fs():
-    data = table("narrowband-real.toml")
-    data["bandwidth_hz"] = data["fs_hz"] / 2
+PAST = [
+    ("real_half_fs_past", {"bandwidth_hz", "fs_hz"}, "bandwidth_hz = 3.241e+07, fs_hz = 6.48e+07: a real band must lie below fs/2"),
+    ("real_oversampling_past", {"bandwidth_hz", "fs_hz"}, "fs / (2 bandwidth) = 15.9992 is below 16"),
+    ("real_centre_past", {"centre_hz"}, "centre_hz = 1: a real band is centred at 0"),
+    ("real_cross_past", {"cross_coupling"}, "cross_coupling = true: a real band has no cross coupling"),
+    ("delay_late_past", {"dac_delay"}, "dac_delay = 1: the DAC delay must lie in [0, 1) periods"),
+    ("delay_early_past", {"dac_delay"}, "dac_delay = -0.001: the DAC delay"),
+    ("complex_half_fs_past", {"centre_hz", "bandwidth_hz", "fs_hz"}, "must lie inside +-fs/2 = 6.4e+07 Hz"),
+    ("complex_oversampling_past", {"bandwidth_hz", "fs_hz"}, "fs / bandwidth = 15.9998 is below 16"),
+    ("zeros_above_past", {"centre_hz", "bandwidth_hz", "coefficients.kc1", "coefficients.kc2"},
+     "the zeros lie above DC, but the band reaches down to -1000 Hz"),
+    ("zeros_below_past", {"centre_hz", "bandwidth_hz", "coefficients.kc1", "coefficients.kc2"},
+     "the zeros lie below DC, but the band reaches up to 1000 Hz"),
+    ("zeros_both_sides", {"coefficients.kc1", "coefficients.kc2"}, "kc1 = -0.04682, coefficients.kc2 = 0.08719"),
+]
+
+INSIDE = ["real_oversampling_inside", "real_centre_inside", "real_cross_inside", "delay_late_inside",
+          "delay_early_inside", "complex_half_fs_inside", "complex_oversampling_inside", "zeros_above_inside",
+          "zeros_below_inside"]
+
+
+@pytest.mark.parametrize("case, fields, text", PAST, ids=[case for case, _, _ in PAST])
+def test_cross_field_rule_just_past_its_bound(case, fields, text):
+    with pytest.raises(modes.ModeConflict) as error:
+        modes.load(CASES / f"mode_{case}.toml")
+    assert fields <= set(error.value.fields)
+    assert text in str(error.value)
+
+
+@pytest.mark.parametrize("case", INSIDE)
+def test_cross_field_rule_just_inside_its_bound_loads(case):
+    modes.load(CASES / f"mode_{case}.toml")
+
+
+def test_real_band_just_inside_half_fs_fails_only_on_oversampling():
+    with pytest.raises(modes.ModeConflict) as error:
+        modes.load(CASES / "mode_real_half_fs_inside.toml")
+    assert len(error.value.problems) == 1
+    assert "oversampling" in str(error.value) and "fs/2" not in str(error.value)
+
+
+def test_every_broken_rule_is_reported_at_once():
+    with pytest.raises(modes.ModeConflict) as error:
+        modes.load(CASES / "mode_real_many_past.toml")
+    text = str(error.value)
+    for rule in ("below fs/2", "centred at 0", "no cross coupling", "oversampling ratio", "DAC delay"):
+        assert rule in text
+    assert set(error.value.fields) == {"bandwidth_hz", "fs_hz", "centre_hz", "cross_coupling", "dac_delay"}
+
+
+def test_oversampling_bound_is_inclusive():
+    data = table()
+    data["bandwidth_hz"] = 8e6
+    data["centre_hz"] = 4e6
     modes.parse(data, "case")
-    data["bandwidth_hz"] = data["fs_hz"] / 2 * 1.001
-    with pytest.raises(modes.ModeError, match="bandwidth_hz"):
-        modes.parse(data, "case")
 
 
 def test_complex_band_past_half_fs_names_centre():
