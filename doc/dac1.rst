@@ -41,13 +41,15 @@ Ports
 Circuit
 -------
 
-Each cell is an NMOS unit source of 2 um by 12 um under a cascode of 2 um by 1 um. The unit current
-is 1/(7 R1), 1.1948 uA for R1 = 119.6 kOhm, so that seven units carry 1 V over R1 differentially
+Each cell is an NMOS unit source of 7.04 um by 8 um under a cascode of 7.04 um by 1 um. The unit
+current is 1/(7 R1), 4.2057 uA for R1 = 33.97 kOhm, so that seven units carry 1 V over R1 differentially
 and the full scale of 3.5 units a side equals the 0 dBFS input current of 0.5 V over R1. The
 reference current of two units flows into a cascoded diode of two units drawn in the same array,
 whose gate line is the units'. Because the reference resistor is of R1's type and width, the DAC
-full scale times R1 does not move with the sheet resistance. A cascode bias diode of 0.42 um by 4 um,
-fed from the return mirror, sets the cascode gates.
+full scale times R1 does not move with the sheet resistance. A cascode bias diode of 1.48 um by 3 um,
+fed from the return mirror, sets the cascode gates. Every width that carries a multiple of the unit
+current was first sized at 1.1948 uA, the unit of the first impedance level with R1 = 119.6 kOhm, and
+scales with the unit current, 3.52 times here, so that each device keeps its current density.
 
 The flash has seven code lines a path, so 14 cells switch, in seven pairs. Cell 2n serves line n of I
 and cell 2n+1 line n of Q while the two lines differ, and they change places while the lines agree.
@@ -87,7 +89,7 @@ Ts/2 after the sampling edge, and holds it while clk_dac is low. This is a timin
 time of clk_dac must stay below Ts/2 plus the comparator's clock-to-output delay less the latch's hold
 time, or the next decision passes early. The clock inverter is shared by the 14 latches.
 
-Four return cells of seven PMOS units each, 2 um by 4 um, source 3.5 units into each virtual ground.
+Four return cells of seven PMOS units each, 7.04 um by 4 um, source 3.5 units into each virtual ground.
 They mirror a PMOS diode of two units that an NMOS copy of the unit source feeds. The return gate line
 and the cascode bias each have a MIM capacitor of 20 um by 20 um to their rail, against the kicks of
 the clock and code lines that run beside them.
@@ -112,27 +114,27 @@ bias and switch size, in order, that meet every requirement at its worst point a
      - worst point
    * - mirror error of a unit against half the reference
      - 0.5 %
-     - 0.035 %
+     - 0.038 %
      - ff res-high -40 C 1.98 V
    * - unit Vds - Vdsat
      - 50 mV
-     - 66 mV
+     - 64 mV
      - ff res-high -40 C 1.62 V
    * - cascode Vds - Vdsat
      - 50 mV
-     - 104 mV
-     - ss res-low 125 C 1.62 V
+     - 122 mV
+     - fs res-low 125 C 1.62 V
    * - return cell Vds - Vdsat
      - 50 mV
-     - 381 mV
+     - 386 mV
      - ss res-low 125 C 1.62 V
    * - seven time constants of the switch junctions
      - 1.953 ns
-     - 0.763 ns
+     - 0.357 ns
      - fs res-high -40 C 1.62 V
    * - unit sigma times 1.3
      - 1 %
-     - 0.823 %
+     - 0.628 %
      - tt, 300 draws
 
 The settling requirement is a small-signal estimate from the switches' conductance and the junction
@@ -153,14 +155,15 @@ The cascodes, switches, bias devices, decoupling capacitor and NMOS logic sit in
 with the logic rows last, so that the NMOS and PMOS logic meet across the border of the two regions.
 Every row is a hole of a p-tap ladder or, for PMOS, of an n-tap ladder in one n-well. A row takes no more
 devices than leave 20 nets in its channel on either side, which keeps every device within about 11.5 um
-of a tap, inside the 15 um of LU.2 and LU.3. Every net is labelled. The cell is 38,101 um2 as drawn (signoff lvs figure).
+of a tap, inside the 15 um of LU.2 and LU.3. Every net is labelled. The cell is 48,252 um2 as drawn
+(signoff figure ``dac1.area_um2``), against 38,101 um2 at the first level.
 
 Verification
 ------------
 
 The guard-ring check, ``python -m nisqal.checks.guard_ring``, reads each built GDS and fails any device
 group that no closed ring of the right tap encloses. ``make test`` runs it on OTA1 and DAC1, where it finds
-37 groups in the CI run and passes all of them. Its tests cut one side bar and remove the n-tap ring of each built cell,
+47 groups and passes all of them. Its tests cut one side bar and remove the n-tap ring of each built cell,
 and each copy fails.
 
 The static bench holds the latches open and sets the code lines by tables of a swept step number, so each
@@ -186,9 +189,9 @@ layout. The mismatch row holds each of its eight fixed-seed samples at tt.
      - fast_cold
    * - full scale against 0.5 V over R1
      - within 2 %
-     - -0.042 %
-     - -0.053 %
-     - -0.026 %
+     - -0.045 %
+     - -0.066 %
+     - -0.027 %
    * - integral nonlinearity
      - 0.5 LSB
      - below 1e-9 LSB
@@ -201,9 +204,9 @@ layout. The mismatch row holds each of its eight fixed-seed samples at tt.
      - below 1e-9 LSB
    * - common-mode current times R1
      - 50 mV
-     - 1.68 mV
-     - 2.55 mV
-     - 1.23 mV
+     - 1.54 mV
+     - 2.35 mV
+     - 1.08 mV
    * - swapper and retimed lines against equation 11
      - 0 lines
      - 0
@@ -211,35 +214,36 @@ layout. The mismatch row holds each of its eight fixed-seed samples at tt.
      - 0
    * - settling within half a unit
      - 1.953 ns
+     - 2.48 ns, not met
      - 3.52 ns, not met
-     - 3.52 ns, not met
-     - 3.04 ns, not met
+     - 1.73 ns
    * - unit sigma over mean, each of 8 samples
      - 1 %
-     - 0.55 to 0.76 %
+     - 0.23 to 0.52 %
      -
      -
    * - differential charge of a path in a period against its code's level
      - 50 % of a unit period
-     - 522 %, not met
-     - 614 %, not met
-     - 570 %, not met
+     - 146 %, not met
+     - 203 %, not met
+     - 180 %, not met
 
 Without mismatch the cells are identical and the outputs sit at fixed voltages, so the corner runs read
 no nonlinearity. Mismatch enters through the unit row, and the loop's own benches will see its effect.
 
-The settling row is not met on the extracted cell. A scratch run of the same bench on the schematic,
-``design/spice/dac1.spice`` at tt, settles in 0.53 ns. Review D9 gives the analysis and the three
-attempts, and the row stays on the pending list with its best figure. The charge row is not met either.
-The same scratch run of the schematic reads 92 % at tt, the gate feedthrough of the switches alone,
-and the extracted cell five to six unit periods in ``signoff run``, most of it the coupling of D10.
-The scratch runs are not kept in the repository.
+The settling row is met at fast_cold only. At the first level's 1.19 uA unit it read 3.52, 3.52 and
+3.04 ns, and a scratch run of the same bench on that schematic at tt settled in 0.53 ns. Review D9
+gives the analysis and the three attempts of the first level, and the row stays on the pending list
+with its figures. The charge row is not met either. At the first level it read five to six unit
+periods, most of it the coupling of D10, and the fourfold unit current has brought it to one and a half
+to two. The scratch runs are not kept in the repository. The shielded channels and the swap latches
+of the plan's next step address both rows.
 
 The sizer's predictions were compared once with the bench at tt by
 ``tests/test_dac_prediction.py``, which runs ``benches/dac1.sp`` on the extracted netlist at tt and at
-tt with eight seeds. The bench's full scale read 4.162 uA a side against the predicted 4.182 uA, and the
-unit sigma pooled over the 8 samples of 14 units, each taken from its own sample's mean, read 0.631 %
-against the predicted 0.633 %. The test holds both within 10 %.
+tt with eight seeds. The bench's full scale read 14.649 uA a side against the predicted 14.722 uA, and
+the unit sigma pooled over the 8 samples of 14 units, each taken from its own sample's mean, read
+0.437 % against the predicted 0.483 %, 9.5 % low. The test holds both within 10 %.
 
 Open items
 ----------

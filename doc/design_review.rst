@@ -448,3 +448,130 @@ Found with the mode reader
      - moderate
      - Cross-field rules in ``nisqal.modes`` (:doc:`loop`, Mode files), every broken rule reported in one error with its fields and values.
      - ``tests/test_modes.py``, a file just past and one just inside each bound in ``tests/cases/``, and a file that breaks five rules at once.
+
+Third revision of the plan
+--------------------------
+
+The plan's third revision moved stage 1 to a new impedance level and widened the acceptance study.
+Its rows T1, T4, T6, T7 and W3 were built here as below. T2, T3, T5 and W1, W2 and W4 belong to the
+rebuilt DAC1, the frontend, the DLL and the whole-modulator benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - T1
+     - At R1 = 119.6 kOhm the DAC1 unit is 1.19 uA, and 22 fF of code-line coupling puts 4.4 unit periods of charge on an output.
+     - serious
+     - R1 is the largest value that keeps C1 at 1 pF in quadrature-2M, 33.97 kOhm at the scales of the widened acceptance study. The unit is 4.21 uA, and DAC1 was rebuilt with every width that carries unit current scaled by 3.52.
+     - ``tests/test_loop.py::test_r1_and_c1_by_hand``. ``signoff run`` reads ``dac1_charge`` at 146, 203 and 180 % at tt, slow_hot and fast_cold, against 522 to 614 % at the first level. The shields that the row still needs come with the rebuilt DAC1.
+   * - T4
+     - The noise limit counted three times the R1 bodies and did not name DAC1's share.
+     - serious
+     - ``loop.noise_density`` counts the two R1 bodies, Rcross1, DAC1 at six R1 bodies and OTA1 through its noise gain at 125 C. The loop report prints the noise-limited SNR, 79.4 dB in narrowband-real and 71.9 dB in quadrature-2M. The ``.noise`` figure with 4kT/R of each kit resistor comes with the rebuilt DAC1 and the frontend.
+     - ``tests/test_loop.py::test_noise_limited_snr_by_hand``, ``::test_noise_limit_just_past_and_inside``, ``tests/test_study.py::test_noise_density_by_hand``. DAC1's own figure stays listed as ``nisqal:case:dac1_noise``.
+   * - T6
+     - The acceptance study tried one tone at the nominal DAC delay.
+     - moderate
+     - Every RC factor runs at 0.47, 0.5 and 0.53 Ts and takes the worst of three tones across the band. Both own sets pass with their coefficients unchanged, but a late DAC raises the peaks at RC 0.59, so both were synthesised again and only their state scales changed (:doc:`loop`, Acceptance).
+     - ``tests/test_sets.py::test_gain_under_the_bound_at_half_a_period_and_past_it_at_0_53``, ``::test_set_held_at_half_a_period_overloads_at_0_53``, ``::test_worst_tone_in_either_order``, and ``python -m nisqal.sets accept`` on both mode files.
+   * - T7
+     - The loop page quoted NTF points of an earlier set, and the cross-resistor names were not checked against the paper.
+     - minor
+     - ``python -m nisqal.plots ntf`` prints the points from the live sets. The mapping to the paper's Table 7 is stated in :doc:`loop`.
+     - ``tests/test_plots.py::test_ntf_command_prints_the_live_sets_against_loop_py``.
+   * - W3
+     - At the new level a 25 um mode gate behind the narrowband-real C1 raises the out-of-band gain past the 1-bit limit, and the 8-period clear leaves about 31 % of C1.
+     - serious
+     - ``behave.py`` models the switched part of C1 behind its gate. The mode gate is 90 fingers of 5 um, 3.36 kOhm at ss, -40 C, 1.62 V against R1/10 = 3.40 kOhm. The clear is 16 periods through 90 fingers and leaves 0.99 %. With the gate in the bank the out-of-band gain at nominal RC is 1.39.
+     - ``tests/test_behave.py::test_mode_switch_in_series_by_hand``, ``tests/test_switch.py``, ``tests/test_study.py::test_mode_switch_takes_the_worst_gate_of_each_factor``, and ``nisqal study --workers 3 --recovery``. The frontend row on the narrowband-real stage-1 response at ss, -40 C, 1.62 V comes with frontend.
+
+Found at the impedance level
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - L1
+     - At the new loads the OTA1 search found no candidate. It set each core's tail with the shortest NMOS cascode, whose output resistance left about 36 dB at any tail current in a scratch scan of the sizer's model that was not kept, and it held the PMOS side at a fixed ratio to the input pair.
+     - serious
+     - Every cascode is tried in the core search, the PMOS side is chosen as current per unit, and the active set starts from the worst points of 24 unlike cores.
+     - ``nisqal build`` meets every OTA1 requirement at its worst point, and ``signoff run`` meets every OTA1 row at the three corners (:doc:`ota1`).
+   * - L2
+     - With the CMFB pair and its fixed diode current set in references of 20 uA, a 1.2 mA tail left the common-mode loop with 20 to 44 degrees of margin or a 70 mV error, in scratch runs of the sizer's model that were not kept.
+     - moderate
+     - Both are shares of each side's current, 0.15 and 0.6 by default.
+     - ``signoff run`` rows ``ota1_output_cm`` and ``ota1_cm_ringing``.
+   * - L3
+     - At 4.21 uA the DAC1 sizer's 2 um unit and 0.42 um cascode bias diode left the cascode with -726 mV of margin, and ``nisqal build`` stopped.
+     - serious
+     - Every width that carries unit current scales with the unit current from the 1.1948 uA at which it was sized.
+     - ``tests/test_dac_sizer.py::test_widths_follow_the_unit_current``, and the DAC1 rows in ``signoff run``.
+   * - L4
+     - The OTA1 headroom bench at fast_cold, -40 C settled on a false operating point with the tail node below ground and read -617 mV.
+     - moderate
+     - The bench starts its operating point with the outputs at vcm.
+     - ``ota1_headroom`` in ``signoff run``, 66.7 to 136.7 mV.
+
+One reviewer helper, who had no part in the change, raised R18-1 to R18-7 with ngspice runs and
+scratch loops.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R18-1
+     - The noise limit counts DAC1 at six R1 bodies, the plan's degenerated figure, while the rebuilt DAC1 is not degenerated. At 60 bodies the noise-limited SNR would be 71.2 dB in narrowband-real and 64.2 dB in quadrature-2M, below the rows plus 6 dB.
+     - serious
+     - None here. The issue keeps the plan's figure until the rebuilt DAC1 measures its own, and the degeneration is the next step.
+     - Listed as ``nisqal:case:dac1_noise``.
+   * - R18-2
+     - The capacitance of the 450 um mode and clear gates, about 0.5 to 0.9 pF at the stage-1 virtual ground and at the output, is counted neither in OTA1's sizing load nor in the behavioural loop. Against 1 pF of C1 it could take the feedback factor back to 0.45 to 0.56.
+     - serious
+     - None here. The frontend draws the gates, measures them in place with the loop-gain row of B7, and may give the quadrature-2M bank a clear gate of its own.
+     - Listed as ``nisqal:case:switch_capacitance``.
+   * - R18-3
+     - Each RC factor took the mode gate only at the grid temperatures where that factor occurs, so RC 0.65, which occurs from about 89 C, took the gate at 125 C alone.
+     - moderate
+     - Each factor takes the worst gate over the grid temperatures that bracket every temperature at which it occurs, so RC 0.59 and 0.65 take 27 C as well.
+     - ``tests/test_study.py::test_rc_factors_pair_with_their_temperatures``.
+   * - R18-4
+     - The mode gate was sized for its own drop about 1.0 V with no allowance for the virtual ground's common-mode error. With 50 mV more it read 4.4 kOhm at 69 fingers.
+     - moderate
+     - Both gates are sized over their swing plus 50 mV (review R3), and the mode gate grew to 90 fingers.
+     - ``tests/test_switch.py::test_mode_swing_by_hand``, and ``nisqal study``.
+   * - R18-5
+     - ``Search.smallest_tail`` bisects on a condition that is not monotonic in the tail, since the gain falls again as the cascodes lose output resistance. No missed design was found in the cores scanned.
+     - moderate
+     - None yet. A scan from the bottom of the tail list on the active set would remove the assumption.
+     - Reasoned and scanned by the reviewer. No test.
+   * - R18-6
+     - One OTA1 draws 1.37 mA at tt and 2.06 mA at its worst point, so two exceed the plan's 2.0 mA. The narrowband-real unity-gain frequency into 7.7 pF sets the tail, and the supply row is read in quadrature-2M.
+     - moderate
+     - None yet. A tail switched by ``mode`` is allowed by the plan and not built.
+     - Listed as ``nisqal:case:ota1_supply``.
+   * - R18-7
+     - The noise model left out Rcross1's bodies and OTA1's noise gain through Rcross1 and C1, 0.57 dB in quadrature-2M.
+     - minor
+     - ``loop.noise_gain`` adds both.
+     - ``tests/test_loop.py::test_noise_limited_snr_by_hand``.
+
+The reviewer found the switched-bank equations, the clear residue through the mode gate, the switch
+leakage at 125 C (about 1.3 nA), the acceptance study's wiring of tones and delays and the DAC1 width
+scaling sound. The OTA1 sizing figures were not checked by the reviewer, whose sizer run did not finish.

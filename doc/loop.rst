@@ -188,8 +188,10 @@ Acceptance
 ----------
 
 A set is built only when it holds at every RC factor of the study range (0.59, 0.65, 0.76, 0.87,
-1.0, 1.15, 1.3 and 1.5). ``sets.accept`` runs the study, and ``nisqal build`` refuses a mode that
-fails it.
+1.0, 1.15, 1.3 and 1.5) and at each of three DAC delays, Ts/2 and Ts/2 ± 3 % of Ts (0.47, 0.5 and
+0.53 periods). The ± 3 % is the DLL rows' limit. The plan widens it by the corner spread of DAC1's
+own output delay, which is not measured until DAC1 has its delay row. ``sets.accept`` runs the study,
+and ``nisqal build`` refuses a mode that fails it.
 
 .. list-table::
    :header-rows: 1
@@ -198,42 +200,77 @@ fails it.
      - at
      - bound
    * - largest NTF pole
-     - every factor
+     - every factor and delay
      - inside the unit circle
    * - out-of-band gain
-     - nominal RC
+     - nominal RC, every delay
      - 1.6 for 1 bit, 3.5 for 3 bits
    * - overload at -4 dBFS
-     - every factor
+     - every factor and delay
      - no counter fires in 200 draws of a 2,048-period hold
-   * - ideal SQNR at -6 dBFS
-     - every factor
+   * - ideal SQNR at -6 dBFS, the worst of three tones
+     - every factor and delay
      - 10 dB above the mode's SNDR row
 
-The poles and the gain are screened first, and a set that fails them is refused without
+The poles and the gains are screened first, and a set that fails them is refused without
 behavioural runs. The hold starts each path from its own zero crossing, at 1 MHz in quadrature-2M
 and at 189.8 kHz in narrowband-real with Q 135 degrees behind I. Its 200 draws differ in their
 initial states, within ±1 mV from seed 1. The SQNR comes from a 16,384-period record in
 quadrature-2M and a 32,768-period record in narrowband-real, with the short-form filter.
 
-.. list-table:: Acceptance of the own sets, from ``nisqal build``
+The three SQNR tones lie near an eighth, a half and seven eighths of the band, each on the nearest
+whole bin of its record, so that every tone is coherent. In quadrature-2M they are the tones of the
+image-rejection bench. The tones run as the three records of one batch, from the first three seeded
+initial states, and the least of their figures is the SQNR of the factor. One tone can read several
+dB above another at the same factor and delay, 4.6 dB in quadrature-2M at RC 1.5 and Ts/2, so one
+tone alone can miss the worst.
+
+.. list-table:: SQNR tones
+   :header-rows: 1
+
+   * - mode
+     - record (periods)
+     - tones
+     - bins
+   * - quadrature-2M
+     - 16,384
+     - 0.25, 1 and 1.75 MHz
+     - 32, 128 and 224
+   * - narrowband-real
+     - 32,768
+     - 25.71, 100.9 and 174.0 kHz
+     - 13, 51 and 88
+
+The state scales are taken from the largest peak over every factor and delay
+(``Acceptance.peaks``). A late DAC raises the peaks at low RC. At RC 0.59 the stage-1 peak of
+quadrature-2M at unit scale is 0.85 at Ts/2 and 1.00 at 0.53 Ts, and the stage-2 peak of
+narrowband-real is 12.19 and 16.50.
+
+.. list-table:: Acceptance of the own sets, from ``python -m nisqal.sets accept modes/MODE.toml --workers 3``
    :header-rows: 1
 
    * - mode
      - worst SQNR
-     - at RC
+     - its tone, RC and delay
      - largest pole over the range
+     - out-of-band gain at nominal RC, 0.47, 0.5 and 0.53 Ts
      - draws overloaded
    * - narrowband-real
-     - 94.0 dB
-     - 1.5
-     - 0.934 at RC 1.5
-     - 0 at every factor
+     - 86.1 dB
+     - 25.71 kHz, RC 1.5, 0.47 Ts
+     - 0.935 at RC 1.5
+     - 1.27, 1.25, 1.27
+     - 0 at every factor and delay
    * - quadrature-2M
-     - 76.9 dB
-     - 1.5
+     - 73.4 dB
+     - 1.75 MHz, RC 1.5, 0.5 Ts
      - 0.946 at RC 1.5
-     - 0 at every factor
+     - 1.54, 1.51, 1.55
+     - 0 at every factor and delay
+
+At RC 1.5 the quadrature-2M tones read 73.4 to 80.3 dB over the three delays. The set of
+``tests/test_sets.py`` aimed at an out-of-band gain of 1.28 with 1 bit holds at every factor at
+Ts/2, but at RC 0.59 and 0.53 Ts one of its 200 held draws overloads.
 
 Zeros on the band
 -----------------
@@ -258,9 +295,36 @@ largest, to two digits, at which its peak over the study, at -4 dBFS and every R
 fits its OTA (``loop.state_scales``). Stage 3 is held to half scale or less, with the ladder and the
 direct path scaled with it.
 
-R1 is the smaller of the noise limit and the value that puts C1 of the fastest mode at its 0.2 pF
-floor. With the scales the floor allows 144.7 kOhm, so the noise limit of narrowband-real sets R1 to
-119.6 kOhm.
+R1 is the largest value that keeps C1 at 1 pF or more in the fastest mode, unless the noise limit
+asks for less (``loop.choose_r1``). C1 = 1/(s1 fs R1), so quadrature-2M, with the larger s1 fs, sets
+the floor at 1/(0.23 x 128 MHz x 1 pF) = 33.97 kOhm. The first build took the narrowband-real noise
+limit, 119.6 kOhm, and the extracted DAC1 showed that level to be too high for the parasitics of a
+layout. A code line beside an output coupled 22 fF, so one toggle put 4.4 unit periods of a 1.19 uA
+unit's charge on that output, and the OTA1 input, the DAC1 output junctions and the wiring against
+C1 of 242 fF left a feedback factor near 0.45 (D10 and B7 in :doc:`design_review`). At 33.97 kOhm
+the unit is 4.21 uA and the same coupling is about 1.2 unit periods before any shielding.
+
+The noise limit counts, for each differential path at 125 C, the two R1 bodies, DAC1 at six R1
+bodies (4kT/R1 of current noise each, the plan's figure for degenerated units until the rebuilt DAC1
+measures its own) and OTA1's input-referred density of 1.11e-15 V^2/Hz, the 14.8 uV rms over 2 to
+200 kHz that the plan's review of revision 3 records for the first OTA1 (``loop.noise_density``).
+The in-band noise must stay 6 dB below the level at which the -6 dBFS test tone meets the mode's
+SNDR row. Narrowband-real allows 83.4 kOhm and quadrature-2M 173 kOhm, so the C1 floor sets R1. The
+loop report of ``nisqal build`` (``design/reports/loop_sets.rst``) prints the noise-limited SNR of
+each mode at the chosen R1.
+
+.. list-table:: Noise-limited SNR of the -6 dBFS tone at R1 = 33.97 kOhm, from ``nisqal build``
+   :header-rows: 1
+
+   * - mode
+     - noise-limited SNR
+     - SNDR row plus 6 dB
+   * - narrowband-real
+     - 79.5 dB
+     - 76 dB
+   * - quadrature-2M
+     - 72.5 dB
+     - 66 dB
 
 .. list-table:: Scales and swing requirements, from ``nisqal build``
    :header-rows: 1
@@ -272,59 +336,77 @@ floor. With the scales the floor allows 144.7 kOhm, so the noise limit of narrow
      - OTA carries, V a side
    * - narrowband-real
      - 1, 2, 3
-     - 0.068, 0.036, 0.21
-     - ±0.150, ±0.285, ±0.282
+     - 0.059, 0.027, 0.18
+     - ±0.149, ±0.290, ±0.290
      - ±0.15, ±0.29, ±0.29
    * - quadrature-2M
      - 1, 2, 3
-     - 0.27, 0.18, 0.31
-     - ±0.149, ±0.280, ±0.287
+     - 0.23, 0.15, 0.28
+     - ±0.149, ±0.273, ±0.287
      - ±0.15, ±0.29, ±0.29
 
-OTA1 keeps the ±0.15 V a side that it was sized for. Its loads change with the scales, so it was
-sized again (:doc:`ota1`).
+The scales are smaller than those of the first level because the acceptance study now also runs the
+DAC at 0.47 and 0.53 Ts, and a late DAC raises the peaks at RC 0.59 (see Acceptance). The
+coefficients did not change. OTA1 keeps the ±0.15 V a side that it was sized for. Its loads changed
+with R1 and the scales, so it was sized again (:doc:`ota1`).
 
-.. list-table:: R and C of one path, from ``nisqal build``
+.. list-table:: R and C of one path at R1 = 33.97 kOhm, from ``nisqal build``
    :header-rows: 1
 
    * - element
      - narrowband-real
      - quadrature-2M
    * - C1
-     - 1,898 fF
-     - 242 fF
+     - 7,700 fF
+     - 1,000 fF
    * - C2
-     - 50 fF
-     - 50 fF
+     - 198.6 fF
+     - 70.5 fF
    * - C3
-     - 147.9 fF
-     - 52.6 fF
+     - 129.4 fF
+     - 50.0 fF
    * - R2
-     - 583 kOhm
-     - 234 kOhm
+     - 169.8 kOhm
+     - 169.8 kOhm
    * - R3
      - 2.00 MOhm
-     - 2.00 MOhm
+     - 1.94 MOhm
    * - RFF1, input to stage 3
-     - 1.12 MOhm
-     - 600 kOhm
+     - 1.49 MOhm
+     - 699 kOhm
    * - RFF2, stage 1 to stage 3
-     - 380 kOhm
-     - 568 kOhm
+     - 440 kOhm
+     - 564 kOhm
    * - Rcross1
      - none
-     - 690 kOhm
+     - 166.9 kOhm
    * - Rcross2
      - none
-     - 1.79 MOhm
+     - 1.27 MOhm
    * - DAC1 full scale
-     - 8.36 uA
-     - 8.36 uA
+     - 29.44 uA
+     - 29.44 uA
+
+OTA1's resistive load is 122.5 kOhm in narrowband-real and 73.2 kOhm in quadrature-2M. C2 and C3 of
+quadrature-2M are small against their own virtual grounds. Their floor is set with OTA2 and OTA3
+from the capacitance measured there, as the plan asks, when those stages are built.
 
 The paper's Tables 5 to 7 are compared as ratios only. With the published WCDMA set at the paper's
 64 MHz, R1 = 15.625 kOhm, 1 pF in every stage and every state at unit scale, ``loop.elements``
 gives R3, RFF1, RFF2, RFF3 and the two cross resistors within 0.3 % of the paper's ratios to R1.
-The paper's Ri2 carries 0.183 and Ri1 0.087.
+
+The paper's Table 7 names the cross resistors Ri1 and Ri2. With 1 pF in every stage at 64 MHz,
+Ri1 = 179.6 kOhm gives 1/(fs R C) = 0.0870 and Ri2 = 85.41 kOhm gives 0.1830, so Ri1 carries the kc2
+of Table 1 (0.087) and Ri2 its kc1 (0.183). By coefficient, Rcross1 is the paper's Ri2 and Rcross2
+its Ri1. The equal capacitors do not tell the stage. The paper's equations 8 and 9 put the kc2 pole
+on the stage that the A2 path taps, which is stage 1 when stage 3 is the summing integrator, so the
+paper places Ri1 and kc2 on stage 1, as the index suggests, where the project places kc1. The two
+orders give the same NTF zeros but not the same poles. The extracted text of Figures 4, 9 and 13
+keeps their labels but not where they sit, so no figure shows the order. Figure 9 names a single
+Rcross beside R1, and Figure 4 groups the kc1 values under k11 to k13 without showing where that
+block sits. Equation 6 and the A3 term of equation 8 could not be read, and the signs and brackets
+of equations 8 and 9 are lost. Table 6 (WLAN at 240 MHz) does not give Table 1's 0.406 and 0.181
+with either of its capacitors and was not used.
 
 RC drift study
 --------------
@@ -342,9 +424,12 @@ coefficient gives 33.08, 28.09 and 22.02 kOhm (``tests/test_resistor_temperature
      - run
      - limit
    * - SNDR at -6 dBFS
-     - 16,384 or 32,768 periods with the input noise of R1, OTA1 and DAC1 at 125 C, three times the
-       noise of the two R1 bodies, as the choice of R1 budgets it
+     - 16,384 or 32,768 periods with the input noise of R1, Rcross1, OTA1 and DAC1 at 125 C, as the
+       choice of R1 budgets it (``loop.noise_density``)
      - the mode's SNDR row
+   * - out-of-band gain
+     - the linearised behavioural loop with the mode switch
+     - 1.6 for 1 bit and 3.5 for 3 bits, at nominal RC
    * - maximum stable input
      - one run for each of -5 to 0 dBFS, held for a full tone cycle from each path's zero crossing,
        unstable when a counter fires or a stage leaves its OTA's swing
@@ -356,7 +441,7 @@ coefficient gives 33.08, 28.09 and 22.02 kOhm (``tests/test_resistor_temperature
      - the same holds, one counter per path
      - the run length over 1.5
 
-.. list-table:: Drift table, from ``nisqal study --workers 8``
+.. list-table:: Drift table at R1 = 33.97 kOhm, from ``nisqal study --workers 3 --recovery``
    :header-rows: 1
 
    * - mode
@@ -365,69 +450,201 @@ coefficient gives 33.08, 28.09 and 22.02 kOhm (``tests/test_resistor_temperature
      - largest swing, V differential (stages 1, 2, 3)
      - longest run
    * - narrowband-real
-     - 75.6 to 75.8 dB
-     - -3 dBFS at RC 0.59, -2 dBFS elsewhere
-     - 0.247, 0.515, 0.511 at RC 0.59
+     - 78.9 to 79.2 dB
+     - -2 dBFS at every factor
+     - 0.238 at RC 0.76, 0.388 and 0.432 at RC 0.59
      - 12 at RC 0.59
    * - quadrature-2M
-     - 67.4 dB at RC 1.5 to 69.2 dB
+     - 69.3 dB at RC 1.5 to 72.1 dB
      - -2 dBFS at RC 0.59, -1 or 0 dBFS elsewhere
-     - 0.254, 0.437, 0.445 at RC 0.59
+     - 0.201, 0.355, 0.397 at RC 0.59
      - 2 at RC 0.59 and 0.65
 
-Every figure holds at every factor, so ``nisqal:study:rc_drift`` left the pending list.
-``tests/test_study.py::test_drift_over_the_rc_range_holds`` runs the study and fails when a figure
-misses without being named on that row, or when the row stays while every figure holds. The SNDR sits
-6 dB above the row in narrowband-real, which is the noise margin that R1 was chosen for, and the
-thermal noise sets it at every factor.
+Every figure holds at every factor. ``tests/test_study.py::test_drift_over_the_rc_range_holds`` runs
+the study and fails when a figure misses without being named on the pending list, or when a row
+stays there while every figure holds. The narrowband-real SNDR sits 3 dB above the row plus its
+6 dB margin, and the thermal noise sets it at every factor. At the first level, with R1 at
+119.6 kOhm and the noise counted as six R1 bodies, the quadrature-2M SNDR at RC 1.5 read 67.4 dB.
+It now reads 69.3 dB, 1.9 dB more and not the 6 dB that the fourfold lower R1 alone would give,
+because the noise now also counts DAC1 at six R1 bodies, Rcross1 and OTA1 through its noise gain of
+1.28 (``loop.noise_gain``), and because at RC 1.5 the quantization noise is close to the thermal
+noise (an ideal SQNR of 73.4 dB for the worst tone, under Acceptance).
 
-Overload counters and the run length
-------------------------------------
+Mode switches
+-------------
 
-Each path has its own counter, restarted by its own code change, and either one clears both paths.
-``study.counter_study`` drives both modes with real tones on both paths at -6 and -4 dBFS, with Q 0,
-45, 90 and 135 degrees behind I and the tone at the three lowest bins of the short record, at all
-eight RC factors. No counter fired in any of the 384 runs, and the longest single-path end-code run
-at -4 dBFS was 9. The 200 draws of 8,192 periods of the drift study, at 189.8 kHz, reached 12 at RC 0.59
-in narrowband-real. The run length of the plan, 16, is 1.33 times that run. The detector is therefore built
-with a run length of 18, 1.5 times the longest run (``study.RUN_LENGTH``, and the default of the
-behavioural loop). A path held at one code fires at the run length
-(``tests/test_behave.py::test_counter_fires_on_the_sixteenth_end_code`` with a length of 16).
+C1 is a bank switched by ``mode``. The part that quadrature-2M uses, 1 pF, is always connected. In
+narrowband-real the rest of its C1 is connected through a transmission gate at the virtual-ground
+side, and in quadrature-2M that gate is off and its part is left out of the loop. The gate's
+on-resistance Ron in series with the switched part Cs of a bank C adds a direct path to the
+integrator. A constant input current I ramps the bank at I/C and adds a step of
+I Ron (Cs/C)^2, which settles with the time constant Ron Cs (C - Cs)/C. The behavioural loop models
+the switched part as a state of its own (``behave.Stage``, ``switched_capacitance`` and
+``switch_ohms``), checked against that step in
+``tests/test_behave.py::test_mode_switch_in_series_by_hand``.
+
+``nisqal.size.switch`` measures one finger of the gate, an NMOS and a PMOS of 5 um at 0.15 um with
+their gates at the rails, with ngspice at every process, at -40, 27 and 125 C and at 1.62, 1.8 and
+1.98 V. The terminals sit 10 mV apart, at 1.0 V and every 5 mV across the swing that the gate's node
+sees. A gate of n fingers reads 1/n of one finger. The worst reading over every point and level sets
+the size, because the gate has a dead zone below 1.0 V. At ss, -40 C, 1.62 V one finger reads
+55.2 kOhm at 1.0 V (``tests/test_switch.py::test_fingers_divide_the_resistance_of_one``) and
+303 kOhm at 0.90 V.
+
+The mode gate must be at most R1/10 at its worst point. Its node sees the drop across the gate
+itself and the virtual ground's common-mode error. At R1/10 the gate carries the switched share of
+the stage-1 current, whose peak is the -4 dBFS input against the full-scale DAC, so the node moves up
+to 71 mV a side from the virtual ground, which may itself sit 50 mV from 1.0 V (review R3). The gate
+is therefore sized over terminals within 121 mV of 1.0 V (``switch.mode_swing``), and the clear gate
+over the swing of the stage it clears plus the same 50 mV.
+
+.. list-table:: Switch sizes at R1 = 33.97 kOhm, from ``nisqal study --workers 3 --recovery``
+   :header-rows: 1
+
+   * - gate
+     - fingers of 5 um at L 0.15 um, NMOS and PMOS alike
+     - width
+     - Ron at the worst point
+     - worst point
+   * - mode switch
+     - 90
+     - 450 um
+     - 3.36 kOhm, limit 3.40 kOhm
+     - ss, -40 C, 1.62 V, terminals at 0.900 V
+   * - clear switch
+     - 90
+     - 450 um
+     - 3.36 kOhm
+     - ss, -40 C, 1.62 V, terminals at 0.900 V
+
+With the terminals at 1.0 V alone the worst point would be sf, -40 C, 1.62 V, at 107 kOhm a finger,
+and 32 fingers would meet R1/10. The clear switch is sized under `Overload and recovery`_. C2 and C3
+alone would need 2 fingers for the same clear. The gates' capacitance is not yet counted in OTA1's
+load or at the virtual ground (R18-2 in :doc:`design_review`).
+
+``nisqal study`` runs the drift study with the mode gate in the narrowband-real bank. The RC
+product falls as the temperature rises, and the gate conducts better, so each RC factor takes the
+gate's worst Ron over the grid temperatures that bracket every temperature at which that factor can
+occur (``study.temperatures_at``). RC 0.59 and 0.65 occur only above about 89 C, and take the worst
+of 27 and 125 C, 0.287 kOhm. RC 0.76 to 1.5 take the gate at -40 C, 3.36 kOhm. Paired with the cold
+gate, RC 0.59 is unstable at every amplitude, with an out-of-band gain of 2.78, so the pairing decides
+that factor. The out-of-band gain is that of the linearised behavioural loop
+(``behave.out_of_band_gain``), which equals ``loop.ntf_response`` for an ideal switch
+(``tests/test_behave.py::test_linear_ntf_matches_loop_py``). It is judged at nominal RC against 1.6
+for 1 bit, as the acceptance rule does.
+
+.. list-table:: Narrowband-real with the mode switch, from ``nisqal study --workers 3 --recovery``
+   :header-rows: 1
+
+   * - RC factor
+     - mode gate
+     - out-of-band gain
+     - stage-1 swing, V differential
+     - maximum stable input
+   * - 0.59
+     - 0.287 kOhm
+     - 1.92
+     - 0.218
+     - -2 dBFS
+   * - 0.65
+     - 0.287 kOhm
+     - 1.71
+     - 0.146
+     - -2 dBFS
+   * - 0.76
+     - 3.36 kOhm
+     - 1.78
+     - 0.238
+     - -2 dBFS
+   * - 0.87
+     - 3.36 kOhm
+     - 1.55
+     - 0.190
+     - -2 dBFS
+   * - 1.0
+     - 3.36 kOhm
+     - 1.39
+     - 0.150
+     - -2 dBFS
+   * - 1.15 to 1.5
+     - 3.36 kOhm
+     - 1.24 to 1.28
+     - 0.090 to 0.119
+     - -2 dBFS
+
+At nominal RC the out-of-band gain of 1.39 fits the 1-bit limit with the gate at its worst point.
+Quadrature-2M has no switched part, and its rows are those of the ideal loop.
 
 Overload and recovery
 ---------------------
 
 ``nisqal study --recovery`` drives each mode at 0 and +2 dBFS for 256 periods and then at -6 dBFS
 for 512, with the OTA outputs clipped at twice the swing that each carries, over 20 draws at every RC
-factor. Without the detector the counters still count and nothing is cleared.
+factor. Both gates take their measured Ron at the typical point and at the worst point of the clear,
+or the clear gate takes the values of ``--switch-ohms TYPICAL WORST``. Without the detector the
+counters still count and nothing is cleared.
 
-.. list-table:: Periods after the return until the last firing or clear, worst over draws and factors
+The clear length and the clear gate are chosen together at the worst point (``switch.clear_switch``).
+Each capacitor is taken at high capacitance, 1.136 times nominal, and the clear gate at its largest
+Ron over the levels within the swing a side of the stage that it clears and the 50 mV of common-mode
+error, 0.20 V for C1 and 0.34 V for C2 and C3. The clear switch sits across the whole bank, so in narrowband-real the switched part of C1
+discharges through the mode gate in series with the clear gate. The residue is the largest share of
+either state of the bank that is left. A clear lasts at most 18 periods, the counter's run length,
+and the clear gate has at most 100 fingers, 500 um a device.
+
+.. list-table:: Clear at R1 = 33.97 kOhm, from ``nisqal study --workers 3 --recovery``
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - clear length
+     - 16 periods
+   * - clear gate
+     - 90 fingers of 5 um at L 0.15 um, NMOS and PMOS alike, 3.36 kOhm at the worst point
+   * - residue at the worst point
+     - 0.99 % of the narrowband-real C1 bank, ss, -40 C, 1.62 V
+   * - fewest fingers at 17 and 18 periods
+     - 81 and 73
+   * - clear of 15 periods or less
+     - more than 100 fingers
+
+The mode gate in series sets the clear length. With the 3.36 kOhm clear gate the bank keeps 0.99 %
+after 16 periods, where exp(-L Ts/(R C)) of the whole C1 alone gives 0.023 %. The shortest clear is
+taken, since a longer one holds the loop off for longer. A clear of 18 periods would save 17 fingers.
+
+.. list-table:: Periods after the return until the last firing or clear, worst over draws and factors, from ``nisqal study --workers 3 --recovery``
    :header-rows: 1
 
    * - mode
+     - gates at
      - no detector
-     - clear of 1 to 8 periods, 10 um switch at typical
-     - the same at ss, -40 C, 1.62 V
+     - clear of 16 periods
    * - narrowband-real
-     - 51
-     - 19
+     - typical point
+     - 225, with 44 of the 320 draws not recovered
+     - 24
+   * - narrowband-real
+     - worst point
+     - 50
+     - 28
+   * - quadrature-2M
+     - typical point
+     - 7
      - 27
    * - quadrature-2M
-     - 6
-     - 15
-     - 18
+     - worst point
+     - 7
+     - 25
 
-Both sets overloaded in every draw and came back by themselves, so the project row ``recovery``
-(no counter firing after the first 64 periods of the return) holds with and without the detector.
-The row therefore cannot see a broken clear in these sets, which review C4 foresaw and which stays on
-the pending list as ``nisqal:case:recovery_row``.
+Every set overloaded in every draw. With the typical gates and without the detector, narrowband-real
+still fired after the first 64 periods of the return in all 20 draws from +2 dBFS at RC 0.59 and
+0.65 and in 4 draws from 0 dBFS at RC 0.59. With the clear every draw recovered. The project row
+``recovery`` therefore sees a clear that does nothing in narrowband-real at the low RC factors. The
+rest of review C4 stays on the pending list as ``nisqal:case:recovery_row``.
 
-A transmission gate of 10 um NMOS and PMOS at 0.15 um, with both terminals near 1.0 V, measures
-1.56 kOhm at tt, 27 C, 1.8 V, 30.6 kOhm at ss, -40 C, 1.62 V and 0.26 kOhm at ff, 125 C, 1.98 V
-(``python -m nisqal.predict v7``). With it, quadrature-2M leaves less than 1 % of its largest state
-at the worst point after 5 periods, while narrowband-real, whose C1 is 1.9 pF, still holds 15 % after
-8. The clear is therefore 8 periods long, with gates of 25 um, 12.2 kOhm at the worst point, which
-leave 0.93 % of C1 at high capacitance in narrowband-real (``nisqal study --recovery``, clear table).
+A transmission gate of 10 um NMOS and PMOS at 0.15 um, the gate of review V7, with both terminals
+near 1.0 V, measures 1.56 kOhm at tt, 27 C, 1.8 V, 30.6 kOhm at ss, -40 C, 1.62 V and 0.258 kOhm at
+ff, 125 C, 1.98 V (``python -m nisqal.predict v7``).
 
 Long-record figures
 -------------------
@@ -467,7 +684,8 @@ metadata.
 
 .. figure:: figures/sndr_rc.png
 
-   SNDR at -6 dBFS over the RC range, ideal and with the input noise of R1, with the SNDR rows dotted.
+   SNDR at -6 dBFS over the RC range, ideal for the worst tone and DAC delay and with the stage-1
+   noise at 125 C, with the SNDR rows dotted.
 
 Operation
 ---------
@@ -614,12 +832,15 @@ Checks
      - second calculation
      - test
    * - NTF magnitude
-     - ``loop.ntf_response``, from the cross spectrum of quantization error and output of the
-       16,384-period runs of the tests. At nominal RC quadrature-2M reads -65.62 dB at 0.5 MHz
-       against -65.49 dB and 2.57 dB at 20 MHz against 2.56 dB. The real 3-bit loop reads
-       -93.72 dB at 102.8 kHz against -93.21 dB and 3.51 dB at 10 MHz against 3.51 dB.
+     - ``loop.ntf_response`` against the cross spectrum of quantization error and output
+       (``spectrum.ntf_from_run``) of the 16,384-period runs of the tests, printed by
+       ``python -m nisqal.plots ntf``. At nominal RC the own quadrature-2M set reads -62.16 dB at
+       0.5 MHz against -62.24 dB and 3.28 dB at 20 MHz against 3.28 dB. A real 3-bit Butterworth
+       loop of out-of-band gain 1.5 reads -93.72 dB at 102.8 kHz against -93.21 dB and 3.51 dB at
+       9.998 MHz against 3.51 dB.
      - ``tests/test_behave.py::test_ntf_of_the_complex_loop_matches_loop_py`` at RC 1.0 and 1.3
-       and ``::test_ntf_of_a_real_loop_matches_loop_py``, within 1 dB
+       and ``::test_ntf_of_a_real_loop_matches_loop_py``, within 1 dB, and ``tests/test_plots.py``
+       for the command
    * - finite gain
      - x1 = A u (1 - exp(-t/((A + 1) Ts))) by hand
      - ``::test_finite_gain_integrator_by_hand``

@@ -61,13 +61,20 @@ Each requirement is evaluated from the gm/ID tables at all 405 points of the gri
 card's temperature coefficient of res_xhigh_po applied, and at the three locked corners as ngspice
 sees them, without it. The load is each mode's R and C table at its state scales (:doc:`loop`). OTA1
 drives the stage-2 input resistor, the other path's stage-1 cross resistor and the stage-3 resistor
-that carries a2, in parallel 133.8 kOhm in quadrature-2M and 230 kOhm in narrowband-real at the
-nominal corner, with C1 and 50 fF of wiring. C1 is 242 fF in quadrature-2M and 1,898 fF in
-narrowband-real, because stage 1 is held to the ±0.15 V per side that OTA1 carries. R1 is 119.6 kOhm,
-the noise limit of narrowband-real, which is below the 144.7 kOhm that the 0.2 pF floor of C1
-allows. A search takes the least tail current, then the least compensation and input area, and the
-fewest PMOS units. The report names the worst grid point of every requirement and the requirement
-that set each size.
+that carries a2, in parallel 73.2 kOhm in quadrature-2M and 122.5 kOhm in narrowband-real at the
+nominal corner, with C1 and 50 fF of wiring. R1 is 33.97 kOhm, the largest value that keeps C1 at
+1 pF in quadrature-2M, so C1 is 1.00 pF in quadrature-2M and 7.70 pF in narrowband-real.
+
+A search takes the least tail current, then the least compensation and input area, and the fewest
+PMOS units. Each core of input pair, NMOS cascode and compensation is searched with every cascode
+choice, because at these loads the shortest cascode leaves too little output resistance for 40 dB at
+any tail current. The PMOS cascode and load are chosen as current per 4 um unit, and the CMFB pair and
+the fixed current into its diode as shares of each side's current, so that both grow with the tail.
+The search of the first level held the PMOS side at a fixed ratio to the input pair and set the tail
+with the shortest cascode only, and at these loads it found no candidate. The search evaluates candidates
+on an active set of grid points, started from the worst points of a few unlike cores, and checks
+each result on the whole grid. The report names the worst grid point of every requirement and the
+requirement that set each size.
 
 .. list-table:: Sizing requirements
    :header-rows: 1
@@ -104,8 +111,8 @@ Results
 
 The figures below come from ``signoff run signoff/qdsm.toml`` on the project's merged extraction of
 the views committed with this page (:doc:`extraction`). signoff's own extraction, with every finger an
-instance, gave the same figures to the digits shown. Each row holds at tt, slow_hot and fast_cold, and the headroom row also at
--40, 27 and 125 C at each corner.
+instance, was compared with it on the first OTA1 only. Each row holds at tt, slow_hot and fast_cold, and
+the headroom row also at -40, 27 and 125 C at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -117,56 +124,58 @@ instance, gave the same figures to the digits shown. Each row holds at tt, slow_
      - range
    * - ota1_gain
      - at least 40 dB
-     - 44.1 dB
+     - 47.1 dB
      - slow_hot
-     - 44.1 to 46.7 dB
+     - 47.1 to 48.9 dB
    * - ota1_ugf
      - at least 256 MHz
-     - 398 MHz
+     - 652 MHz
      - fast_cold
-     - 398 to 426 MHz
+     - 652 to 678 MHz
    * - ota1_pm
      - at least 60 degrees
-     - 64.3 degrees
+     - 64.1 degrees
      - slow_hot
-     - 64.3 to 69.6 degrees
+     - 64.1 to 68.8 degrees
    * - ota1_gain_nbr
      - at least 40 dB
-     - 46.5 dB
+     - 48.8 dB
      - slow_hot
-     - 46.5 to 48.8 dB
+     - 48.8 to 50.3 dB
    * - ota1_ugf_nbr
      - at least 129.6 MHz
-     - 147 MHz
+     - 149 MHz
      - fast_cold
-     - 147 to 164 MHz
+     - 149 to 165 MHz
    * - ota1_pm_nbr
      - at least 60 degrees
-     - 80.0 degrees
+     - 83.7 degrees
      - slow_hot
-     - 80.0 to 82.5 degrees
+     - 83.7 to 85.3 degrees
    * - ota1_headroom
      - at least 50 mV
-     - 90 mV
+     - 67 mV
      - slow_hot, 125 C
-     - 90 to 138 mV
+     - 67 to 137 mV
    * - ota1_output_cm
      - at most 30 mV
-     - 5.2 mV
-     - fast_cold
-     - 4.4 to 5.2 mV
+     - 8.6 mV
+     - slow_hot
+     - 6.2 to 8.6 mV
    * - ota1_cm_ringing
      - at most 20 %
      - 0 %
      - all corners
      - no undershoot after the step
 
-The layout is 19,924 um2 and its wiring adds 1,924 fF. It is clean in drc, lvs and pex. The sizer
-estimates 462 uA from vdd at the typical point, of which 280 uA is the tail, inside the plan's 1.3 mA
-for the OTA1 of both paths. The merged extraction holds 28 MOSFET instances for 474 fingers, inside
-the plan's 40 for one OTA. The narrowband-real unity-gain frequency binds the tail, because the
-sizer and the bench load each output with C1 to ground, 1.9 pF in that mode (B7 in
-:doc:`design_review`).
+The layout is 25,304 um2 and its merged extraction holds 4,239 fF of capacitance. It is clean in drc,
+lvs and pex. The tail is 940 uA. The sizer estimates 1,374 uA from vdd at the typical point and at most
+2,059 uA at sf, res low, cap low, 125 C, 1.98 V, so the OTA1 of both paths draws 2.75 mA at the typical
+point against the plan's 2.0 mA (``nisqal:case:ota1_supply``). The narrowband-real unity-gain frequency
+into 7.7 pF of C1 binds the tail, because the sizer and the bench load each output with C1 to ground
+(B7 in :doc:`design_review`). A tail switched by ``mode``, which the plan allows, would let
+quadrature-2M run on less. The merged extraction holds 28 MOSFET instances for 1,260 fingers, inside
+the plan's 40 for one OTA.
 
 Benches
 -------

@@ -102,8 +102,8 @@ The figures come from three repeats each, one ngspice at a time on an otherwise 
 where the table says so. The iteration and time-point counts were the same in every repeat and on every
 netlist, and the table gives the fastest and the slowest repeat. Both netlists were extracted from the
 GDS of OTA1 as it was sized for the loads of the published set, 758 fingers in 28 merged instances. The
-own coefficient sets later resized it to 474 fingers, still 28 merged instances, and the cost was not
-measured again.
+own coefficient sets later resized it to 474 fingers, and the impedance level of R1 = 33.97 kOhm to
+1,260 fingers, each time still 28 merged instances, and the cost was not measured again.
 
 .. list-table::
    :header-rows: 1

@@ -16,11 +16,20 @@ CROSS_SIGN = (-1.0, 1.0)
 
 @dataclass(frozen=True)
 class Stage:
+    """One integrator. switched_capacitance is the part of its capacitance that sits behind a
+    mode switch of switch_ohms, at the virtual-ground side; with either at zero the whole
+    capacitance is connected directly."""
     capacitance: float
     gain: float = math.inf
     unity_gain_hz: float = math.inf
     swing: float = math.inf
     input_capacitance: float = 0.0
+    switched_capacitance: float = 0.0
+    switch_ohms: float = 0.0
+
+    @property
+    def banked(self):
+        return self.switched_capacitance > 0 and self.switch_ohms > 0
 
 
 @dataclass(frozen=True)
@@ -89,6 +98,22 @@ def design(coefficients, fs_hz, r1, bits, rc_factor=1.0, delay=0.5, stage=None, 
     return Loop(fs_hz=fs_hz, paths=(path, path), bits=bits, delay=delay, ff_cross_sign=sign)
 
 
+def with_bank(model, connected, switch_ohms):
+    """The loop with each path's C1 split into `connected` farads and the rest behind a mode switch.
+
+    A C1 at or below `connected` is left whole, as in the mode whose switch is off.
+    """
+    if not connected > 0:
+        raise ValueError(f"the connected part of C1 must be positive, not {connected}")
+    paths = []
+    for path in model.paths:
+        first = path.stages[0]
+        switched = max(0.0, first.capacitance - connected)
+        first = replace(first, switched_capacitance=switched, switch_ohms=switch_ohms if switched else 0.0)
+        paths.append(replace(path, stages=(first,) + path.stages[1:]))
+    return replace(model, paths=tuple(paths))
+
+
 def mismatched(base, rng, resistor=0.0, capacitor=0.0, dac=0.0):
     """A copy of the loop with every element of each path drawn with its relative sigma."""
     def scaled(value, sigma):
@@ -96,7 +121,13 @@ def mismatched(base, rng, resistor=0.0, capacitor=0.0, dac=0.0):
 
     paths = []
     for path in base.paths:
-        stages = tuple(replace(s, capacitance=scaled(s.capacitance, capacitor)) for s in path.stages)
+        stages = []
+        for s in path.stages:
+            capacitance = scaled(s.capacitance, capacitor)
+            # the switched part takes the same draw, so that the bank keeps its split
+            switched = s.switched_capacitance * capacitance / s.capacitance if s.switched_capacitance else 0.0
+            stages.append(replace(s, capacitance=capacitance, switched_capacitance=switched))
+        stages = tuple(stages)
         resistors = {name: scaled(getattr(path, name), resistor)
                      for name in (f.name for f in fields(loop.Resistors))}
         cells = {name: tuple(scaled(unit, dac) for unit in getattr(path, name)) for name in ("dac1", "dac3")}
@@ -134,7 +165,12 @@ class Counters:
 
 
 class _Network:
-    """Node equations of both paths: M ds/dt = K s + B_current i + B_input u."""
+    """Node equations of both paths: M ds/dt = K s + B_current i + B_input u.
+
+    x is a stage output, n its virtual ground when the OTA has a pole, and w the voltage on
+    the switched part of a banked stage, which reaches the virtual ground through the mode
+    switch. The clear switch sits across the whole bank, from n to x.
+    """
 
     def __init__(self, model, clearing):
         self.model = model
@@ -146,6 +182,9 @@ class _Network:
                 count += 1
                 if math.isfinite(stage.unity_gain_hz):
                     self.index[p, j, "n"] = count
+                    count += 1
+                if stage.banked:
+                    self.index[p, j, "w"] = count
                     count += 1
         self.size = count
         mass = np.zeros((count, count))
@@ -185,12 +224,28 @@ class _Network:
                         state[row, self.index[source[0], source[1], "x"]] += sign * conductance
                 if j in dac_column:
                     current[row, dac_column[j]] = -1.0
+                if not (0.0 <= stage.switched_capacitance <= stage.capacitance and 0.0 <= stage.switch_ohms < math.inf):
+                    raise ValueError(f"path {p} stage {j + 1}: the switched part must lie within the capacitance "
+                                     f"and its switch must have a finite resistance")
                 c = stage.capacitance
+                w = self.index.get((p, j, "w"))
+                if w is not None:
+                    c -= stage.switched_capacitance
+                    if not c > 0:
+                        raise ValueError(f"path {p} stage {j + 1}: a bank needs a part that is always connected")
+                    series = 1.0 / stage.switch_ohms
+                    mass[w, w] = stage.switched_capacitance
+                    state[w, w] -= series
                 if n is None:
                     # virtual ground n = x / gain, with no OTA pole
                     inverse = 0.0 if math.isinf(stage.gain) else 1.0 / stage.gain
                     mass[x, x] = c * (1.0 + inverse) + stage.input_capacitance * inverse
                     state[x, x] -= total * inverse + switch * (1.0 + inverse)
+                    if w is not None:
+                        # the mode switch carries (n + x - w) / Ron from the virtual ground into the switched part
+                        state[x, x] -= series * (1.0 + inverse)
+                        state[x, w] += series
+                        state[w, x] += series * (1.0 + inverse)
                 else:
                     unity = 2.0 * math.pi * stage.unity_gain_hz
                     mass[x, x] = 1.0
@@ -200,6 +255,12 @@ class _Network:
                     mass[n, x] = c
                     state[n, n] -= total + switch
                     state[n, x] -= switch
+                    if w is not None:
+                        state[n, n] -= series
+                        state[n, x] -= series
+                        state[n, w] += series
+                        state[w, n] += series
+                        state[w, x] += series
 
         period = 1.0 / model.fs_hz
         self.a = np.linalg.solve(mass, state) * period
@@ -257,6 +318,70 @@ def _check(model):
 
 def state_size(model):
     return _Network(model, clearing=False).size
+
+
+def _linear_loop(model):
+    """The loop over one period in [states, previous levels], linearised with v = k y + e.
+
+    k is the level step over the threshold step of each path, the gain that the normalised
+    loop of `loop.ntf_response` gives its quantizer. Returns the closed loop, its drive by e
+    and its output v without e.
+    """
+    _check(model)
+    network = _Network(model, clearing=False)
+    size = network.size
+    transition = np.eye(size)
+    early = np.zeros((size, 2 * PATHS))
+    late = np.zeros((size, 2 * PATHS))
+    updates = {}
+    for half, _, width in _segments(model):
+        if width not in updates:
+            updates[width] = network.step(width)
+        step, by_current, _, _ = updates[width]
+        transition, early, late = step @ transition, step @ early, step @ late
+        if half == 0:
+            early += by_current
+        else:
+            late += by_current
+
+    levels = np.zeros((2 * PATHS, PATHS))
+    output = np.zeros((PATHS, size))
+    gain = np.zeros(PATHS)
+    direct = np.zeros(PATHS)
+    for p, path in enumerate(model.paths):
+        levels[2 * p, p] = sum(path.dac1)
+        levels[2 * p + 1, p] = sum(path.dac3)
+        output[p, network.index[p, STAGES - 1, "x"]] = 1.0
+        gain[p] = (2.0 / CELLS) / np.mean(np.diff(path.thresholds))
+        direct[p] = sum(path.direct)
+    k = np.diag(gain)
+    by_early, by_late = early @ levels, late @ levels
+    closed = np.block([[transition + by_late @ k @ output, by_early - by_late @ k @ np.diag(direct)],
+                       [k @ output, -k @ np.diag(direct)]])
+    drive = np.vstack([by_late, np.eye(PATHS)])
+    reading = np.hstack([k @ output, -k @ np.diag(direct)])
+    return closed, drive, reading
+
+
+def linear_ntf(model, frequencies, complex_band):
+    """NTF of the linearised loop at frequencies given as fractions of fs.
+
+    For a complex band it is the response of I + jQ at +f to noise e^(j 2 pi f n) in I + jQ,
+    which is [1, j] H [1, -j] / 2 of the 2 x 2 NTF H; for a real band it is H of the I path.
+    """
+    closed, drive, reading = _linear_loop(model)
+    identity = np.eye(closed.shape[0])
+    combine = np.array([1.0, 1.0j])
+    values = []
+    for f in np.atleast_1d(frequencies):
+        h = reading @ np.linalg.solve(np.exp(2j * np.pi * f) * identity - closed, drive) + np.eye(PATHS)
+        values.append(combine @ h @ combine.conj() / 2 if complex_band else h[0, 0])
+    return np.array(values)
+
+
+def out_of_band_gain(model, complex_band, points=4001):
+    """Largest NTF magnitude over the whole circle, as `sets.oob_gain` reads it."""
+    return float(np.abs(linear_ntf(model, np.linspace(-0.5, 0.5, points), complex_band)).max())
 
 
 def simulate(model, stimulus, periods, initial=None, records=1, noise=None):

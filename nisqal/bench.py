@@ -150,7 +150,9 @@ def ota1_headroom_deck(cell, loads, bias_current):
     for short, (device_name, nodes) in HEADROOM_DEVICES.items():
         lines += _replica(f"rep_{short}", cell.device(device_name), nodes)
 
-    lines += ["", SHUNT, ".control"]
+    # The operating point starts with the outputs at vcm, because at ff, -40 C and 1.98 V it otherwise
+    # settles on a false solution with the tail node below ground.
+    lines += ["", SHUNT, f".nodeset v(outp_s)={VCM:g} v(outn_s)={VCM:g}", ".control"]
     lines += [f"save @m.xrep_{short}.m{cell.device(name).model}[vdsat]" for short, (name, _) in HEADROOM_DEVICES.items()]
     # a slow ramp in a transient rather than a DC sweep, because ngspice's DC sweep at times
     # accepts a false point with every node near -0.5 V, which a transient step would reject

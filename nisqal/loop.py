@@ -14,13 +14,19 @@ STAGE3_SCALE = 0.5
 # stages 2 and 3 are impedance-scaled up from stage 1 so that OTA1 sees a light load
 IMPEDANCE_SCALE = {2: 5.0, 3: 5.0}
 
-C1_MIN = 0.2e-12
+# the smallest C1 of the fastest mode, against the parasitics at the stage-1 virtual ground
+C1_MIN = 1e-12
 STAGE_C_MIN = 50e-15
 # 1,000 squares of res_xhigh_po; longer bodies add distributed capacitance that delays a path
 R_MAX = 2e6
 R1_AREA_MIN_UM2 = 160.0
 WIRING_F = 50e-15
-NOISE_EXCESS = 3.0
+# stage-1 noise of a differential path: the two R1 bodies, DAC1 at the plan's degenerated figure
+# in R1 bodies until the rebuilt DAC1 measures its own, and OTA1's input-referred density as
+# measured on the first landed OTA1 (14.8 uV rms over 2 to 200 kHz at 125 C)
+R1_BODIES = 2.0
+DAC1_NOISE_BODIES = 6.0
+OTA1_NOISE_V2_HZ = 14.8e-6 ** 2 / 198e3
 NOISE_MARGIN_DB = 6.0
 WORST_NOISE_TEMP_C = 125.0
 FULL_SCALE_V = 1.0
@@ -38,20 +44,61 @@ class StageOne:
     elements: object
 
 
-def in_band_noise_limit(mode_name, bandwidth_hz, complex_band):
-    """Largest R1 for which resistor, OTA1 and DAC1 noise stay the margin below the SNDR row."""
+def allowed_noise(mode):
+    """In-band input noise power that leaves the mode's SNDR row the margin, in V^2."""
     amplitude = FULL_SCALE_V * 10 ** (TEST_LEVEL_DBFS / 20)
-    signal = amplitude ** 2 if complex_band else amplitude ** 2 / 2
-    allowed = signal / 10 ** (SNDR_ROWS_DB[mode_name] / 10) / 10 ** (NOISE_MARGIN_DB / 10)
-    four_kt = 4 * BOLTZMANN * (WORST_NOISE_TEMP_C + 273.15)
-    # two R1 bodies per differential path, scaled by the OTA1 and DAC1 share
-    density_per_ohm = NOISE_EXCESS * 2 * four_kt
-    return allowed / (density_per_ohm * bandwidth_hz)
+    signal = amplitude ** 2 if mode.band == "complex" else amplitude ** 2 / 2
+    return signal / 10 ** (SNDR_ROWS_DB[mode.name] / 10) / 10 ** (NOISE_MARGIN_DB / 10)
+
+
+def four_kt(temp_c=WORST_NOISE_TEMP_C):
+    return 4 * BOLTZMANN * (temp_c + 273.15)
+
+
+def noise_gain(mode):
+    """Cross-resistor bodies in R1 bodies, and OTA1's noise gain to the input at the band's far edge.
+
+    Rcross1 adds its own current noise at each virtual ground, R1/Rcross1 = kc1/s1 R1 bodies a side,
+    and OTA1's input noise reaches the input through 1 + R1/Rcross1 + j w R1 C1, with R1 C1 = 1/(s1 fs).
+    """
+    cross = abs(mode.coefficients.kc1) / mode.scales[0] if mode.cross_coupling else 0.0
+    edge = max(abs(f) for f in mode.band_edges_hz)
+    gain = abs(1 + cross + 2j * math.pi * edge / (mode.scales[0] * mode.fs_hz))
+    return 2 * cross, gain
+
+
+def noise_density(r1, temp_c=WORST_NOISE_TEMP_C, ota1=OTA1_NOISE_V2_HZ, dac1_bodies=DAC1_NOISE_BODIES, mode=None):
+    """One-sided differential input noise of R1, DAC1, OTA1 and, with a mode, Rcross1, in V^2/Hz.
+
+    DAC1's current noise is counted in R1 bodies (4kT/R1), so at the input it reads as that many
+    times 4kT R1.
+    """
+    cross, gain = noise_gain(mode) if mode is not None else (0.0, 1.0)
+    return (R1_BODIES + cross + dac1_bodies) * four_kt(temp_c) * r1 + ota1 * gain ** 2
+
+
+def noise_limited_snr_db(mode, r1, **noise):
+    """SNR of the -6 dBFS test tone against the stage-1 noise alone, over the mode's band."""
+    amplitude = FULL_SCALE_V * 10 ** (TEST_LEVEL_DBFS / 20)
+    signal = amplitude ** 2 if mode.band == "complex" else amplitude ** 2 / 2
+    return 10 * math.log10(signal / (noise_density(r1, mode=mode, **noise) * mode.bandwidth_hz))
+
+
+def in_band_noise_limit(mode):
+    """Largest R1 for which R1, Rcross1, DAC1 and OTA1 noise at 125 C stay the margin below the SNDR row."""
+    cross, gain = noise_gain(mode)
+    room = allowed_noise(mode) / mode.bandwidth_hz - OTA1_NOISE_V2_HZ * gain ** 2
+    if room <= 0:
+        raise ValueError(f"{mode.name}: OTA1's noise alone fills the noise budget")
+    return room / ((R1_BODIES + cross + DAC1_NOISE_BODIES) * four_kt())
 
 
 def choose_r1(modes):
-    noise_limit = min(in_band_noise_limit(m.name, m.bandwidth_hz, m.band == "complex") for m in modes)
-    # C1 = 1/(s1 fs R1), so the mode with the smallest s1 fs sets the C1 floor
+    """The largest R1 that keeps C1 at C1_MIN in every mode and meets the noise limit of every mode.
+
+    C1 = 1/(s1 fs R1), so the mode with the largest s1 fs sets the C1 floor.
+    """
+    noise_limit = min(in_band_noise_limit(m) for m in modes)
     floor = min(1.0 / (m.scales[0] * m.fs_hz * C1_MIN) for m in modes)
     return min(noise_limit, floor), noise_limit
 

@@ -13,6 +13,7 @@ from scipy.linalg import expm
 
 from nisqal import behave, bench, grid, loop, modes, spectrum, spice
 from nisqal.size import ota_telescopic as ota
+from nisqal.size import switch
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZING_REPORT = ROOT / "design" / "reports" / "ota1_sizing.rst"
@@ -35,10 +36,8 @@ IMAGE_TAPS = 161
 IMAGE_RC_FACTORS = (0.76, 1.0, 1.28)
 
 SWITCH_CORNERS = (("tt", 27.0, 1.8), ("ss", -40.0, 1.62), ("ff", 125.0, 1.98))
+# the gate of review V7
 SWITCH_WIDTH = 10.0
-SWITCH_LENGTH = 0.15
-SWITCH_LEVEL = 1.0
-SWITCH_STEP = 0.01
 NGSPICE_TIMEOUT = 600
 
 RESCAP_LEVELS = {"low": "low", "nominal": "typical", "high": "high"}
@@ -510,30 +509,6 @@ def r8_prediction(rc_factors=IMAGE_RC_FACTORS, factor=math.inf, long_record=LONG
     return result
 
 
-# V7: the clear switch
-
-def switch_deck(process, temp, vdd, width=SWITCH_WIDTH, length=SWITCH_LENGTH, level=SWITCH_LEVEL,
-                step=SWITCH_STEP):
-    """A transmission gate, gates at vdd and 0, with its terminals step apart around level."""
-    if not (width > 0 and length > 0 and step > 0 and 0 < level < vdd):
-        raise PredictError("switch: width, length and step must be positive and the level inside the supply")
-    lines = [f"clear switch at {process} {temp:g} C {vdd:g} V"]
-    lines += corner_library(process)
-    lines += [f".temp {temp:g}", f"vdd vdd 0 {vdd:g}",
-              f"va a 0 {level + step / 2:g}", f"vb b 0 {level - step / 2:g}",
-              f"xn a vdd b 0 sky130_fd_pr__nfet_01v8 w={width:g} l={length:g}",
-              f"xp a 0 b vdd sky130_fd_pr__pfet_01v8 w={width:g} l={length:g}",
-              ".control", "op", f"let switch_ohms = {step:g} / i(vb)", "print switch_ohms", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def switch_ohms(process, temp, vdd, run_dir, **sizes):
-    value = run_deck(switch_deck(process, temp, vdd, **sizes), run_dir, ("switch_ohms",))["switch_ohms"]
-    if not value > 0:
-        raise PredictError(f"the switch at {process} {temp:g} C reads {value} ohm; no current flows from a to b")
-    return value
-
-
 # report
 
 def _band(figures):
@@ -594,9 +569,9 @@ def report_r8(long_record):
 def report_v7(run_dir):
     mode = modes.load_all()[MODE]
     c1 = ota1_loads()[MODE].c1
-    lines = [f"V7, transmission gate {SWITCH_WIDTH:g}/{SWITCH_LENGTH:g} um each, terminals at {SWITCH_LEVEL:g} V"]
+    lines = [f"V7, transmission gate {SWITCH_WIDTH:g}/{switch.LENGTH:g} um each, terminals at {switch.LEVEL:g} V"]
     for process, temp, vdd in SWITCH_CORNERS:
-        ohms = switch_ohms(process, temp, vdd, Path(run_dir) / f"switch_{process}")
+        ohms = switch.gate_ohms(process, temp, vdd, Path(run_dir) / f"switch_{process}", width=SWITCH_WIDTH)
         cleared = 1 - math.exp(-1 / (mode.fs_hz * ohms * c1))
         lines.append(f"  {process} {temp:g} C {vdd:g} V: {ohms / 1e3:.3g} kOhm, one period clears "
                      f"{100 * cleared:.0f} % of C1 ({c1 * 1e15:.0f} fF)")
@@ -616,7 +591,7 @@ def main(argv=None):
             lines = {"r8": lambda: report_r8(args.long), "r9": lambda: report_r9(args.long, args.records, args.out),
                      "v7": lambda: report_v7(args.out)}[part]()
             print("\n".join(lines), flush=True)
-    except (PredictError, modes.ModeError, spectrum.SpectrumError) as error:
+    except (PredictError, switch.SwitchError, modes.ModeError, spectrum.SpectrumError) as error:
         print(f"predict: {error}", file=sys.stderr)
         return 1
     return 0

@@ -7,6 +7,8 @@ from dataclasses import dataclass
 import numpy as np
 from scipy import signal
 
+from nisqal import loop
+
 REJECTION_DB = 100.0
 RIPPLE_DB = 0.05
 GRID_POINTS = 1 << 17
@@ -398,6 +400,52 @@ def image_ratios_db(record, fs_hz, tone_bins, taps, discard):
 def image_rejection_db(record, fs_hz, tone_bins, taps, discard):
     """Worst (least) of image_ratios_db; the taps must pass -f_high to f_high."""
     return min(image_ratios_db(record, fs_hz, tone_bins, taps, discard))
+
+
+# noise transfer
+
+def ntf_from_run(levels, quantizer_inputs, frequencies, complex_band, segment=2048,
+                 input_full_scale=loop.STAGE3_SCALE * loop.FULL_SCALE_V):
+    """|NTF| in dB from the cross spectrum of the quantization error and the output.
+
+    levels are the output levels (-1 to 1) of one record, I + jQ for a complex band, and
+    quantizer_inputs the quantizer's input in volts, which reads as level 1 at
+    input_full_scale. frequencies are fractions of fs. Each is read at the nearest point of
+    the Welch grid of the segment length, and that grid is returned with the figures.
+    """
+    complex_band = _kind(complex_band)
+    levels = _record(levels, "levels")
+    inputs = _record(quantizer_inputs, "quantizer_inputs")
+    for array, name in ((levels, "levels"), (inputs, "quantizer_inputs")):
+        if complex_band and array.dtype.kind != "c":
+            _fail(f"{name}: a complex band needs the complex record I + jQ")
+        if not complex_band and array.dtype.kind == "c":
+            _fail(f"{name}: a real band takes a real record")
+    if len(levels) != len(inputs):
+        _fail(f"quantizer_inputs: {len(inputs)} periods against {len(levels)} of levels")
+    segment = _integer(segment, "segment", 16)
+    if segment > len(levels):
+        _fail(f"segment: {segment} periods are longer than the record of {len(levels)}")
+    full_scale = _number(input_full_scale, "input_full_scale")
+    if full_scale <= 0:
+        _fail(f"input_full_scale: must be positive, not {full_scale:g}")
+    wanted = _array(frequencies, "frequencies")
+    if wanted.ndim != 1 or wanted.dtype.kind == "c":
+        _fail(f"frequencies: a 1-D list of fractions of fs, not of shape {wanted.shape}")
+    lowest = -0.5 if complex_band else 0.0
+    if np.any(wanted < lowest) or np.any(wanted > 0.5):
+        _fail(f"frequencies: {wanted.tolist()} leave {lowest:g} to 0.5 of fs")
+
+    error = levels - inputs / full_scale
+    freqs, cross = signal.csd(error, levels, fs=1.0, nperseg=segment, return_onesided=not complex_band)
+    _, power = signal.welch(error, fs=1.0, nperseg=segment, return_onesided=not complex_band)
+    figures = []
+    for f in wanted:
+        point = int(np.argmin(np.abs(freqs - f)))
+        if not power[point] > 0 or cross[point] == 0:
+            _fail(f"levels: no error or no output power at {freqs[point]:g} fs, so the NTF is undefined there")
+        figures.append(float(20 * np.log10(abs(cross[point] / power[point]))))
+    return figures, freqs
 
 
 # stability

@@ -21,7 +21,7 @@ def fake_figures(values_of):
 
 
 def sized(monkeypatch, sigmas, values_of):
-    monkeypatch.setattr(dac, "unit_sigma", lambda length, current, run_dir: sigmas[length])
+    monkeypatch.setattr(dac, "unit_sigma", lambda unit, current, run_dir: sigmas[unit[1]])
     monkeypatch.setattr(dac, "figures", fake_figures(values_of))
     return dac.size(R1)
 
@@ -85,9 +85,9 @@ def mismatch_log(values):
 
 
 def unit_sigma_of(monkeypatch, log, tmp_path):
-    monkeypatch.setattr(dac, "unit_gate", lambda length, current, run_dir: 0.8)
+    monkeypatch.setattr(dac, "unit_gate", lambda unit, current, run_dir: 0.8)
     monkeypatch.setattr(dac.spice, "run", lambda text, run_dir, timeout: log)
-    return dac.unit_sigma(12.0, 1.19e-6, tmp_path)
+    return dac.unit_sigma((2.0, 12.0), 1.19e-6, tmp_path)
 
 
 def test_unit_sigma_by_hand(monkeypatch, tmp_path):
@@ -106,3 +106,14 @@ def test_unit_sigma_by_hand(monkeypatch, tmp_path):
 def test_a_short_garbled_or_failed_mismatch_run_fails(monkeypatch, tmp_path, log):
     with pytest.raises(dac.spice.SpiceError):
         unit_sigma_of(monkeypatch, log, tmp_path)
+
+
+def test_widths_follow_the_unit_current():
+    first = dac.Design(R1, next(dac.candidates()))
+    # 1/(7 x 119.56 kOhm) is the 1.1948 uA at which the widths were sized
+    assert first.unit_current == pytest.approx(dac.PROVEN_UNIT_CURRENT, rel=1e-4)
+    assert first.unit[0] == dac.UNIT_WIDTH and first.cascode == dac.CASCODE and first.return_unit == dac.RETURN
+    quarter = dac.Design(R1 / 4, first.candidate)
+    assert quarter.unit == (8.0, first.candidate.unit_length)
+    assert quarter.cascode == (8.0, 1.0) and quarter.return_unit == (8.0, 4.0)
+    assert quarter.cascode_bias == (1.68, first.candidate.cascode_bias_length)

@@ -14,7 +14,6 @@ CELLS = ("ota1", "dac1")
 # The p-tap ladder of OTA1 has nine rows. The bottom row holds the single resistors beside the bias NMOS,
 # four rows hold NMOS, two hold the matched resistors and two hold only capacitors, which make no group.
 # The n-tap ladder has three rows of PMOS.
-OTA1_GROUPS = {"NMOS": 5, "resistor": 3, "PMOS": 3}
 BAR = 0.6
 
 
@@ -96,33 +95,68 @@ def patched(tmp_path, name, cut, cell="ota1"):
 
 # the built layout
 
+KINDS = (("nfet_01v8", "NMOS"), ("pfet_01v8", "PMOS"), ("res_xhigh_po", "resistor"))
+
+
+def placed_groups(cell):
+    """One group per kind of device in each placed row, counted from the placer rather than the GDS."""
+    from nisqal.layout.place import place
+
+    regions, _ = place(cell)
+    expected = Counter()
+    for region in regions:
+        for row in region.rows:
+            cells = {slot.unit.gencell for slot in row.slots}
+            for marker, kind in KINDS:
+                if any(marker in name for name in cells):
+                    expected[kind] += 1
+    return expected
+
+
+def committed_ota1():
+    from nisqal import predict
+    from nisqal.size import ota_telescopic
+
+    return ota_telescopic.cell(ota_telescopic.Design(predict.chosen_candidate(), predict.ota1_loads()).sizes())
+
+
+def committed_dac1():
+    import re
+
+    from nisqal import loop, modes
+    from nisqal.size import dac
+
+    report = (Path(__file__).resolve().parent.parent / "design" / "reports" / "dac1_sizing.rst").read_text()
+
+    def length(size):
+        return float(re.search(rf"\* - {size}\n\s+- [0-9.]+ / ([0-9.]+) um", report).group(1))
+
+    def width(size):
+        return float(re.search(rf"\* - {size}\n\s+- ([0-9.]+) / [0-9.]+ um", report).group(1))
+
+    r1, _ = loop.choose_r1(modes.load_all().values())
+    return dac.cell(dac.Design(r1, dac.Candidate(length("unit source"), length("cascode bias diode"),
+                                                 width("switches"))))
+
+
 def test_ota1_has_a_passing_group_per_row():
     groups = guard_ring.check(built())
-    assert Counter(group.kind for group in groups) == OTA1_GROUPS
+    assert Counter(group.kind for group in groups) == placed_groups(committed_ota1())
     assert [group.describe() for group in groups if not group.passed] == []
 
 
 def test_dac1_has_a_passing_group_per_row_of_transistors():
-    # one hole of the ladder per placed row, counted here from the placer rather than the GDS
-    from nisqal.layout.place import place
-    from nisqal.size.dac import Candidate, Design, cell
-
-    regions, _ = place(cell(Design(119563.54, Candidate(12.0, 4.0, 0.84))))
-    expected = Counter()
-    for region in regions:
-        for row in region.rows:
-            if any(slot.unit.gencell.endswith(("nfet_01v8", "pfet_01v8")) for slot in row.slots):
-                expected["NMOS" if region.tap == "p" else "PMOS"] += 1
     groups = guard_ring.check(built("dac1"))
-    assert Counter(group.kind for group in groups) == expected
+    assert Counter(group.kind for group in groups) == placed_groups(committed_dac1())
     assert [group.describe() for group in groups if not group.passed] == []
 
 
 def test_ota1_passes_on_the_command_line(capsys):
     status, lines = run(capsys, built())
     assert status == 0
-    assert lines[-1] == "11 groups in 1 file, 11 pass, 0 fail"
-    assert len(lines) == 12 and all(line.startswith("pass ") for line in lines[:-1])
+    count = sum(placed_groups(committed_ota1()).values())
+    assert lines[-1] == f"{count} groups in 1 file, {count} pass, 0 fail"
+    assert len(lines) == count + 1 and all(line.startswith("pass ") for line in lines[:-1])
 
 
 @pytest.mark.parametrize("cell", CELLS)

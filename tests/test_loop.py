@@ -13,15 +13,16 @@ def all_modes():
 
 def test_r1_and_c1_by_hand(all_modes):
     r1, noise_limit = loop.choose_r1(all_modes.values())
-    # narrowband-real binds the noise: 0.1256 V2 / 1e7 / 10**0.6 over 6 * 4kT(398 K) * 200 kHz
-    assert noise_limit == pytest.approx(119.5e3, rel=2e-3)
-    # the C1 floor of 0.2 pF at stage-1 scale 0.27 and 128 MHz allows 1/(0.27 x 128e6 x 0.2e-12)
-    # = 144.7 kOhm, so the noise limit sets R1
-    assert r1 == noise_limit
+    # the C1 floor of 1 pF at stage-1 scale 0.23 and 128 MHz: 1/(0.23 x 128e6 x 1e-12)
+    assert r1 == pytest.approx(33.967e3, rel=1e-4)
+    # narrowband-real binds the noise: 0.1256 V2 / 1e7 / 10**0.6 / 200 kHz = 1.577e-14 V2/Hz, less
+    # OTA1's 1.106e-15 times its noise gain |1 + j 0.3287|^2 = 1.108, over 8 R1 bodies of 4kT(398 K) = 2.199e-20 J
+    assert noise_limit == pytest.approx((1.577e-14 - 1.106e-15 * 1.108) / (8 * 2.199e-20), rel=2e-3)
+    assert r1 < noise_limit
 
     q2m = loop.stage_one(all_modes["quadrature-2M"], r1)
     table = q2m.elements
-    assert q2m.c1 == pytest.approx(1 / (0.27 * 128e6 * r1))
+    assert q2m.c1 == pytest.approx(1e-12)
     assert q2m.load_farads == pytest.approx(q2m.c1 + loop.WIRING_F)
     # OTA1 drives stage 2, the other path's stage 1 and stage 3 through a2
     assert q2m.load_ohms == pytest.approx(1 / (1 / table.r2 + 1 / table.r_cross1 + 1 / table.r_ff2))
@@ -29,15 +30,47 @@ def test_r1_and_c1_by_hand(all_modes):
 
     nbr = loop.stage_one(all_modes["narrowband-real"], r1)
     assert math.isinf(nbr.elements.r_cross1)
-    assert nbr.c1 == pytest.approx(1 / (0.068 * 64.8e6 * r1))
+    assert nbr.c1 == pytest.approx(1 / (0.059 * 64.8e6 * r1))
 
 
-def test_r1_follows_the_c1_floor_when_noise_allows():
-    # quadrature-2M alone at unit stage-1 scale: the floor is 1/(128e6 x 0.2e-12) = 39.06 kOhm
-    fast = replace(modes.load_all()["quadrature-2M"], scales=(1.0, 1.0, 0.5))
-    r1, noise_limit = loop.choose_r1([fast])
+def test_noise_limited_snr_by_hand(all_modes):
+    # q2m at 28.94 kOhm: kc1/s1 = 0.04682/0.23 = 0.2036 R1 bodies of Rcross1 a side, and OTA1's noise
+    # gain |1 + 0.2036 + j 2 pi 2 MHz / (0.23 x 128 MHz)| = |1.2036 + j 0.4269| = 1.2770
+    q2m = all_modes["quadrature-2M"]
+    cross, gain = loop.noise_gain(q2m)
+    assert cross == pytest.approx(2 * 0.04682 / 0.23) and gain == pytest.approx(1.2770, abs=1e-4)
+    density = (8 + 2 * 0.2036) * 2.199e-20 * 28935 + 1.106e-15 * 1.2770 ** 2
+    snr = loop.noise_limited_snr_db(q2m, 28935.0)
+    assert snr == pytest.approx(10 * math.log10(0.2512 / (density * 2e6)), abs=0.01)
+    # nbr: no cross resistor, gain |1 + j 2 pi 200 kHz / (0.059 x 64.8 MHz)| = 1.0526, half the signal power
+    nbr = all_modes["narrowband-real"]
+    assert loop.noise_gain(nbr) == pytest.approx((0.0, 1.0526), abs=1e-4)
+    density = 8 * 2.199e-20 * 28935 + 1.106e-15 * 1.0526 ** 2
+    assert loop.noise_limited_snr_db(nbr, 28935.0) == pytest.approx(10 * math.log10(0.1256 / (density * 2e5)), abs=0.01)
+
+
+def test_noise_limit_just_past_and_inside(all_modes):
+    nbr = all_modes["narrowband-real"]
+    limit = loop.in_band_noise_limit(nbr)
+    floor = loop.SNDR_ROWS_DB[nbr.name] + loop.NOISE_MARGIN_DB
+    assert loop.noise_limited_snr_db(nbr, limit * 0.999) > floor
+    assert loop.noise_limited_snr_db(nbr, limit * 1.001) < floor
+
+
+def test_r1_follows_the_noise_limit_when_it_is_lower(all_modes):
+    # at stage-1 scale 0.01 in narrowband-real alone the floor is 1/(0.01 x 64.8e6 x 1e-12) = 1.54 MOhm
+    nbr = replace(all_modes["narrowband-real"], scales=(0.01, 1.0, 0.5))
+    r1, noise_limit = loop.choose_r1([nbr])
+    assert r1 == noise_limit
+
+
+def test_r1_follows_the_c1_floor_in_the_fastest_mode(all_modes):
+    # the floor is set by the larger s1 fs, whichever mode comes first
+    ordered = list(all_modes.values())
+    assert loop.choose_r1(ordered) == loop.choose_r1(ordered[::-1])
+    fast = replace(all_modes["quadrature-2M"], scales=(1.0, 1.0, 0.5))
+    r1, _ = loop.choose_r1([fast])
     assert r1 == pytest.approx(1 / (128e6 * loop.C1_MIN))
-    assert r1 < noise_limit
 
 
 def test_r1_area_rule_of_r12():

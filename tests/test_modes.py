@@ -19,7 +19,7 @@ def test_both_mode_files_load():
     assert q2m.fs_hz == 128e6
     assert q2m.band_edges_hz == (0.0, 2e6)
     assert q2m.coefficients.a2 == complex(0.2275, 0.0)
-    assert q2m.scales == (0.27, 0.18, 0.31)
+    assert q2m.scales == (0.23, 0.15, 0.28)
     assert modes.load_all(modes.mode_dir() / "published")["quadrature-2M"].coefficients.a2 == complex(1.3958, 0.1786)
     nbr = loaded["narrowband-real"]
     assert nbr.quantizer_bits == 1 and not nbr.cross_coupling

@@ -41,10 +41,10 @@ def test_an_empty_log_fails():
         predict.ngspice_values("", ("switch_ohms",))
 
 
-def test_missing_ngspice_fails(monkeypatch, tmp_path):
+def test_missing_ngspice_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(predict.PredictError, match="not installed"):
-        predict.switch_ohms("tt", 27.0, 1.8, tmp_path / "run")
+    assert predict.main(["v7", "--out", str(tmp_path / "run")]) == 1
+    assert "not installed" in capsys.readouterr().err
 
 
 # kit sections
@@ -107,7 +107,7 @@ def test_fault_verdict_refuses_garbled_figures(bands):
 
 def test_candidate_of_the_committed_sizing():
     candidate = predict.chosen_candidate()
-    assert (candidate.tail_units, candidate.input_units, candidate.load_units, candidate.shunt_references) == (14, 48, 48, 4)
+    assert (candidate.tail_units, candidate.input_units, candidate.load_units, candidate.shunt_references) == (47, 96, 154, 14)
     assert candidate.compensation_farads == pytest.approx(0.2e-12)
 
 
@@ -126,10 +126,11 @@ def test_a_garbled_sizing_report_fails(case):
 
 def test_the_fault_scales_the_tail_alone(designs):
     healthy, faulty = designs
-    assert faulty.candidate == replace(healthy.candidate, tail_units=3.5)
-    assert faulty.sizes() == replace(healthy.sizes(), tail=replace(healthy.sizes().tail, units=14))
-    assert healthy.candidate.tail_units == 14
-    assert faulty.half_current == pytest.approx(25e-6)
+    assert faulty.candidate == replace(healthy.candidate, tail_units=11.75)
+    assert faulty.sizes() == replace(healthy.sizes(), tail=replace(healthy.sizes().tail, units=47))
+    assert healthy.candidate.tail_units == 47
+    # (11.75 x 20 uA - 20 uA) / 2
+    assert faulty.half_current == pytest.approx(107.5e-6)
     for fraction in (0.0, -0.25):
         with pytest.raises(predict.PredictError):
             predict.scaled_tail(healthy, fraction)
@@ -140,12 +141,12 @@ def test_sizer_figures_of_the_fault(designs):
     assert [name for name, _ in corners] == ["tt", "slow_hot", "fast_cold"]
     healthy, faulty = (predict.ota1_figures(design, corners) for design in designs)
     for name, _ in corners:
-        assert healthy[name].gain_db - faulty[name].gain_db == pytest.approx(10.0, abs=1.0)
-        assert healthy[name].unity_gain_hz / faulty[name].unity_gain_hz == pytest.approx(4.6, abs=0.3)
+        assert healthy[name].gain_db - faulty[name].gain_db == pytest.approx(6.5, abs=1.0)
+        assert healthy[name].unity_gain_hz / faulty[name].unity_gain_hz == pytest.approx(3.74, abs=0.3)
         # the sizer's own common-mode error says that the loads cannot carry the tail's current
         assert healthy[name].cm_error_v < ota.CM_ERROR < 1.0 < faulty[name].cm_error_v
-    assert healthy["tt"].gain_db == pytest.approx(45.84, abs=0.01)
-    assert faulty["slow_hot"].gain_db == pytest.approx(34.06, abs=0.01)
+    assert healthy["tt"].gain_db == pytest.approx(48.43, abs=0.01)
+    assert faulty["slow_hot"].gain_db == pytest.approx(40.35, abs=0.01)
 
 
 def test_sizer_figures_without_tables_fail(designs, tmp_path):
@@ -179,25 +180,25 @@ def test_ngspice_sees_the_outputs_rail_with_the_tail_quartered(tmp_path):
     text = predict.OTA1_NETLIST.read_text()
     healthy = predict.ota1_ngspice(text, [(name, point)], load, tmp_path / "healthy")[name]
     faulty = predict.ota1_ngspice(predict.tail_netlist(text), [(name, point)], load, tmp_path / "faulty")[name]
-    # the healthy cell reads as the ota1 rows of doc/ota1.rst, 44.1 to 46.7 dB
-    assert 44.1 <= healthy.gain_db <= 46.7
+    # the healthy cell reads as the ota1 rows of doc/ota1.rst, 47.1 to 48.9 dB
+    assert 47.1 <= healthy.gain_db <= 48.9
     assert abs(healthy.output_cm_v - ota.VCM) < 0.03
-    # a 25 uA half current against loads held at 100 uA or more by the CMFB shunt
+    # a 107.5 uA half current against loads that the CMFB shunt alone holds well above it
     assert faulty.output_cm_v > point.vdd - 0.05
     assert faulty.gain_db < 0
 
 
 def test_the_railed_ota_in_the_loop_at_fast_cold(q2m, tmp_path):
-    # 20 records for the band here, 200 in python -m nisqal.predict (band 61.2 to 79.8 dB there)
+    # 20 records for the band here, 200 in python -m nisqal.predict (band 63.7 to 84.3 dB there)
     name, point = predict.locked_corners()[2]
     assert name == "fast_cold"
     text = predict.tail_netlist(predict.OTA1_NETLIST.read_text())
     amplifier = predict.ota1_ngspice(text, [(name, point)], predict.ota1_loads()[predict.MODE], tmp_path)[name]
-    assert amplifier.gain_db == pytest.approx(-6.48, abs=0.05)
+    assert amplifier.gain_db == pytest.approx(-4.63, abs=0.05)
     model = predict.mode_model(q2m, grid.rc_factor(point, with_tc=False))
     figures = predict.sndr_figures(predict.with_stage_one(model, 10 ** (amplifier.gain_db / 20),
                                                           amplifier.unity_gain_hz), q2m, records=20)
-    assert figures.long_db == pytest.approx(70.8, abs=0.1)
+    assert figures.long_db == pytest.approx(72.6, abs=0.1)
     assert figures.band.low > predict.SNDR_ROW_DB
     assert predict.fault_verdict([(figures.band.low, figures.band.high)], predict.SNDR_ROW_DB) == "missed"
 
@@ -291,37 +292,6 @@ def test_open_cross_resistor_short_record(q2m):
 
 
 # V7: the clear switch
-
-def test_switch_deck():
-    deck = predict.switch_deck("ss", -40.0, 1.62)
-    assert "xn a vdd b 0 sky130_fd_pr__nfet_01v8 w=10 l=0.15" in deck
-    assert "xp a 0 b vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15" in deck
-    assert "va a 0 1.005" in deck and "vb b 0 0.995" in deck and ".temp -40" in deck
-    assert "parameters_fet_ss" in deck
-
-
-@pytest.mark.parametrize("sizes", [dict(width=0.0), dict(length=-0.15), dict(step=0.0), dict(level=1.62),
-                                   dict(level=0.0)])
-def test_switch_deck_refuses_a_bad_size(sizes):
-    with pytest.raises(predict.PredictError):
-        predict.switch_deck("ss", -40.0, 1.62, **sizes)
-
-
-def test_switch_resistance_is_small_signal_and_scales_with_width(tmp_path):
-    ohms = predict.switch_ohms("ss", -40.0, 1.62, tmp_path / "base")
-    fine = predict.switch_ohms("ss", -40.0, 1.62, tmp_path / "fine", step=0.001)
-    wide = predict.switch_ohms("ss", -40.0, 1.62, tmp_path / "wide", width=20.0)
-    assert fine == pytest.approx(ohms, rel=0.01)
-    assert wide == pytest.approx(ohms / 2, rel=0.1)
-    # the same deck through the kit's whole section reads 30.59 kOhm
-    assert ohms == pytest.approx(30.59e3, rel=0.01)
-
-
-def test_switch_at_typical_is_far_below_the_cold_corner(tmp_path):
-    typical = predict.switch_ohms("tt", 27.0, 1.8, tmp_path / "tt")
-    cold = predict.switch_ohms("ss", -40.0, 1.62, tmp_path / "ss")
-    assert cold > 10 * typical
-
 
 def test_report_runs_for_the_cheap_parts(capsys, tmp_path):
     assert predict.main(["v7", "--out", str(tmp_path)]) == 0

@@ -1,4 +1,6 @@
 import math
+import subprocess
+import sys
 from dataclasses import replace
 from pathlib import Path
 
@@ -8,6 +10,7 @@ import pytest
 from nisqal import behave, cli, loop, modes, sets
 
 PUBLISHED = Path(__file__).resolve().parent.parent / "modes" / "published"
+CASES = Path(__file__).resolve().parent / "cases"
 
 
 @pytest.fixture(scope="module")
@@ -31,7 +34,7 @@ def test_published_sets_read_from_their_own_files(published, own):
 
 def test_published_set_refused_at_rc_0_76(published):
     failures = sets.screen(published["quadrature-2M"].coefficients, 3, factors=(0.76, 1.0))
-    assert any(text.startswith("RC 0.76: NTF pole") for text in failures)
+    assert any(text.startswith("RC 0.76, delay 0.5 Ts: NTF pole") for text in failures)
     # on the block's complex structure its gain already exceeds what 3 bits hold
     assert sets.oob_gain(published["quadrature-2M"].coefficients) == pytest.approx(3.73, abs=0.01)
 
@@ -62,66 +65,176 @@ def test_transposed_form_of_r1_is_refused(published):
 def test_build_refuses_the_published_sets(tmp_path):
     with pytest.raises(SystemExit, match="refused.*out-of-band gain 3.2"):
         cli.main(["build", "narrowband-real", "--modes-dir", str(PUBLISHED), "--out", str(tmp_path)])
-    with pytest.raises(SystemExit, match="refused.*RC 0.59: NTF pole"):
+    with pytest.raises(SystemExit, match="refused.*RC 0.59, delay 0.5 Ts: NTF pole"):
         cli.main(["build", "quadrature-2M", "--modes-dir", str(PUBLISHED), "--out", str(tmp_path)])
 
 
 # the acceptance rule, each bound just inside and just outside
 
+TONES = (0.25e6, 1e6, 1.75e6)
+
+
 def factor(**change):
-    values = dict(rc=1.0, pole=0.9, oob_gain=1.5, sqnr_db=80.0, overloaded=0, draws=200, peaks=(0.1, 0.1, 0.1))
+    values = dict(rc=1.0, delay=0.5, pole=0.9, oob_gain=1.5, tones_hz=TONES, tone_sqnr_db=(80.0, 80.0, 80.0),
+                  overloaded=0, draws=200, peaks=(0.1, 0.1, 0.1))
     values.update(change)
     return sets.Factor(**values)
 
 
+def study(**change):
+    """Every factor and delay of the study, each with the figures of `factor`."""
+    return sets.Acceptance("quadrature-2M", 3, tuple(factor(rc=rc, delay=delay, **change) for rc in sets.STUDY_RC
+                                                     for delay in sets.DAC_DELAYS), ())
+
+
 def test_pole_on_the_unit_circle_is_refused():
-    assert factor(pole=0.999).failures("quadrature-2M", 3) == []
-    assert factor(pole=1.0).failures("quadrature-2M", 3)
+    assert factor(pole=0.999).failures("quadrature-2M") == []
+    assert factor(pole=1.0, delay=0.53).failures("quadrature-2M") == ["RC 1.0, delay 0.53 Ts: NTF pole at |z| = 1.000"]
 
 
 def test_one_overloaded_draw_is_refused():
-    assert factor(overloaded=1).failures("quadrature-2M", 3)
+    assert factor(overloaded=1).failures("quadrature-2M")
+    assert factor(overloaded=0, draws=0).failures("quadrature-2M")
 
 
 @pytest.mark.parametrize("mode, floor", [("quadrature-2M", 70.0), ("narrowband-real", 80.0)])
 def test_sqnr_ten_db_above_the_row(mode, floor):
-    assert factor(sqnr_db=floor).failures(mode, 3) == []
-    assert factor(sqnr_db=floor - 0.01).failures(mode, 3)
-    assert factor(sqnr_db=math.nan).failures(mode, 3)
+    assert factor(tone_sqnr_db=(floor, floor + 3, floor + 8)).failures(mode) == []
+    # one tone just past the floor refuses the set, and the message names that tone
+    past = factor(tone_sqnr_db=(floor + 3, floor - 0.01, floor + 8)).failures(mode)
+    assert len(past) == 1 and "1 MHz" in past[0] and f"{floor - 0.01:.2f} dB" in past[0]
+    assert factor(tone_sqnr_db=(floor + 3, math.nan, floor + 8)).failures(mode)
+
+
+@pytest.mark.parametrize("sqnr, tone", [((74.0, 71.0, 78.0), 1e6), ((71.0, 74.0, 78.0), 0.25e6),
+                                        ((78.0, 74.0, 71.0), 1.75e6), ((78.0, 71.0, 74.0), 1e6)])
+def test_worst_tone_in_either_order(sqnr, tone):
+    worst = factor(tone_sqnr_db=sqnr)
+    assert worst.worst_tone() == (tone, 71.0)
+    assert worst.sqnr_db == 71.0
+
+
+def test_nan_tone_is_the_worst_and_missing_tones_fail():
+    assert factor(tone_sqnr_db=(90.0, math.nan, 60.0)).worst_tone()[0] == 1e6
+    assert factor(tone_sqnr_db=()).failures("quadrature-2M")
+    assert factor(tone_sqnr_db=(80.0, 80.0)).failures("quadrature-2M")
+
+
+def test_worst_factor_and_peaks_in_either_order():
+    low = factor(rc=1.5, delay=0.53, tone_sqnr_db=(75.0, 72.0, 80.0), peaks=(0.2, 0.5, 0.1))
+    high = factor(rc=0.59, delay=0.47, tone_sqnr_db=(90.0, 88.0, 85.0), peaks=(0.4, 0.3, 0.1))
+    for order in ((low, high), (high, low)):
+        acceptance = sets.Acceptance("quadrature-2M", 3, order, ())
+        assert acceptance.worst() is low
+        assert acceptance.peaks() == (0.4, 0.5, 0.1)
 
 
 @pytest.mark.parametrize("bits, limit", [(1, 1.6), (3, 3.5)])
-def test_out_of_band_gain_bound_at_nominal_only(bits, limit):
-    inside = sets.Acceptance("quadrature-2M", bits, tuple(factor(rc=rc, oob_gain=limit if rc == 1.0 else 9.0)
-                                                          for rc in sets.STUDY_RC), ())
+@pytest.mark.parametrize("delay", sets.DAC_DELAYS)
+def test_out_of_band_gain_bound_at_nominal_rc_and_every_delay(bits, limit, delay):
+    inside = replace(study(), bits=bits)
+    inside = replace(inside, factors=tuple(replace(f, oob_gain=limit if f.rc == 1.0 else 9.0) for f in inside.factors))
     assert inside.failures() == [] and inside.accepted
-    outside = replace(inside, factors=tuple(replace(f, oob_gain=limit * 1.001) if f.rc == 1.0 else f
-                                            for f in inside.factors))
-    assert any("out-of-band gain" in text for text in outside.failures())
+    outside = replace(inside, factors=tuple(replace(f, oob_gain=limit * 1.001) if (f.rc, f.delay) == (1.0, delay)
+                                            else f for f in inside.factors))
+    assert outside.failures() == [f"RC 1.0, delay {delay} Ts: out-of-band gain {limit * 1.001:.3f} above {limit} "
+                                  f"for {bits} bits"]
 
 
-def test_missing_factor_is_not_accepted():
-    partial = sets.Acceptance("quadrature-2M", 3, tuple(factor(rc=rc) for rc in sets.STUDY_RC[1:]), ())
-    assert partial.failures() == [] and not partial.accepted
-    with pytest.raises(sets.SetError):
-        sets.require(partial)
+def test_missing_factor_or_delay_is_not_accepted():
+    whole = study()
+    assert whole.accepted
+    for dropped in (lambda f: f.rc == 0.59, lambda f: f.delay == 0.53):
+        partial = replace(whole, factors=tuple(f for f in whole.factors if not dropped(f)))
+        assert partial.failures() == [] and not partial.accepted
+        with pytest.raises(sets.SetError):
+            sets.require(partial)
 
 
 @pytest.mark.parametrize("gain, refused", [(1.59, False), (1.61, True)])
 def test_one_bit_sets_either_side_of_the_gain_bound(gain, refused):
-    found = sets.screen(sets.synthesise_real(gain), 1, factors=(1.0,))
+    found = sets.screen(sets.synthesise_real(gain), 1, factors=(1.0,), delays=(sets.NOMINAL_DELAY,))
     assert bool(found) == refused
+
+
+# sets that hold at Ts/2 and not at 0.53 Ts
+
+# a 1-bit Butterworth set whose gain at nominal RC is 1.548 at Ts/2, 1.6006 at 0.53 Ts and 1.6121 at 0.47 Ts
+GAIN_AT_THE_BOUND = modes.Coefficients(a1=0.05517, a2=complex(0.3057, 0), a3=0.8586, d1=0.0, d2=0.7844,
+                                       kc1=0.0, kc2=0.0)
+
+# the 1-bit Butterworth set aimed at 1.28, between the own set's 1.25 and the refused 1.3; at RC 0.59
+# and 0.53 Ts one of the 200 held draws overloads, with a stage-2 peak of 45.05 against 21.48 at Ts/2
+HELD_ONLY_AT_HALF = modes.Coefficients(a1=0.01184, a2=complex(0.1075, 0), a3=0.4908, d1=0.0, d2=0.4644,
+                                       kc1=0.0, kc2=0.0)
+
+
+def test_gain_under_the_bound_at_half_a_period_and_past_it_at_0_53():
+    assert sets.oob_gain(GAIN_AT_THE_BOUND, 1.0, 0.5) == pytest.approx(1.548, abs=5e-4)
+    assert sets.oob_gain(GAIN_AT_THE_BOUND, 1.0, 0.53) == pytest.approx(1.6006, abs=2e-4)
+    assert sets.screen(GAIN_AT_THE_BOUND, 1, delays=(0.5,)) == []
+    assert sets.screen(GAIN_AT_THE_BOUND, 1, delays=(0.53,)) == [
+        "RC 1.0, delay 0.53 Ts: out-of-band gain 1.601 above 1.6 for 1 bits"]
+    refused = sets.accept(modes.load_all()["narrowband-real"], GAIN_AT_THE_BOUND, 1)
+    assert not refused.accepted and refused.factors == ()
+    assert [text.split(":")[0] for text in refused.failures()] == ["RC 1.0, delay 0.47 Ts", "RC 1.0, delay 0.53 Ts"]
+
+
+def test_set_held_at_half_a_period_overloads_at_0_53(own):
+    mode = own["narrowband-real"]
+    half = sets.accept(mode, HELD_ONLY_AT_HALF, 1, workers=3, delays=(0.5,))
+    assert half.failures() == [] and len(half.factors) == len(sets.STUDY_RC)
+    late = sets.accept(mode, HELD_ONLY_AT_HALF, 1, factors=(0.59,), delays=(0.53,))
+    assert late.failures() == ["RC 0.59, delay 0.53 Ts: 1 of 200 draws overload at -4 dBFS"]
+    assert late.factors[0].peaks[1] == pytest.approx(45.05, abs=0.01)
+
+
+# tones
+
+@pytest.mark.parametrize("name, length, wanted", [
+    ("quadrature-2M", 16384, (0.25e6, 1e6, 1.75e6)),
+    ("narrowband-real", 32768, (13 * 64.8e6 / 32768, 51 * 64.8e6 / 32768, 88 * 64.8e6 / 32768)),
+])
+def test_tones_whole_bins_across_the_band(own, name, length, wanted):
+    mode = own[name]
+    bins = sets.tone_bins(mode, length)
+    assert tuple(k * mode.fs_hz / length for k in bins) == pytest.approx(wanted)
+    low, high = mode.band_edges_hz
+    assert all(low < f < high for f in wanted)
+
+
+def test_tone_off_the_band_is_refused(own, monkeypatch):
+    mode = own["quadrature-2M"]
+    monkeypatch.setitem(sets.SQNR_TONES_HZ, mode.name, (0.25e6, 1e6, 2.1e6))
+    with pytest.raises(sets.SetError, match="inside the band"):
+        sets.tone_bins(mode, 16384)
+    monkeypatch.setitem(sets.SQNR_TONES_HZ, mode.name, (1e6, 1e6 + 1e3, 1.75e6))
+    with pytest.raises(sets.SetError, match="distinct"):
+        sets.tone_bins(mode, 16384)
+
+
+def test_tones_of_one_batch_read_as_single_runs(own):
+    mode = own["quadrature-2M"]
+    model = sets.unit_model(mode, mode.coefficients, 1.0, 3)
+    tones, batch = sets.tone_sqnr(model, mode, 512)
+    assert tones == pytest.approx((0.25e6, 1e6, 1.75e6))
+    # the 1 MHz tone is record 1 of the batch and starts from the second seeded draw
+    form = behave.SHORT_FORMS[mode.name]
+    initial = behave.initial_states(model, 3, 1e-3, sets.SEED)[1:2]
+    stimulus = behave.tone(-6.0, 4 * (form.settle + 512) / 512, form.settle + 512, True)
+    run = behave.simulate(model, stimulus, form.settle + 512, initial=initial)
+    assert batch[1] == pytest.approx(behave.sndr_of_records(run, mode, form)[0], abs=1e-9)
 
 
 # own sets
 
 @pytest.mark.parametrize("name", ["quadrature-2M", "narrowband-real"])
 def test_own_set_accepted_at_every_factor(own, name):
-    acceptance = sets.accept(own[name], workers=4)
+    acceptance = sets.accept(own[name], workers=3)
     assert acceptance.accepted, acceptance.failures()
     assert sets.swing_failures(own[name].scales, acceptance.peaks()) == []
-    worst = min(f.sqnr_db for f in acceptance.factors)
-    print(f"{name}: worst SQNR {worst:.1f} dB, peaks {acceptance.peaks()}")
+    assert {(f.rc, f.delay) for f in acceptance.factors} == {(rc, d) for rc in sets.STUDY_RC for d in sets.DAC_DELAYS}
+    print(sets.report_table(acceptance))
 
 
 def test_mode_files_carry_the_rounded_sets(own):
@@ -220,9 +333,57 @@ def test_swing_just_inside_and_just_outside():
 
 def test_mode_scaling_table_is_read_and_checked(tmp_path, own):
     text = (Path(modes.mode_dir()) / "quadrature-2M.toml").read_text()
-    assert own["quadrature-2M"].scales == (0.27, 0.18, 0.31)
+    assert own["quadrature-2M"].scales == (0.23, 0.15, 0.28)
     for bad in ("stage1 = 0", "stage1 = -0.2", 'stage1 = "x"', "stage4 = 0.1"):
         path = tmp_path / "bad.toml"
-        path.write_text(text.replace("stage1 = 0.27", bad))
+        path.write_text(text.replace("stage1 = 0.23", bad))
         with pytest.raises(modes.ModeError, match="scaling"):
             modes.load(path)
+
+
+# clear errors of the command
+
+def run_main(capsys, *argv):
+    code = sets.main(list(argv))
+    captured = capsys.readouterr()
+    return code, captured.err.splitlines()
+
+
+def test_garbled_mode_file_names_the_file_and_the_field(capsys):
+    code, err = run_main(capsys, "accept", str(CASES / "garbled_mode.toml"))
+    assert code == 2 and len(err) == 1
+    assert "garbled_mode.toml" in err[0] and "line 3" in err[0] and "fs_hz = 128e6 MHz" in err[0]
+
+
+def test_incomplete_mode_file_names_the_field(capsys):
+    code, err = run_main(capsys, "accept", str(CASES / "incomplete_mode.toml"))
+    assert (code, err) == (2, ["python -m nisqal.sets: incomplete_mode.toml: coefficients.a3: missing"])
+
+
+def test_missing_mode_file_fails(capsys):
+    code, err = run_main(capsys, "accept", str(CASES / "absent_mode.toml"))
+    assert code == 2 and len(err) == 1 and err[0].startswith("python -m nisqal.sets: absent_mode.toml: file: ")
+
+
+def test_unknown_mode_name_fails(capsys):
+    code, err = run_main(capsys, "synthesise", "nomode")
+    assert code == 2 and len(err) == 1
+    assert "name: no mode file with name 'nomode' (have narrowband-real, quadrature-2M)" in err[0]
+
+
+def test_mode_without_a_study_fails(capsys, tmp_path):
+    path = tmp_path / "wideband.toml"
+    path.write_text((Path(modes.mode_dir()) / "quadrature-2M.toml").read_text().replace('"quadrature-2M"', '"wideband"'))
+    code, err = run_main(capsys, "accept", str(path))
+    assert code == 2 and len(err) == 1 and "wideband.toml: name: the acceptance study has no tones" in err[0]
+    with pytest.raises(sets.SetError, match="wideband: name"):
+        sets.accept(modes.load(path))
+
+
+@pytest.mark.parametrize("argv, named", [(("accept", str(CASES / "garbled_mode.toml")), "garbled_mode.toml"),
+                                         (("synthesise", "nomode"), "'nomode'")])
+def test_command_ends_in_one_line_without_a_traceback(argv, named):
+    done = subprocess.run([sys.executable, "-m", "nisqal.sets", *argv], capture_output=True, text=True,
+                          cwd=Path(__file__).resolve().parent.parent)
+    assert done.returncode == 2 and done.stdout == ""
+    assert len(done.stderr.splitlines()) == 1 and named in done.stderr and "Traceback" not in done.stderr

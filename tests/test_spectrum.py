@@ -392,6 +392,85 @@ def test_max_stable_input_refuses_garbled_results():
         spectrum.max_stable_input_dbfs({"-2": STABLE})
 
 
+# noise transfer
+
+def shaped(complex_band, periods=16384, zero=0.0, scale=0.5):
+    """Levels that carry the error through 1 - exp(j 2 pi zero) z^-1, and the quantizer input in volts."""
+    rng = np.random.default_rng(3)
+    error = rng.uniform(-1, 1, periods)
+    if complex_band:
+        error = error + 1j * rng.uniform(-1, 1, periods)
+    levels = error.copy()
+    levels[1:] -= np.exp(2j * np.pi * zero) * error[:-1] if complex_band else error[:-1]
+    return levels, (levels - error) * scale
+
+
+def test_ntf_of_a_first_difference_by_hand():
+    levels, inputs = shaped(False)
+    # |1 - exp(-j 2 pi f)| = 2 sin(pi f): 3.01 dB at fs/4 and -20.16 dB at fs/64
+    figures, grid = spectrum.ntf_from_run(levels, inputs, [0.25, 1 / 64], False)
+    assert figures == pytest.approx([20 * math.log10(2 * math.sin(math.pi * f)) for f in (0.25, 1 / 64)], abs=0.05)
+    assert grid[1] == pytest.approx(1 / 2048)
+
+
+def test_ntf_of_a_complex_zero_by_hand():
+    levels, inputs = shaped(True, zero=0.1, scale=0.31)
+    # the zero sits at +0.1 fs only, so -0.15 and 0.35 fs, both 0.25 fs from it, read alike,
+    # while 0.05 fs reads -10.09 dB and -0.05 fs -0.84 dB
+    wanted = [-0.15, 0.35, 0.05, -0.05]
+    figures, _ = spectrum.ntf_from_run(levels, inputs, wanted, True, input_full_scale=0.31)
+    expected = [20 * math.log10(abs(1 - np.exp(2j * np.pi * (0.1 - f)))) for f in wanted]
+    assert figures == pytest.approx(expected, abs=0.05)
+    assert figures[2] < figures[3] - 9
+
+
+def test_ntf_takes_the_input_full_scale():
+    levels, inputs = shaped(False, scale=0.1)
+    right, _ = spectrum.ntf_from_run(levels, inputs, [0.25], False, input_full_scale=0.1)
+    wrong, _ = spectrum.ntf_from_run(levels, inputs, [0.25], False)
+    assert right[0] == pytest.approx(20 * math.log10(2 * math.sin(math.pi / 4)), abs=0.05)
+    assert abs(wrong[0] - right[0]) > 1
+
+
+def test_ntf_segment_and_frequency_limits():
+    levels, inputs = shaped(False, periods=2048)
+    spectrum.ntf_from_run(levels, inputs, [0.0, 0.5], False)
+    with pytest.raises(SpectrumError, match="longer than the record"):
+        spectrum.ntf_from_run(levels[:-1], inputs[:-1], [0.25], False)
+    with pytest.raises(SpectrumError, match="leave 0 to 0.5"):
+        spectrum.ntf_from_run(levels, inputs, [np.nextafter(0.5, 1)], False)
+    with pytest.raises(SpectrumError, match="leave 0 to 0.5"):
+        spectrum.ntf_from_run(levels, inputs, [-1e-9], False)
+    levels, inputs = shaped(True, periods=2048)
+    spectrum.ntf_from_run(levels, inputs, [-0.5, 0.5], True)
+    with pytest.raises(SpectrumError, match="leave -0.5 to 0.5"):
+        spectrum.ntf_from_run(levels, inputs, [np.nextafter(-0.5, -1)], True)
+
+
+def test_ntf_refuses_garbled_runs():
+    real, real_inputs = shaped(False, periods=4096)
+    both, both_inputs = shaped(True, periods=4096)
+    with pytest.raises(SpectrumError, match="1-D"):
+        spectrum.ntf_from_run(real.reshape(2, -1), real_inputs.reshape(2, -1), [0.25], False)
+    with pytest.raises(SpectrumError, match="4095 periods against 4096"):
+        spectrum.ntf_from_run(real, real_inputs[:-1], [0.25], False)
+    with pytest.raises(SpectrumError, match="NaN"):
+        spectrum.ntf_from_run(real, np.where(np.arange(4096) == 7, math.nan, real_inputs), [0.25], False)
+    with pytest.raises(SpectrumError, match="complex band needs"):
+        spectrum.ntf_from_run(real, real_inputs, [0.25], True)
+    with pytest.raises(SpectrumError, match="real band takes"):
+        spectrum.ntf_from_run(both, both_inputs, [0.25], False)
+    with pytest.raises(SpectrumError, match="1-D list"):
+        spectrum.ntf_from_run(real, real_inputs, [[0.25, 0.1]], False)
+    with pytest.raises(SpectrumError, match="must be positive"):
+        spectrum.ntf_from_run(real, real_inputs, [0.25], False, input_full_scale=0.0)
+    with pytest.raises(SpectrumError, match="at least 16"):
+        spectrum.ntf_from_run(real, real_inputs, [0.25], False, segment=8)
+    # levels that equal the quantizer input carry no error
+    with pytest.raises(SpectrumError, match="undefined"):
+        spectrum.ntf_from_run(real, real * 0.5, [0.25], False)
+
+
 # percentile band
 
 def test_percentile_band_edges():
@@ -422,6 +501,7 @@ TAPS = np.ones(3)
 RECORD = np.exp(2j * np.pi * 4 * np.arange(16) / 8)
 STATES = np.zeros((10, 2, 3))
 FIRED = np.zeros(10, dtype=bool)
+NTF_LEVELS, NTF_INPUTS = shaped(False, periods=64)
 
 GARBLED = {
     "decimation_filter": [
@@ -467,6 +547,14 @@ GARBLED = {
         lambda bad: spectrum.stability(FIRED, STATES, BUDGETS, bad),
     ],
     "max_stable_input_dbfs": [lambda bad: spectrum.max_stable_input_dbfs(bad)],
+    "ntf_from_run": [
+        lambda bad: spectrum.ntf_from_run(bad, NTF_INPUTS, [0.25], False, segment=16),
+        lambda bad: spectrum.ntf_from_run(NTF_LEVELS, bad, [0.25], False, segment=16),
+        lambda bad: spectrum.ntf_from_run(NTF_LEVELS, NTF_INPUTS, bad, False, segment=16),
+        lambda bad: spectrum.ntf_from_run(NTF_LEVELS, NTF_INPUTS, [0.25], bad, segment=16),
+        lambda bad: spectrum.ntf_from_run(NTF_LEVELS, NTF_INPUTS, [0.25], False, segment=bad),
+        lambda bad: spectrum.ntf_from_run(NTF_LEVELS, NTF_INPUTS, [0.25], False, segment=16, input_full_scale=bad),
+    ],
     "percentile_band": [lambda bad: spectrum.percentile_band(bad)],
     "Band.check": [lambda bad: spectrum.Band(0.0, 1.0, 20).check(bad, "figure")],
 }

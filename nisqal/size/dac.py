@@ -23,6 +23,10 @@ OUTPUTS = ("ip", "in", "qp", "qn")
 # 14 cells switch and the two remaining places of the 4 by 4 core hold the reference diode.
 ARRAY_COLUMNS = 4
 
+# The widths of every device that carries a multiple of the unit current were sized at this unit
+# current, the first impedance level's, and scale with the unit current so that each keeps its
+# current density, Vdsat and headroom.
+PROVEN_UNIT_CURRENT = 1.1948e-6
 UNIT_WIDTH = 2.0
 CASCODE = (2.0, 1.0)
 SWITCH_LENGTH = 0.15
@@ -50,7 +54,7 @@ FASTEST_FS = 128e6
 UNIT_LENGTHS = (8.0, 12.0, 16.0)
 CASCODE_BIAS_LENGTHS = (3.0, 4.0, 5.0, 6.0)
 CASCODE_BIAS_WIDTH = 0.42
-SWITCH_WIDTHS = (0.84, 1.68, 3.36)
+SWITCH_WIDTHS = (0.84, 1.68, 3.36, 6.72)
 MISMATCH_DRAWS = 300
 MISMATCH_SEED = 1
 NGSPICE_TIMEOUT = 600
@@ -120,10 +124,33 @@ class Design:
     def full_scale(self):
         return LINES / 2 * self.unit_current
 
+    @property
+    def width_scale(self):
+        return self.unit_current / PROVEN_UNIT_CURRENT
+
+    def scaled(self, size):
+        return (round(size[0] * self.width_scale, 2), size[1])
+
+    @property
+    def unit(self):
+        return self.scaled((UNIT_WIDTH, self.candidate.unit_length))
+
+    @property
+    def cascode(self):
+        return self.scaled(CASCODE)
+
+    @property
+    def cascode_bias(self):
+        return self.scaled((CASCODE_BIAS_WIDTH, self.candidate.cascode_bias_length))
+
+    @property
+    def return_unit(self):
+        return self.scaled(RETURN)
+
 
 def cell(design, name="dac1"):
     c = design.candidate
-    unit = (UNIT_WIDTH, c.unit_length)
+    unit, cascode, return_unit = design.unit, design.cascode, design.return_unit
     switch = (c.switch_width, SWITCH_LENGTH)
     devices = []
 
@@ -134,11 +161,11 @@ def cell(design, name="dac1"):
     # unit sources and cascodes
     for k in range(CELLS):
         mos(f"unit{k}", "nfet", unit, f"u{k}", "iref", "vss", "array")
-        mos(f"cas{k}", "nfet", CASCODE, f"c{k}", "vbn_cas", f"u{k}", "ncascode")
+        mos(f"cas{k}", "nfet", cascode, f"c{k}", "vbn_cas", f"u{k}", "ncascode")
     # The reference current, vref over a res_xhigh_po resistor of R1's width, comes from the bias
     # cell into the cascoded diode, whose gate line is the units'.
     mos("unit_ref", "nfet", unit, "u_ref", "iref", "vss", "array", REFERENCE_UNITS)
-    mos("cas_ref", "nfet", CASCODE, "iref", "vbn_cas", "u_ref", "ncascode", REFERENCE_UNITS)
+    mos("cas_ref", "nfet", cascode, "iref", "vbn_cas", "u_ref", "ncascode", REFERENCE_UNITS)
 
     # swap switches, then data switches
     for n in range(PAIRS):
@@ -178,17 +205,17 @@ def cell(design, name="dac1"):
             mos(f"x{out}_p0", "pfet", LOGIC_P, out, f"q{n}", when_qb, "logic", GATE_UNITS)
 
     # return mirror and cascode bias, both from the reference diode
-    mos("cas_bias", "nfet", (CASCODE_BIAS_WIDTH, c.cascode_bias_length), "vbn_cas", "vbn_cas", "vss", "bias")
+    mos("cas_bias", "nfet", design.cascode_bias, "vbn_cas", "vbn_cas", "vss", "bias")
     devices.append(Capacitor("cdecouple", DECOUPLING_SIDE, DECOUPLING_SIDE, "vbn_cas", "vss", role="decoupling"))
     mos("sink_ret", "nfet", unit, "u_ret", "iref", "vss", "bias")
-    mos("cas_ret", "nfet", CASCODE, "vbp_ret", "vbn_cas", "u_ret", "ncascode")
-    mos("ret_ref", "pfet", RETURN, "vbp_ret", "vbp_ret", "vdd", "return", RETURN_REFERENCE_UNITS)
+    mos("cas_ret", "nfet", cascode, "vbp_ret", "vbn_cas", "u_ret", "ncascode")
+    mos("ret_ref", "pfet", return_unit, "vbp_ret", "vbp_ret", "vdd", "return", RETURN_REFERENCE_UNITS)
     devices.append(Capacitor("cdecouple_ret", DECOUPLING_SIDE, DECOUPLING_SIDE, "vbp_ret", "vdd", role="decoupling"))
-    mos("feed_cas", "pfet", RETURN, "vbn_cas", "vbp_ret", "vdd", "bias", 2 * RETURN_REFERENCE_UNITS)
+    mos("feed_cas", "pfet", return_unit, "vbn_cas", "vbp_ret", "vdd", "bias", 2 * RETURN_REFERENCE_UNITS)
 
     # half-scale return cells
     for output in OUTPUTS:
-        mos(f"ret_{output}", "pfet", RETURN, output, "vbp_ret", "vdd", "return", RETURN_UNITS)
+        mos(f"ret_{output}", "pfet", return_unit, output, "vbp_ret", "vdd", "return", RETURN_UNITS)
 
     ports = (["vdd", "vss", "iref", "clk_dac"] + [f"di{n}" for n in range(LINES)] + [f"dq{n}" for n in range(LINES)]
              + list(OUTPUTS) + [f"i{n}" for n in range(LINES)] + [f"q{n}" for n in range(LINES)])
@@ -240,25 +267,25 @@ def deck(designs, process, temp, vdd):
     prints = []
     for d, design in enumerate(designs):
         c = design.candidate
-        unit = (UNIT_WIDTH, c.unit_length)
+        unit, cascode, return_unit = design.unit, design.cascode, design.return_unit
         switch = (c.switch_width, SWITCH_LENGTH)
         for v, res in enumerate(VARIANTS):
             iref = reference_current(design, grid.Point(process, res, "nominal", temp, vdd))
             t = f"d{d}v{v}"
             lines += [
                 f"iref{t} vdd vbn{t} {iref:.6g}",
-                _mos(f"cr{t}", "nfet", CASCODE, f"vbn{t}", f"vbc{t}", f"ur{t}", "0", REFERENCE_UNITS),
+                _mos(f"cr{t}", "nfet", cascode, f"vbn{t}", f"vbc{t}", f"ur{t}", "0", REFERENCE_UNITS),
                 _mos(f"ur{t}", "nfet", unit, f"ur{t}", f"vbn{t}", "0", "0", REFERENCE_UNITS),
                 f"icas{t} vdd vbc{t} {iref:.6g}",
-                _mos(f"cb{t}", "nfet", (CASCODE_BIAS_WIDTH, c.cascode_bias_length), f"vbc{t}", f"vbc{t}", "0", "0"),
+                _mos(f"cb{t}", "nfet", design.cascode_bias, f"vbc{t}", f"vbc{t}", "0", "0"),
                 _mos(f"mu{t}", "nfet", unit, f"u{t}", f"vbn{t}", "0", "0"),
-                _mos(f"mc{t}", "nfet", CASCODE, f"c{t}", f"vbc{t}", f"u{t}", "0"),
+                _mos(f"mc{t}", "nfet", cascode, f"c{t}", f"vbc{t}", f"u{t}", "0"),
                 _mos(f"s1{t}", "nfet", switch, f"j{t}", "vdd", f"c{t}", "0"),
                 _mos(f"s2{t}", "nfet", switch, f"o{t}", "vdd", f"j{t}", "0"),
                 f"vo{t} vcm o{t} 0",
                 f"iret{t} vr{t} 0 {iref / REFERENCE_UNITS:.6g}",
-                _mos(f"pr{t}", "pfet", RETURN, f"vr{t}", f"vr{t}", "vdd", "vdd", RETURN_REFERENCE_UNITS),
-                _mos(f"po{t}", "pfet", RETURN, "vcm", f"vr{t}", "vdd", "vdd", RETURN_UNITS),
+                _mos(f"pr{t}", "pfet", return_unit, f"vr{t}", f"vr{t}", "vdd", "vdd", RETURN_REFERENCE_UNITS),
+                _mos(f"po{t}", "pfet", return_unit, "vcm", f"vr{t}", "vdd", "vdd", RETURN_UNITS),
             ]
             margin = "{0}[vds] - {0}[vdsat]"
             c_node = (f"abs({_op(f'mc{t}', 'nfet', 'cdd')}) + abs({_op(f'mc{t}', 'nfet', 'capbd')})"
@@ -330,12 +357,12 @@ QUANTITY_OF = {"mirror_error_pct": "iu", "unit_margin": "unit_margin", "cascode_
                "return_margin": "return_margin", "settling_taus_s": "tau"}
 
 
-def mismatch_deck(unit_length, gate, draws=MISMATCH_DRAWS, seed=MISMATCH_SEED):
+def mismatch_deck(unit, gate, draws=MISMATCH_DRAWS, seed=MISMATCH_SEED):
     library = kit_path("sky130") / "libs.tech" / "combined" / "sky130.lib.spice"
     lines = [f"* dac1 unit mismatch, {draws} draws", f".lib {library} tt_mm", f".options seed={seed}",
              f"vg g 0 {gate:.6g}", "vd d 0 0.5"]
     for k in range(draws):
-        lines += [f"v{k} d n{k} 0", _mos(f"u{k}", "nfet", (UNIT_WIDTH, unit_length), f"n{k}", "g", "0", "0")]
+        lines += [f"v{k} d n{k} 0", _mos(f"u{k}", "nfet", unit, f"n{k}", "g", "0", "0")]
     lines += [".control", "op"]
     for k in range(draws):
         lines += [f"let unit{k} = i(v{k})", f"print unit{k}"]
@@ -343,19 +370,19 @@ def mismatch_deck(unit_length, gate, draws=MISMATCH_DRAWS, seed=MISMATCH_SEED):
     return "\n".join(lines) + "\n"
 
 
-def unit_gate(unit_length, current, run_dir):
+def unit_gate(unit, current, run_dir):
     """Gate voltage of one typical unit at its current, by bisection on ngspice."""
     library = kit_path("sky130") / "libs.tech" / "combined" / "sky130.lib.spice"
     text = "\n".join([f"* dac1 unit gate at {current:.4g} A", f".lib {library} tt",
-                      f"iu 0 g {current:.6g}", _mos("u", "nfet", (UNIT_WIDTH, unit_length), "g", "g", "0", "0"),
+                      f"iu 0 g {current:.6g}", _mos("u", "nfet", unit, "g", "g", "0", "0"),
                       ".control", "op", "let gate = v(g)", "print gate", ".endc", ".end"]) + "\n"
     return spice.printed_values(spice.run(text, run_dir, NGSPICE_TIMEOUT), ["gate"])["gate"]
 
 
-def unit_sigma(unit_length, current, run_dir):
+def unit_sigma(unit, current, run_dir):
     """Relative sigma of one unit's current over the draws, in percent."""
-    gate = unit_gate(unit_length, current, Path(run_dir) / "gate")
-    log = spice.run(mismatch_deck(unit_length, gate), Path(run_dir) / "draws", NGSPICE_TIMEOUT)
+    gate = unit_gate(unit, current, Path(run_dir) / "gate")
+    log = spice.run(mismatch_deck(unit, gate), Path(run_dir) / "draws", NGSPICE_TIMEOUT)
     found = spice.printed_values(log, [f"unit{k}" for k in range(MISMATCH_DRAWS)])
     return 100 * relative_sigma(list(found.values()))
 
@@ -393,8 +420,11 @@ class Result:
             "   * - unit current", f"     - {self.design.unit_current * 1e6:.4f} uA", "     - R1 and 7 units a path",
             "   * - full-scale current a side", f"     - {self.design.full_scale * 1e6:.4f} uA",
             "     - 0.5 V over R1",
-            "   * - unit source", f"     - {UNIT_WIDTH:g} / {c.unit_length:g} um", "     - unit_sigma_pct",
-            "   * - cascode bias diode", f"     - {CASCODE_BIAS_WIDTH:g} / {c.cascode_bias_length:g} um",
+            "   * - unit source", f"     - {self.design.unit[0]:g} / {c.unit_length:g} um", "     - unit_sigma_pct",
+            "   * - cascode and return unit widths",
+            f"     - {self.design.cascode[0]:g} um and {self.design.return_unit[0]:g} um",
+            f"     - {self.design.width_scale:.3f} times the widths sized at {PROVEN_UNIT_CURRENT * 1e6:g} uA",
+            "   * - cascode bias diode", f"     - {self.design.cascode_bias[0]:g} / {c.cascode_bias_length:g} um",
             "     - unit_margin, cascode_margin",
             "   * - switches", f"     - {c.switch_width:g} / {SWITCH_LENGTH:g} um", "     - settling_taus_s",
             "   * - reference resistor",
@@ -420,9 +450,11 @@ def _shown(requirement, value):
 def size(r1, workers=1, run_root=None):
     """The shortest unit whose predicted sigma meets the budget, then the first cascode bias and
     switch, in order, that meet every other requirement at its worst point."""
-    unit_current = Design(r1, next(candidates())).unit_current
+    first = Design(r1, next(candidates()))
+    unit_current = first.unit_current
     with tempfile.TemporaryDirectory(dir=run_root) as scratch:
-        sigmas = {length: unit_sigma(length, unit_current, Path(scratch) / f"l{length:g}") for length in UNIT_LENGTHS}
+        sigmas = {length: unit_sigma(first.scaled((UNIT_WIDTH, length)), unit_current, Path(scratch) / f"l{length:g}")
+                  for length in UNIT_LENGTHS}
     rows = requirements()
     tried = 0
     result = None

@@ -542,12 +542,13 @@ def unity_gain(gain, poles):
 
 
 INPUT_LENGTHS = (0.15, 0.25, 0.5)
-INPUT_UNITS = (16, 24, 32, 48, 64, 96)
-TAIL_UNITS = tuple(range(4, 41))
-NCASCODE_CHOICES = ((0.15, 0.25), (0.15, 0.5), (0.15, 1.0), (0.25, 0.5))
+INPUT_UNITS = (16, 24, 32, 48, 64, 96, 128, 192)
+TAIL_UNITS = tuple(range(4, 161))
+NCASCODE_CHOICES = ((0.15, 0.25), (0.15, 0.5), (0.15, 1.0), (0.25, 0.25), (0.25, 0.5))
 COMPENSATION_CHOICES = (0.0, 0.2e-12, 0.4e-12)
-PCASCODE_CHOICES = ((0.25, 0.5), (0.25, 1.0), (0.25, 2.0), (0.5, 1.0), (0.5, 2.0), (0.5, 3.0))
-LOAD_CHOICES = ((0.5, 0.5), (0.5, 1.0), (0.5, 2.0), (1.0, 2.0), (1.0, 3.0), (1.0, 4.0))
+# PMOS cascode and load as (length, current per 4 um unit), so that the PMOS side grows with the tail
+PCASCODE_CHOICES = ((0.25, 6e-6), (0.25, 3e-6), (0.25, 1.5e-6), (0.5, 3e-6), (0.5, 1.5e-6), (0.5, 1e-6))
+LOAD_CHOICES = ((0.5, 6e-6), (0.5, 3e-6), (0.5, 1.5e-6), (1.0, 1.5e-6), (1.0, 1e-6), (1.0, 0.75e-6))
 INPUT_VDS = (0.16, 0.2, 0.24)
 LOAD_VDS = (0.25, 0.3)
 
@@ -561,6 +562,7 @@ class Result:
     binding: dict
     points: int
     typical_supply: float
+    largest_supply: tuple = (math.nan, None)
 
     def met(self):
         return all(w.met for w in self.worst)
@@ -587,7 +589,9 @@ class Result:
                   "   * - size", "     - value", "     - set by", "     - at"]
         for size, (value, requirement, point) in self.binding.items():
             lines += [f"   * - {size}", f"     - {value}", f"     - {requirement}", f"     - {point}"]
-        lines += ["", f"Supply current at the typical point: {self.typical_supply * 1e6:.0f} uA.", ""]
+        current, point = self.largest_supply
+        lines += ["", f"Supply current at the typical point: {self.typical_supply * 1e6:.0f} uA, "
+                  f"and at most {current * 1e6:.0f} uA, at {point}.", ""]
         return "\n".join(lines)
 
 
@@ -667,11 +671,14 @@ def _score(worst_rows):
 
 
 CORE_PREFIXES = ("gain_db", "ugf_hz", "margin_v:tail", "margin_v:input", "margin_v:ncascode", "pm_deg")
-# the smallest PMOS side, so that a core meets its phase margin without help from PMOS drain capacitance
-DEFAULT_PMOS = dict(pcascode_length=0.25, pcascode_ratio=0.5, load_length=0.5, load_ratio=0.5,
-                    load_vds=0.25, cmfb=(1, 2))
-CMFB_CHOICES = ((1, 2), (1, 4), (2, 4))
-RESTARTS = 4
+# the smallest PMOS side for the core's tail, so that a core meets its phase margin without help
+# from PMOS drain capacitance
+DEFAULT_PMOS = dict(pcascode_length=0.25, pcascode_density=6e-6, load_length=0.5, load_density=6e-6,
+                    load_vds=0.25, cmfb=(0.15, 0.6))
+# the current of each CMFB pair device and the fixed current into the diode, as shares of each
+# side's current, so that the common-mode loop gain and error stay put as the tail grows
+CMFB_CHOICES = ((0.15, 0.6), (0.15, 0.3), (0.15, 0.9), (0.3, 0.6), (0.3, 0.9))
+RESTARTS = 6
 
 
 class Search:
@@ -705,10 +712,13 @@ class Search:
 
     def candidate(self, tail, input_length, input_units, ncascode, input_vds, pmos, compensation=0.0):
         ncl, ncr = ncascode
+        half = (tail - 1) * REFERENCE_CURRENT / 2
+        pair_share, shunt_share = pmos["cmfb"]
         return Candidate(tail, input_length, input_units, ncl, max(1, round(input_units * ncr)),
-                         pmos["pcascode_length"], max(1, round(input_units * pmos["pcascode_ratio"])),
-                         pmos["load_length"], max(1, round(input_units * pmos["load_ratio"])),
-                         input_vds, pmos["load_vds"], *pmos["cmfb"], compensation)
+                         pmos["pcascode_length"], max(1, math.ceil(half / pmos["pcascode_density"])),
+                         pmos["load_length"], max(1, math.ceil(half / pmos["load_density"])),
+                         input_vds, pmos["load_vds"], max(1, round(2 * pair_share * half / REFERENCE_CURRENT)),
+                         max(1, round(shunt_share * half / REFERENCE_CURRENT)), compensation)
 
     def core_met(self, worst_rows):
         return all(w.met for w in worst_rows if w.requirement.name.startswith(CORE_PREFIXES))
@@ -731,20 +741,28 @@ class Search:
         return found
 
     def core(self, input_length, input_units, compensation):
-        """The least-current core of one input pair and compensation that meets the core rows, or None."""
-        found = self.smallest_tail(input_length, input_units, NCASCODE_CHOICES[0], INPUT_VDS[1], compensation)
-        if found is None:
-            return None
-        candidate, worst_rows = found
-        if self.core_met(worst_rows):
-            return candidate
-        for ncascode, input_vds in itertools.product(NCASCODE_CHOICES, INPUT_VDS):
-            trial = self.candidate(candidate.tail_units, input_length, input_units, ncascode, input_vds,
-                                   DEFAULT_PMOS, compensation)
-            _, trial_rows = self.assess(trial, self.active)
-            if self.core_met(trial_rows):
-                return trial
-        return None
+        """The least-current core of one input pair and compensation that meets the core rows, or None.
+
+        Every NMOS cascode is tried, because at a low-ohmic load the shortest cascode leaves too
+        little output resistance for the gain at any tail current.
+        """
+        best = None
+        for ncascode in NCASCODE_CHOICES:
+            found = self.smallest_tail(input_length, input_units, ncascode, INPUT_VDS[1], compensation)
+            if found is None or (best is not None and found[0].tail_units >= best.tail_units):
+                continue
+            candidate, worst_rows = found
+            if not self.core_met(worst_rows):
+                candidate = None
+                for input_vds in INPUT_VDS:
+                    trial = self.candidate(found[0].tail_units, input_length, input_units, ncascode, input_vds,
+                                           DEFAULT_PMOS, compensation)
+                    if self.core_met(self.assess(trial, self.active)[1]):
+                        candidate = trial
+                        break
+            if candidate is not None:
+                best = candidate
+        return best
 
     def evaluate_all(self, function, jobs):
         """function over jobs in order, in the worker pool when there is one."""
@@ -764,10 +782,10 @@ class Search:
     def pmos_candidates(self, core):
         """The PMOS-side variants of a core, fewest PMOS units first, then least gate area."""
         choices = sorted(itertools.product(CMFB_CHOICES, PCASCODE_CHOICES, LOAD_CHOICES, LOAD_VDS),
-                         key=lambda x: (x[1][1] + x[2][1], x[1][0] * x[1][1] + x[2][0] * x[2][1], sum(x[0])))
+                         key=lambda x: (1 / x[1][1] + 1 / x[2][1], x[1][0] / x[1][1] + x[2][0] / x[2][1], sum(x[0])))
         ncascode = (core.ncascode_length, core.ncascode_units / core.input_units)
         for cmfb, (pcl, pcr), (ldl, ldr), load_vds in choices:
-            pmos = dict(pcascode_length=pcl, pcascode_ratio=pcr, load_length=ldl, load_ratio=ldr,
+            pmos = dict(pcascode_length=pcl, pcascode_density=pcr, load_length=ldl, load_density=ldr,
                         load_vds=load_vds, cmfb=cmfb)
             yield self.candidate(core.tail_units, core.input_length, core.input_units, ncascode,
                                  core.input_vds, pmos, core.compensation_farads)
@@ -796,10 +814,13 @@ class Search:
         return None
 
     def run(self):
-        seed = self.candidate(TAIL_UNITS[len(TAIL_UNITS) // 2], 0.25, 16, NCASCODE_CHOICES[0], INPUT_VDS[1],
-                              DEFAULT_PMOS)
-        _, worst_rows = self.assess(seed, self.corner_list)
-        self.grow(worst_rows)
+        # the worst points of a few unlike cores start the active set, so that few restarts are needed
+        for tail, input_length, input_units, ncascode in itertools.product(
+                (TAIL_UNITS[0], TAIL_UNITS[len(TAIL_UNITS) // 4], TAIL_UNITS[-1]), (0.15, 0.5), (32, 128),
+                (NCASCODE_CHOICES[0], NCASCODE_CHOICES[-1])):
+            seed = self.candidate(tail, input_length, input_units, ncascode, INPUT_VDS[1], DEFAULT_PMOS)
+            _, worst_rows = self.assess(seed, self.corner_list)
+            self.grow(worst_rows)
         best = None
         for _ in range(RESTARTS):
             restart = False
@@ -844,7 +865,10 @@ def _result(design, tables, corner_list, rows, worst_rows, tried):
         tightest = min(related, key=lambda w: w.margin / abs(w.requirement.limit))
         binding[size_name] = (getattr(design.candidate, size_name), tightest.requirement.name, tightest.point)
     typical = design.evaluate(tables, [Corner(grid.TYPICAL)])
-    return Result(design, design.sizes(), worst_rows, tried, binding, len(corner_list), typical["supply_a"][0][1])
+    supplies = design.evaluate(tables, corner_list)["supply_a"]
+    corner, current = max(supplies, key=lambda item: item[1])
+    return Result(design, design.sizes(), worst_rows, tried, binding, len(corner_list), typical["supply_a"][0][1],
+                  (current, corner.name))
 
 
 def size_for_modes(modes, tables="build/gmid", workers=1):

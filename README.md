@@ -13,7 +13,7 @@ A fresh machine needs two commands, run from the root of the repository.
 
 `make gmid` sweeps the 150 gm/ID tables (nfet_01v8 and pfet_01v8, five processes, three temperatures, five lengths, 4 um fingers) into `build/gmid/`. It took 371 s with 5 workers here (`python -m nisqal.gmid build --workers 5`), and afterwards rebuilds only tables older than `nisqal/gmid.py`. `nisqal build` then runs the acceptance study of each mode's coefficient set and state scales, refuses a mode that fails it, sizes OTA1 at the worst of 408 grid points and DAC1 at the worst of 135 (`doc/dac1.rst`), and writes the views to `build/design/` in a few minutes on 8 workers. `make views` copies them to `design/` and `benches/`, where they are committed, and signoff's rebuilt check compares the two. `make extract` flattens each cell's GDS in Magic and writes a netlist with merged fingers to `build/extracted/own/`, which signoff simulates in place of its own extraction (`doc/extraction.rst`).
 
-`python -m nisqal.sets synthesise MODE` makes a mode's own coefficient set and state scales and prints the table that its mode file carries, and `python -m nisqal.sets accept FILE` runs the acceptance study on a mode file. `nisqal study --workers N` runs the behavioural RC drift study and the counter study and prints the drift table; `--recovery --switch-ohms TYPICAL WORST` adds the overload and recovery study and `--long` the long-record figures. `python -m nisqal.predict` predicts the planted faults, and `python -m nisqal.plots` writes the figures of `doc/loop.rst`. `python -m nisqal.checks.guard_ring GDS...` fails any device group of a layout that no closed guard ring encloses. `python -m nisqal.behave` runs the behavioural loop of each mode and prints the decimation filter, the run time of a short and a long record, and the spread of the short-form SNDR over 200 records (`doc/loop.rst`).
+`python -m nisqal.sets synthesise MODE` makes a mode's own coefficient set and state scales and prints the table that its mode file carries, and `python -m nisqal.sets accept FILE` runs the acceptance study on a mode file, at three DAC delays with the worst of three tones. `nisqal study --workers N` measures the mode and clear switches with ngspice and prints their sizes, then runs the behavioural RC drift study and the counter study and prints the drift table; `--recovery` adds the overload and recovery study with the chosen clear (`--switch-ohms TYPICAL WORST` sets the clear switch's resistance by hand) and `--long` the long-record figures. `python -m nisqal.predict` predicts the planted faults. `python -m nisqal.plots` writes the figures of `doc/loop.rst`, and `python -m nisqal.plots ntf` prints the NTF points that its checks quote. `python -m nisqal.checks.guard_ring GDS...` fails any device group of a layout that no closed guard ring encloses. `python -m nisqal.behave` runs the behavioural loop of each mode and prints the decimation filter, the run time of a short and a long record, and the spread of the short-form SNDR over 200 records (`doc/loop.rst`).
 
 The environment is made with `/usr/bin/python3`, which must be Python 3.11 or newer with venv and pip. `make PYTHON_BASE=...` names another interpreter. An existing `.venv` is kept.
 
