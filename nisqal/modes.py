@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -250,7 +251,12 @@ def load(path):
     try:
         table = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
-        raise ModeError(path.name, "file", f"not TOML: {error}") from None
+        # the line that the parser points at names the field, and this Python gives it only in the message
+        lines = text.splitlines()
+        place = re.search(r"at line (\d+), column \d+\)$", str(error))
+        number = int(place.group(1)) if place else 0
+        quoted = f": {lines[number - 1].strip()!r}" if 0 < number <= len(lines) else ""
+        raise ModeError(path.name, "file", f"not TOML: {error}{quoted}") from None
     return parse(table, path.name)
 
 

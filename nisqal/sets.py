@@ -1,7 +1,6 @@
 import argparse
 import math
 import multiprocessing
-import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
@@ -502,21 +501,6 @@ def report(results, r1):
     return "\n".join(lines)
 
 
-def mode_error_text(error, path=None):
-    """A mode error on one line. A TOML error also quotes the line that it points at, which names the field."""
-    text = str(error)
-    place = re.search(r"at line (\d+), column \d+\)$", text)
-    if path is not None and place:
-        try:
-            lines = Path(path).read_text().splitlines()
-        except OSError:
-            lines = []
-        number = int(place.group(1))
-        if 0 < number <= len(lines):
-            text += f": {lines[number - 1].strip()!r}"
-    return " ".join(text.split())
-
-
 def load_mode(path):
     """A mode file that the acceptance study can run, or a ModeError that names the file and the field."""
     mode = modes.load(path)
@@ -552,8 +536,7 @@ def main(argv=None):
     try:
         mode = named_mode(arguments.mode) if arguments.command == "synthesise" else load_mode(arguments.file)
     except modes.ModeError as error:
-        path = None if arguments.command == "synthesise" else arguments.file
-        print(f"python -m nisqal.sets: {mode_error_text(error, path)}", file=sys.stderr)
+        print(f"python -m nisqal.sets: {' '.join(str(error).split())}", file=sys.stderr)
         return 2
 
     if arguments.command == "synthesise":

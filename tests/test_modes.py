@@ -132,7 +132,7 @@ def test_cross_terms_without_cross_coupling():
 def test_garbled_file_fails(tmp_path):
     path = tmp_path / "broken.toml"
     path.write_text((CASES / "garbled_mode.toml").read_text())
-    with pytest.raises(modes.ModeError, match="not TOML"):
+    with pytest.raises(modes.ModeError, match="not TOML.*at line 3.*'fs_hz = 128e6 MHz'"):
         modes.load(path)
     with pytest.raises(modes.ModeError, match="file"):
         modes.load(tmp_path / "absent.toml")
