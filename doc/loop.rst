@@ -527,8 +527,8 @@ product falls as the temperature rises, and the gate conducts better, so each RC
 gate's worst Ron over the grid temperatures that bracket every temperature at which that factor can
 occur (``study.temperatures_at``). RC 0.59 and 0.65 occur only above about 89 C, and take the worst
 of 27 and 125 C, 0.287 kOhm. RC 0.76 to 1.5 take the gate at -40 C, 3.36 kOhm. Paired with the cold
-gate, RC 0.59 is unstable at every amplitude, with an out-of-band gain of 2.78, so the pairing decides
-that factor. The out-of-band gain is that of the linearised behavioural loop
+gate, as an earlier run of ``nisqal study`` paired every factor, RC 0.59 was unstable at every
+amplitude with an out-of-band gain of 2.78, so the pairing decides that factor. The out-of-band gain is that of the linearised behavioural loop
 (``behave.out_of_band_gain``), which equals ``loop.ntf_response`` for an ideal switch
 (``tests/test_behave.py::test_linear_ntf_matches_loop_py``). It is judged at nominal RC against 1.6
 for 1 bit, as the acceptance rule does.
