@@ -273,11 +273,6 @@ def recovery_run(mode, rc, r1, level, run_length, clear_length, clear_ohms, draw
             "periods_to_recover": max(last)}
 
 
-def clear_residue(clear_length, clear_ohms, capacitance, fs_hz):
-    """Share of a state left after the clear, exp(-L Ts / (R C)), with an ideal OTA holding the virtual ground."""
-    return math.exp(-clear_length / (fs_hz * clear_ohms * capacitance))
-
-
 def switch_for_clear(clear_length, capacitance, fs_hz, residue=0.01):
     """Largest switch resistance that leaves less than `residue` of the state in `clear_length` periods."""
     return clear_length / (fs_hz * capacitance * math.log(1 / residue))
@@ -324,7 +319,7 @@ def clear_table(chosen, switch_ohms, residue=0.01, mode_switch_ohms=0.0):
         for length in switch.CLEAR_LENGTHS:
             left = max(switch.clear_residue(length, c.fs_hz, c.farads, switch_ohms, c.switched, mode_switch_ohms)
                        for c in own)
-            rows.append((mode.name, length, left, clear_residue(length, switch_ohms, largest, mode.fs_hz),
+            rows.append((mode.name, length, left, switch.clear_residue(length, mode.fs_hz, largest, switch_ohms),
                          switch_for_clear(length, largest, mode.fs_hz, residue)))
     return rows
 

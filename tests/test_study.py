@@ -119,12 +119,10 @@ def test_chosen_run_length_by_hand():
 
 # the clear
 
-def test_clear_residue_and_switch_by_hand():
-    # one period through 10 kOhm into 1 pF at 100 MHz is exp(-1)
-    assert study.clear_residue(1, 10e3, 1e-12, 100e6) == pytest.approx(math.exp(-1))
+def test_switch_for_clear_by_hand():
     # 1 % in 4 periods needs R <= 4 / (fs C ln 100)
     assert study.switch_for_clear(4, 1e-12, 100e6) == pytest.approx(4 / (100e6 * 1e-12 * math.log(100)))
-    assert study.clear_residue(4, study.switch_for_clear(4, 1e-12, 100e6), 1e-12, 100e6) == pytest.approx(0.01)
+    assert switch.clear_residue(4, 100e6, 1e-12, study.switch_for_clear(4, 1e-12, 100e6)) == pytest.approx(0.01)
 
 
 def test_loop_recovers_from_two_dbfs_with_the_clear():
