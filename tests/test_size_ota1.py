@@ -88,3 +88,25 @@ def test_locked_corners_come_from_the_limits_file(tmp_path):
     garbled.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\n')
     with pytest.raises(ValueError, match="no locked corners"):
         ota.signoff_corners(garbled)
+
+
+class SupplyStub:
+    """A design whose evaluation gives fixed supply currents, to test the report's largest supply."""
+
+    def __init__(self, currents):
+        self.currents = currents
+        self.candidate = ota.Candidate(4, 0.5, 16, 0.15, 8, 0.25, 16, 1.0, 16, 0.2, 0.25)
+
+    def evaluate(self, tables, corner_list):
+        return {"supply_a": [(corner, self.currents.get(corner, 1e-3)) for corner in corner_list]}
+
+    def sizes(self):
+        return None
+
+
+@pytest.mark.parametrize("first, second", [(1.2e-3, 1.5e-3), (1.5e-3, 1.2e-3)])
+def test_largest_supply_in_both_orders(first, second):
+    result = ota._result(SupplyStub({TYPICAL: first, SLOW: second}), None, [TYPICAL, SLOW], [], [], 1)
+    assert result.largest_supply == (max(first, second), (TYPICAL if first > second else SLOW).name)
+    assert result.typical_supply == first
+    assert f"at most {max(first, second) * 1e6:.0f} uA" in result.report()
