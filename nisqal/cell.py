@@ -103,6 +103,8 @@ class Cell:
     report: dict = field(default_factory=dict)
     arrays: list = field(default_factory=list)
     order: dict = field(default_factory=dict)
+    aggressors: set = field(default_factory=set)
+    victims: set = field(default_factory=set)
 
     def device(self, name):
         for device in self.devices:

@@ -60,6 +60,18 @@ MISMATCH_SEED = 1
 NGSPICE_TIMEOUT = 600
 
 
+def coupling_nets():
+    """Lines that switch each period, and the output and bias nets that their coupling must not reach."""
+    aggressors = {"clk_dac", "clkb"}
+    for n in range(LINES):
+        for path in ("i", "q"):
+            aggressors |= {f"d{path}{n}", f"d{path}b{n}", f"h{path}{n}", f"{path}{n}", f"{path}b{n}",
+                           f"l{path}{n}_ps", f"l{path}{n}_ns"}
+        aggressors |= {f"x{n}", f"hs{n}", f"s{n}", f"ns{n}", f"ls{n}_ps", f"ls{n}_ns"}
+    victims = set(OUTPUTS) | {"iref", "vbn", "vbn_cas", "vbp_ret"}
+    return aggressors, victims
+
+
 def thermometer(code):
     if isinstance(code, bool) or not isinstance(code, int):
         raise ValueError(f"code {code!r} is not a whole number")
@@ -226,7 +238,10 @@ def cell(design, name="dac1"):
     # and run beside the reference node's wiring for as little length as possible.
     order = {"p": ("ncascode", "switch", "bias", "decoupling", "logic"),
              "n": ("logic", "return", "bias")}
-    result = Cell(name, ports, devices, matched, arrays=[array], order=order)
+    aggressors, victims = coupling_nets()
+    nets = {net for device in devices for net in device.terminals.values()}
+    result = Cell(name, ports, devices, matched, arrays=[array], order=order, aggressors=aggressors & nets,
+                  victims=victims & nets)
     result.check()
     return result
 

@@ -48,6 +48,11 @@ class Sizes:
     notes: dict = field(default_factory=dict, compare=False)
 
 
+def coupling_nets():
+    """OTA1 has no line that switches, so its coupling check has no aggressor to look for."""
+    return set(), {"outp", "outn", "inp", "inn", "vbn_cas", "vbp_cas", "vcmfb", "ibias"}
+
+
 def cell(sizes, name="ota1"):
     def mos(device_name, kind, size, d, g, s, b, role):
         return Mos(device_name, kind, size.w, size.l, size.units, d, g, s, b, role)
@@ -107,6 +112,8 @@ def cell(sizes, name="ota1"):
         devices=devices,
         matched=matched,
         report=dict(sizes.notes),
+        aggressors=coupling_nets()[0],
+        victims=coupling_nets()[1],
     )
     result.check()
     return result
