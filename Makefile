@@ -4,7 +4,7 @@ PYTHON := $(VENV)/bin/python
 JOBS ?= $(shell nproc)
 CELLS := ota1 dac1
 
-.PHONY: all setup gmid build gds extract views test pytest rings signoff clean
+.PHONY: all setup gmid build gds extract views test pytest rings coupling signoff clean
 
 all: extract
 
@@ -39,7 +39,7 @@ views: build
 	cp build/design/benches/*.sp benches/
 
 test: extract
-	$(MAKE) -k pytest rings signoff
+	$(MAKE) -k pytest rings coupling signoff
 
 pytest: setup
 	$(PYTHON) -m pytest -q
@@ -48,6 +48,11 @@ pytest: setup
 # make test has just built; run alone, a missing GDS fails the check
 rings:
 	$(PYTHON) -m nisqal.checks.guard_ring $(foreach cell,$(CELLS),build/gds/$(cell).gds)
+
+# the project's coupling limit: the capacitance from the lines that switch into each output and bias
+# net, on the netlists that make test has just extracted; run alone, a missing netlist fails the check
+coupling:
+	$(PYTHON) -m nisqal.checks.coupling $(CELLS) --netlists build/extracted/own
 
 signoff:
 	signoff run signoff/qdsm.toml

@@ -357,7 +357,7 @@ that are not kept in the repository; the rows name what covers each case now. No
    * - D9
      - The clocked bench on the extracted cell does not settle within a quarter period. Over 14 edges at 128 MHz the worst edge reads 3.52 ns, the whole window, at tt and slow_hot and 3.04 ns at fast_cold, against 1.953 ns. The schematic settles in 0.53 ns at tt through the same bench, a scratch run of ``benches/dac1_settle.sp`` on ``design/spice/dac1.spice``. In the extracted cell the code and swap lines carry about 100 fF of wiring each, which slowed the latch outputs to about 1.5 ns with the first drivers. The gate and clock edges couple up to 150 uA into the outputs through the extracted wiring, and the clock and logic lines that run beside the bias lines kick them, the inverted clock by 12.6 fF into the cascode bias and a latch node by 9.9 fF into the return gate line. With units of 1.2 uA the junctions and bias lines then recover with time constants near 0.6 ns, and a level stays up to 0.5 uA off its code's for several ns.
      - serious
-     - Not met. Three attempts are recorded below. The next steps are a channel order that keeps bias lines out of channels with logic, or shields beside them, and a swap decision retimed in a latch of its own. Listed as ``qdsm:spec:dac1_settle`` with the best figure.
+     - Not met. Three attempts are recorded below. The shields and the swap latches that they pointed to are built (T2, T3), and the rebuilt cell reads 1.97, 3.08 and 1.06 ns at tt, slow_hot and fast_cold (U9). Listed as ``qdsm:spec:dac1_settle`` with the figures.
      - ``qdsm.toml`` row ``dac1_settle`` in every ``signoff run``.
 
 The three attempts on D9, each run through layout, extraction and the settling bench at tt, are in the
@@ -388,8 +388,8 @@ Review of DAC1
 
 One reviewer, who saw the plan, its reviews, this page's D rows, the cell, its sizer and its benches,
 ran the extracted cell and the behavioural loop and raised E1 to E5, entered here as D10 to D14. The
-figures are the reviewer's, from scratch runs that are not kept in the repository. None is fixed in
-this step, and each is on the pending list.
+figures in the failing cases are the reviewer's, from scratch runs that are not kept in the repository.
+The fixes were built with the rebuilt DAC1 (:doc:`dac1`).
 
 .. list-table::
    :header-rows: 1
@@ -403,27 +403,27 @@ this step, and each is on the pending list.
    * - D10
      - Code lines couple into the outputs of the other path through shared channels: the retimed line q2 has 22.1 fF to ip and 0.3 fF to in, and qb0 has 20.9 fF to qp. In the settling bench at tt the I pair took an extra -48.5 to +40.4 fC in exactly the periods where q2 toggled, about 4 unit periods. In the behavioural q2m loop with those charges the image ratios at -12 dBFS were 48.1, 36.4 and 30.4 dB at 0.25, 1.0 and 1.75 MHz, against the 40 dB row, and 26.5 dB at RC 1.28 and 1.98 V. The static bench cannot see it, and the settling row reads it only as slow settling. Once ``frontend`` carries it, the image row would fail on the base design, and the two image faults would prove nothing.
      - serious
-     - A row on the charge of each path over a period against its code's level, 50 % of a unit period, is added (``dac1_charge``). It fails, and is listed as ``qdsm:spec:dac1_charge``. The outputs must leave the channels of code, swap and held lines, or run beside vss shields, before ``frontend`` is built.
-     - ``qdsm.toml`` row ``dac1_charge``; ``tests/test_dacbench.py`` checks the figure by hand.
+     - A row on the charge of each path over a period against its code's level, 50 % of a unit period (``dac1_charge``). Shielded channels and the coupling check (T3) take the coupling from the lines that switch into any output or bias net below 0.9 fF. The row still reads 241 to 346 %, the charge of the switch gates (U9), and is listed as ``qdsm:spec:dac1_charge``.
+     - ``qdsm.toml`` row ``dac1_charge``; ``tests/test_dacbench.py`` checks the figure by hand; ``make coupling``.
    * - D11
      - DAC1's noise is far above its share of the stage-1 noise budget. At 125 C over 2 to 200 kHz one unit under its cascode has 3.74 times the current noise of the R1 body, a return unit 1.36 times, and seven units on the shared reference diode 60 times in all, against the 6 R1 bodies that ``NOISE_EXCESS`` allows a path with R1 included. The noise-limited SNR of narrowband-real would be about 65 to 67 dB against the 70 dB row. The ratio does not depend on R1, since the unit current scales with 1/R1. The transient benches carry no noise and the sizer has no noise requirement.
      - serious
-     - None yet. The sizer needs a noise requirement and the cell a ``.noise`` row on the extracted netlist at 125 C, and the units a lower gm/ID or source degeneration within the headroom, with a filtered gate line. Listed as ``nisqal:case:dac1_noise``.
-     - The reviewer's ngspice noise decks with the kit models. No row yet.
+     - Every unit and return cell is degenerated, 0.4 V and 0.35 V, the gate line is filtered near 50 Hz, the sizer has a noise requirement of 6 R1 bodies, and the ``dac1_noise`` row reads the extracted cell with 4kT/R of each kit resistor added. It reads 5.70 to 5.99 bodies, met (U10).
+     - ``qdsm.toml`` rows ``dac1_noise`` and ``dac1_noise_linear``; ``tests/test_noise.py``; ``tests/test_dac_sizer.py::test_noise_just_past_the_budget_takes_the_next_return_drop``.
    * - D12
      - Mismatch of the return cells leaves a DC offset in the quadrature-2M band, and ``spectrum.sndr_db`` counts the DC bin of the 0 to 2 MHz band. 200 draws of a return cell gave 0.82 % of 4.17 uA, so the offset of a path is 5.8 mV at the input (one sigma), -35.8 dBc against the -6 dBFS tone. With unit mismatch of 0.63 % in the behavioural loop the SNDR read 48 to 56 dB with the DC bin and 80 to 87 dB without it. The unit mismatch row ties its limit to image rejection, while the swapper makes pair mismatch a complex gain that makes no image. The INL and DNL rows run without mismatch and read zero.
      - serious if the SNDR rows count DC
-     - None yet. The mismatch samples get an offset and an INL figure limited from the SNDR budget, the irr Monte Carlo reports the DC bin, and whether ``sndr_q2m`` counts DC is settled with the closed-loop bench. Listed as ``nisqal:case:dac1_offset``.
-     - The reviewer's 200-draw run and behavioural loops. No row yet.
+     - ``spectrum.sndr_db`` leaves DC out of tone and noise, as the plan's Spectra section asks, and the ``dac1_offset`` row holds each mismatch sample within 10 mV, 1 % of full scale. The return cells' resistors are 5.73 um wide (U4). The row reads 1.93 to 3.38 mV over the 8 samples, met.
+     - ``qdsm.toml`` row ``dac1_offset``; ``tests/test_dacbench.py`` offset tests; ``tests/test_spectrum.py`` tests of a tone plus a DC term.
    * - D13
      - No row bounds DAC1's own delay after the switch gates. On the extracted cell at tt the charge centroid of the I steps lands 0.66 to 0.87 ns after the clock edge and the retimed lines cross mid-rail at 0.32 to 0.61 ns, 2.6 to 5 % of Ts past the gates where the DLL rows look. In the loop at RC 0.59 the out-of-band gain grows from 3.96 to 4.65 and 7.37 for delays of 0.5, 0.53 and 0.595 Ts.
      - moderate
-     - None yet. A row on the step-charge centroid after the switch gates, budgeted with the DLL's 3 %, or the output junction in the replica. Listed as ``nisqal:case:dac1_output_delay``.
-     - Ran by the reviewer on the extracted cell; no row yet.
+     - The ``dac1_output_delay`` row reads the charge centroid of each step of half the swing or more after the clock edge, at most 3 % of Ts (U7). It reads 1.35 to 1.92 ns, not met (U9), and is listed as ``qdsm:spec:dac1_output_delay``.
+     - ``qdsm.toml`` row ``dac1_output_delay``; ``tests/test_dacbench.py`` delay tests, one by hand on an exponential step.
    * - D14
      - The DLL replica of the plan, latch, swapper gate and switch driver in series, no longer follows DAC1's timing path. The current moves with the data-switch gates, which the latch inverters drive directly, and the swap gates trail them by 0.08 to 0.55 ns. clk_dac drives 14 latch stages of four fingers, a clock inverter of 16 and 87 fF of wiring, not 14 dummy latch inputs.
      - moderate
-     - None yet. The replica and the DLL rows follow the path to the data-switch gates with the real clock loads, when the DLL is built. Listed as ``nisqal:case:dll_replica_path``.
+     - None yet. The replica follows the clock buffer, a latch with its output inverters and the data-switch gate load, with the 21 latch loads of the rebuilt cell, as W4 of the plan's review asks, when the DLL is built. Listed as ``nisqal:case:dll_replica_path``.
      - Reasoned from the reviewer's measured crossing times.
 
 The reviewer found no failing case in the cell count of D1, in the two switch levels apart from D10 and
@@ -452,9 +452,9 @@ Found with the mode reader
 Third revision of the plan
 --------------------------
 
-The plan's third revision moved stage 1 to a new impedance level and widened the acceptance study.
-Its rows T1, T4, T6, T7 and W3 were built here as below. T2, T3, T5 and W1, W2 and W4 belong to the
-rebuilt DAC1, the frontend, the DLL and the whole-modulator benches.
+The plan's third revision moved stage 1 to a new impedance level, widened the acceptance study and
+rebuilt DAC1. Its rows T1 to T7 and W3 were built here as below. W1, W2 and W4 belong to the frontend,
+the DLL and the whole-modulator benches.
 
 .. list-table::
    :header-rows: 1
@@ -469,12 +469,27 @@ rebuilt DAC1, the frontend, the DLL and the whole-modulator benches.
      - At R1 = 119.6 kOhm the DAC1 unit is 1.19 uA, and 22 fF of code-line coupling puts 4.4 unit periods of charge on an output.
      - serious
      - R1 is the largest value that keeps C1 at 1 pF in quadrature-2M, 33.97 kOhm at the scales of the widened acceptance study. The unit is 4.21 uA, and DAC1 was rebuilt with every width that carries unit current scaled by 3.52.
-     - ``tests/test_loop.py::test_r1_and_c1_by_hand``. ``signoff run`` reads ``dac1_charge`` at 146, 203 and 180 % at tt, slow_hot and fast_cold, against 522 to 614 % at the first level. The shields that the row still needs come with the rebuilt DAC1.
+     - ``tests/test_loop.py::test_r1_and_c1_by_hand``. ``signoff run`` read ``dac1_charge`` at 146, 203 and 180 % at tt, slow_hot and fast_cold on the scaled cell, against 522 to 614 % at the first level. On the rebuilt cell the coupling is gone and the row reads the switch charge of U9.
    * - T4
      - The noise limit counted three times the R1 bodies and did not name DAC1's share.
      - serious
      - ``loop.noise_density`` counts the two R1 bodies, Rcross1, DAC1 at six R1 bodies and OTA1 through its noise gain at 125 C. The loop report prints the noise-limited SNR, 79.4 dB in narrowband-real and 71.9 dB in quadrature-2M. The ``.noise`` figure with 4kT/R of each kit resistor comes with the rebuilt DAC1 and the frontend.
-     - ``tests/test_loop.py::test_noise_limited_snr_by_hand``, ``::test_noise_limit_just_past_and_inside``, ``tests/test_study.py::test_noise_density_by_hand``. DAC1's own figure stays listed as ``nisqal:case:dac1_noise``.
+     - ``tests/test_loop.py::test_noise_limited_snr_by_hand``, ``::test_noise_limit_just_past_and_inside``, ``tests/test_study.py::test_noise_density_by_hand``. DAC1's own figure is the ``dac1_noise`` row (D11, U10).
+   * - T2
+     - The swap lines crossed mid-rail up to 1.15 ns after the clock edge and the step landed about 0.6 ns late, which settling read as residue.
+     - serious
+     - The swap decision is the exclusive nor of the comparator lines, formed before the latches and retimed in a latch of its own, so that s and ns change with the data lines through equal gates. The step is not within 0.25 ns of the edge: the ``dac1_output_delay`` row reads 1.35 to 1.92 ns, most of it the switch charge of U9.
+     - ``tests/test_dac.py::test_swapper_is_the_exclusive_nor``, ``::test_swap_and_data_latches_take_one_clock_through_equal_gates``; ``qdsm.toml`` rows ``dac1_settle`` and ``dac1_output_delay``.
+   * - T3
+     - clkb coupled 14.1 fF into the cascode bias and hq4 9.9 fF into the return gate line.
+     - serious
+     - The router keeps every line that switches out of a channel with a guarded net unless a vss shield track runs between them, and runs guarded trunks that pass such lines on metal4 over a vss plane. The own check ``nisqal.checks.coupling`` fails any guarded net with more than 2 fF from those lines. DAC1 reads at most 0.88 fF over 72 nets.
+     - ``make coupling`` on every cell in ``make test``; ``tests/test_shields.py::test_dac1_without_one_shield_fails``; ``tests/test_coupling.py``.
+   * - T5
+     - The settling bench at its 10 ps step needs 1,849 iterations a period, and the plan's budget assumed 210.
+     - serious
+     - DAC1's instance count and cost per period at a largest step of Ts/40 are measured and entered in :doc:`simulation_budget`. The budget row stays pending until ``qdsm`` is measured.
+     - ``python -m nisqal.cost benches/cost/dac1.sp`` as :doc:`simulation_budget` gives it; ``nisqal:budget:block_instances``.
    * - T6
      - The acceptance study tried one tone at the nominal DAC delay.
      - moderate
@@ -575,3 +590,174 @@ scratch loops.
 The reviewer found the switched-bank equations, the clear residue through the mode gate, the switch
 leakage at 125 C (about 1.3 nA), the acceptance study's wiring of tones and delays and the DAC1 width
 scaling sound. The OTA1 sizing figures were not checked by the reviewer, whose sizer run did not finish.
+
+Found rebuilding DAC1
+---------------------
+
+Rebuilding DAC1 with degenerated units, a filtered gate line, latched swap lines and shielded channels
+raised the cases below. Each was found on the extracted cell through ``signoff run`` or a scratch
+ngspice run of its settling bench, as the test column says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - U1
+     - With a cascode on vbn_cas under the NMOS copy that fed the return mirror, the bias loop through the return mirror and the cascode bias feed had a second operating point with no current in it. ngspice found it: the cascode bias sat at 0.16 V, the reference node at 62 V, and the static bench read the full scale 50 % low at tt.
+     - serious
+     - The loop is gone. The bias cell feeds the cascode bias and draws the return reference current (U2).
+     - ``qdsm.toml`` row ``dac1_full_scale``, -0.06 % at all three corners.
+   * - U2
+     - A PMOS feed of the cascode bias or an NMOS sink of the return reference inside DAC1 needs about 2 V beside the other type's degenerated diode: the sink's drop and margin, the PMOS drop and a pfet_01v8 gate drive of 1.15 to 1.3 V. At tt the sink sat 16 mV into triode and the return cells gave 16 % too little. At ss, -40 C, 1.62 V a degenerated pfet_01v8 diode has its gate below vss, so no sink can hold it there.
+     - serious
+     - The bias cell feeds vbn_cas and draws vbp_ret through two new ports, which removes the loop of U1 but not the headroom: the port sits at 0.27 V at tt and 0.22 V at slow_hot in the benches, and below vss at 8 grid points (V19-1). Return devices of ``pfet_01v8_lvt``, which the layout generator does not draw yet, or a lower return drop are the fix, listed as ``nisqal:case:return_gate_cold``.
+     - A scratch ngspice run of the diode alone at ss, -40 C, 1.62 V and 1.3 times the unit current read its gate at -0.17 V, and the reviewer read -0.03 V on the extracted cell with the bench's current. ``qdsm.toml`` row ``dac1_common_mode``, 0.5 to 1.8 mV.
+   * - U3
+     - ngspice drops the temperature coefficient of the kit resistor's body (a 5.73 um by 96.75 um body reads 34,135 ohm at 27 C and 34,126 ohm at 125 C), while the sizer took the reference current with it. A kit degeneration resistor in the sizer's deck then dropped up to 1.7 times its design value and failed every candidate.
+     - moderate
+     - The margin deck puts linear resistors of the silicon's value at each grid point under the units, which track the reference resistor as on the chip. The noise command uses the value that ngspice simulates.
+     - ``tests/test_noise.py``, the value of each substituted resistor; the sizing report.
+   * - U4
+     - The degeneration resistor's mismatch sets the unit sigma: 0.93 % for a 0.69 um wide resistor at 0.3 V, 0.46 % at 1.41 um and 0.24 % at 2.85 um, in 300-draw runs of one unit. The return cells' resistors, a quarter of the unit's value, left offsets up to 15.9 mV over the 8 samples at 1.41 um.
+     - serious
+     - Unit resistors are 1.41 um wide and the return cells' 5.73 um.
+     - ``qdsm.toml`` rows ``dac1_unit_mismatch``, 0.28 to 0.59 %, and ``dac1_offset``, 1.93 to 3.38 mV.
+   * - U5
+     - The first shielded build guarded the outputs and bias lines only. The code lines dq3 and di4 coupled 16.8 and 16.2 fF into f_ip, the source node of a return cell, which moved vbp_ret by up to 94 mV and the common mode of a path by up to 8 units at each change of the comparator lines.
+     - serious
+     - The degeneration, cascode and junction nodes are guarded too, 72 nets in all.
+     - ``make coupling``, at most 0.88 fF.
+   * - U6
+     - The noise figure took the R1 body at the design value at every corner, while the full scale that the noise is set against is 0.5 V over R1 at the corner's res level.
+     - moderate
+     - The body is R1 as ngspice has it at the run's res level.
+     - ``tests/test_noise.py::test_the_command_prints_each_figure_and_the_largest``, two kit R1 bodies read as 2.0.
+   * - U7
+     - With the levels that the codes set, the charge centroid of a step is the path's charge error divided by the step. On the cell before the rebuild, whose code lines coupled into the outputs, that read as a delay of 1.9 ns on a step of six units.
+     - moderate
+     - The delay row counts steps of half the full swing or more. The charge row bounds the rest.
+     - ``tests/test_dacbench.py::test_only_steps_of_half_the_swing_count_unless_asked_and_no_step_fails``.
+   * - U8
+     - The benches' ideal reference sources have no compliance, and ngspice settled once with the reference node near 4 MV.
+     - minor
+     - Every DAC1 bench and the noise command start from a ``.nodeset`` near the bias (``dac.nodesets``).
+     - ``qdsm.toml`` rows ``dac1_full_scale`` and ``dac1_noise`` at three corners.
+   * - U9
+     - Settling, charge and delay are not met on the rebuilt cell: 1.97, 3.08 and 1.06 ns against 1.953 ns; 241, 241 and 346 % against 50 %; 1.35, 1.37 and 1.92 ns against 0.234 ns, at tt, slow_hot and fast_cold. The coupling is gone. Most of the charge is a late step: a fit of charge against step over all periods gives a common delay of 1.04 to 1.45 ns (V19-3), of which the schematic holds 0.69 ns of gate feedthrough and the extracted lines, with their unequal rising and falling edges (V19-2), the rest. What is left follows the direction of the swap lines. Narrower switches halve the charge but leave the cascode below its 50 mV at ss, 125 C, 1.62 V with the current 15 % high, where the switches' source sits near 1 V.
+     - serious
+     - Not met after the attempts below. A latch whose two output directions are equally fast, equal line loads (V19-2), and switches that need less gate drive, such as low-threshold devices, would shorten the step and let the switches shrink. Listed as ``qdsm:spec:dac1_settle``, ``qdsm:spec:dac1_charge`` and ``qdsm:spec:dac1_output_delay``.
+     - ``qdsm.toml`` rows ``dac1_settle``, ``dac1_charge`` and ``dac1_output_delay``.
+   * - U10
+     - With the gate line filtered near 200 Hz the noise of a path read 6.10, 6.02 and 6.22 R1 bodies at tt, slow_hot and fast_cold against 6, all of the excess at the all-one-side code, whose share of the reference diode's and the filter's noise is 49 times a balanced code's. The sizer's estimate, with linear resistors and without switches or extraction, read 5.73 at tt, 125 C. A larger drop on either side leaves less than 50 mV of margin at ss, 125 C, 1.62 V.
+     - moderate
+     - The filter's capacitance was doubled to 80 pF, which read 5.87, 5.74 and 6.01, and then its resistance to 40 MOhm, a corner near 50 Hz, which reads 5.84, 5.70 and 5.99 bodies, met. The estimate stays 0.46 below the extracted cell's worst.
+     - ``qdsm.toml`` row ``dac1_noise``, each figure from ``signoff run`` on the rebuilt cell.
+
+The attempts on U9 are in the table below, each run through layout, extraction and the settling bench.
+The scratch runs are at tt, on the build before the return cells' resistors were widened (U4), and are
+not kept in the repository.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - settling, charge and delay on the extracted cell
+   * - 1
+     - The cell as sized, 6.72 um switches
+     - 1.97, 3.08 and 1.06 ns; 241, 241 and 346 %; 1.35, 1.37 and 1.92 ns at tt, slow_hot and fast_cold (``signoff run``)
+   * - 2
+     - Switch drivers with two pull-down fingers of eight, so that a switch turns off more slowly than its partner turns on
+     - 2.54 ns, 256 % and 1.43 ns (scratch)
+   * - 3
+     - Switches of 1.68 um and of 0.84 um, below the sizer's cascode margin
+     - 2.03 ns, 122 % and 0.68 ns, and 2.14 ns, 106 % and 0.59 ns (scratch)
+
+Review of the rebuilt DAC1
+--------------------------
+
+One reviewer helper, who had no part in the rebuild, raised V19-1 to V19-12 with scratch ngspice runs of
+the extracted cell at the grid points and the sign-off corners, with resistors at their card values
+where the case says so. The figures are the reviewer's, from runs that are not kept in the repository.
+The reviewer ran the cell with the filter at 40 pF, which moves no operating point and no switch timing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - V19-1
+     - vbp_ret lies below vss at 8 of the 135 grid points, 19 with the current 15 % high, worst -0.12 V at sf, -40 C, 1.62 V, and below 0.15 V at 33 (54). The sizer has no requirement on the port voltages, and the benches feed them from ideal sources. vdd less vbn_cas is at least 0.22 V and vdd less iref at least 0.38 V with the current 15 % high.
+     - serious
+     - None in this step. A sizer requirement on the three port voltages and return devices of ``pfet_01v8_lvt``, or a lower return drop, which costs noise. Listed as ``nisqal:case:return_gate_cold`` with the figures.
+     - The reviewer's grid run of the extracted cell at code 7, 7.
+   * - V19-2
+     - The switch gates cross mid-rail 0.32 to 1.45 ns after the clk_dac edge at ss, -40 C, 1.62 V and 0.20 to 0.86 ns at tt, against 0.08 to 0.17 ns on the schematic. A line rises about 0.4 ns later than it falls, because the latch pulls its held node up through two PMOS in series, and the line loads range from 61 to 149 fF. At that grid point the rows read 3.24 ns, 302 % and 1.75 ns.
+     - serious
+     - None in this step. A latch whose two directions are equally fast and equal loads, or a buffer for each switch line, before the DLL replica is fixed. Listed as ``nisqal:case:latch_edges``, and ``nisqal:case:dll_replica_path`` stays.
+     - The reviewer's settling runs with the crossing of each line recorded.
+   * - V19-3
+     - The charge row reads mostly a common delay, 1.04 to 1.45 ns by a fit over all periods, and what is left follows the direction of the swap lines, a term of the I and Q codes together of the kind that makes an image. Steps of two units read the same delay as steps of 14, so the reason given in U7 does not hold on the rebuilt cell.
+     - moderate
+     - U7 and U9 now say so. The row limits stay. Splitting the post's figure into the common delay and the charge that is left is not done in this step.
+     - The reviewer's fit of the sign-off runs.
+   * - V19-4
+     - Within one corner the centroids span 0.06 to 1.92 ns, up to 24.6 % of Ts, three times the spread of the corners' worst figures.
+     - moderate
+     - The pending row of ``dac1_output_delay`` gives the span. The acceptance study at those delays is not run in this step.
+     - ``delay_least_ns`` of the settling post at each corner.
+   * - V19-5
+     - A line that switches but is missing from the netlist passed the coupling check: with clkb renamed, a coupling of 5 fF from it read 0 fF.
+     - moderate
+     - The check fails when a named aggressor is absent, as it already did for a guarded net.
+     - ``tests/test_coupling.py::test_aggressor_missing_from_the_netlist_fails``.
+   * - V19-6
+     - The limit is 2 fF a net, so the nine guarded nets of one path could take about 18 fF together. Path I's read 4.40 fF and Q's 4.22 fF.
+     - minor
+     - None. The charge row reads each path's total charge in the clocked bench.
+     - ``qdsm.toml`` row ``dac1_charge``.
+   * - V19-7
+     - The settling bench leaves the retimed ports unloaded. With 50 fF on each the rows at tt read 2.07 ns, 244 % and 1.363 ns.
+     - minor
+     - None until DAC2 and DAC3 give the load.
+     - The reviewer's settling run with the port load.
+   * - V19-8
+     - The page and the pending list quoted figures of an earlier build, and the fixed-seed samples change with the layout, because ngspice draws mismatch in the netlist's instance order.
+     - minor
+     - Every figure on :doc:`dac1` and in the pending list is from the last ``signoff run``, and the page says that a sample changes with the layout.
+     - The closing ``signoff run``.
+   * - V19-9
+     - U2 said that the sign-off corners hold the return gate near 0.27 V, which holds at tt only.
+     - minor
+     - U2 gives 0.27 V at tt and 0.22 V at slow_hot.
+     - The reviewer's bench runs.
+   * - V19-10
+     - ``tests/test_shields.py`` builds the sizer's first candidate, not the built design, and removes a metal3 plane rather than a channel's shield track.
+     - minor
+     - None in this step. The test holds the router's rule on a cell of the same nets and rows.
+     - ``tests/test_shields.py``.
+   * - V19-11
+     - No sign-off row holds DAC1's headroom on the extracted cell. The reviewer read the sizer's worst margins again on it, 64.5, 76 and 71 mV.
+     - minor
+     - None in this step. Listed as ``nisqal:case:dac1_headroom_row``.
+     - The reviewer's margin runs at six grid points.
+   * - V19-12
+     - The noise substitution counts the kit resistor's heads twice, under 0.2 % of a figure.
+     - minor
+     - ``noise.substitute`` says so.
+     - None needed.
+
+The reviewer found the noise substitution, its bands and its R1 body, the offset and full-scale scaling,
+the sign of the delay centroid and the coupling figures sound, and found the bias lines quiet in the
+clocked bench: vbn moves 0.09 mV, vbn_cas 9 mV and vbp_ret 1.4 mV. The router beyond its separation rule,
+the tiler, DRC, LVS and PEX, the simulation budget and noise at ss, -40 C were not checked by the
+reviewer.

@@ -194,6 +194,9 @@ def _dac_header(title, cell, design):
         f"xrref vr vr_sense vss {_resistor_model(r1_width)} l={design.reference_length:g}",
         "vsense vr_sense 0 0",
         "fref vdd iref vsense 1",
+        "* the cascode bias feed of two units and the return reference's sink of one, from the same source",
+        "fcas vdd vbn_cas vsense 1",
+        "fret vbp_ret vss vsense 0.5",
         "",
         "* virtual grounds held at vcm; a current into the DAC reads negative",
     ]
@@ -205,9 +208,10 @@ def _dac_header(title, cell, design):
         "vr1_top r1_top 0 {vcm_v + 0.5}",
         "vr1_bottom r1_bottom 0 {vcm_v}",
         "",
-        f"xdut vdd vss iref clk {' '.join(f'di{n}' for n in range(dac.LINES))} "
+        f"xdut vdd vss iref vbn_cas vbp_ret clk {' '.join(f'di{n}' for n in range(dac.LINES))} "
         f"{' '.join(f'dq{n}' for n in range(dac.LINES))} {' '.join(dac.OUTPUTS)} "
         f"{' '.join(f'ri{n}' for n in range(dac.LINES))} {' '.join(f'rq{n}' for n in range(dac.LINES))} {cell.name}",
+        dac.nodesets(),
     ]
     return lines
 

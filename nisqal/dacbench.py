@@ -11,6 +11,7 @@ from nisqal.size import dac
 
 SETTLE_BAND = 0.5
 SETTLE_END = 0.45
+DELAY_STEP_UNITS = 7
 STEP = "v-sweep"
 
 
@@ -93,6 +94,12 @@ def sweeps(levels):
     return result
 
 
+def offsets(levels):
+    """The midpoint of each sweep's end-point line, (level at code 0 + level at code 7) / 2, which
+    ideal units and balanced return cells hold at zero."""
+    return [(sweep[0] + sweep[-1]) / 2 for sweep in sweeps(levels)]
+
+
 def units(levels):
     """Each cell's current, from the first sweep: turning on line n moves cell 2n from qn to ip
     and cell 2n+1 from in to qn."""
@@ -129,6 +136,7 @@ def static_figures(data, r1_current):
     full_scale = [(sweep[-1] - sweep[0]) / 4 for sweep in sweeps(levels)]
     worst_full_scale = max(full_scale, key=lambda value: abs(value / r1_current - 1))
     common = max(abs(level[p] + level[n]) / 2 for level in levels for p, n in (("ip", "in"), ("qp", "qn")))
+    offset = max(offsets(levels), key=abs)
     cells = list(units(levels).values())
     mean = sum(cells) / len(cells)
     spread = math.sqrt(sum((c - mean) ** 2 for c in cells) / (len(cells) - 1))
@@ -138,6 +146,7 @@ def static_figures(data, r1_current):
         "inl_lsb": max(inl),
         "dnl_lsb": max(dnl),
         "cm_shift_mv": 1e3 * common * 0.5 / r1_current,
+        "offset_mv": 1e3 * abs(offset) * 0.5 / r1_current,
         "swap_errors": len(swap_errors(data)),
         "unit_ua": mean * 1e6,
         "unit_spread_pct": 100 * spread / mean,
@@ -182,12 +191,29 @@ def settle_times(data, r1_current, steps=None, fs=SETTLE_FS):
     return times
 
 
+def _column(data, name):
+    if name not in data:
+        raise BenchError(f"no column {name}")
+    return data[name]
+
+
 def _rising_edges(data):
-    time = data["time"]
-    clock = data["v(clk)"]
-    half = data["v(vdd)"] / 2
+    time = _column(data, "time")
+    clock = _column(data, "v(clk)")
+    half = _column(data, "v(vdd)") / 2
     rising = np.flatnonzero((clock[:-1] < half[:-1]) & (clock[1:] >= half[1:]))
     return [time[k] + (half[k] - clock[k]) / (clock[k + 1] - clock[k]) * (time[k + 1] - time[k]) for k in rising]
+
+
+def _periods(data, r1_current, steps):
+    """The steps, the rising clock edges that bring them and the unit current of a settling run."""
+    steps = dac1_settle_steps() if steps is None else steps
+    if not r1_current > 0:
+        raise BenchError("R1 carries no current in the sense that the bench drives it")
+    edges = _rising_edges(data)
+    if len(edges) < len(steps) + 1:
+        raise BenchError(f"{len(edges)} rising clock edges for {len(steps)} steps and the edge after them")
+    return steps, edges, 2 * r1_current / dac.LINES
 
 
 def charge_errors(data, r1_current, steps=None, fs=SETTLE_FS):
@@ -197,14 +223,8 @@ def charge_errors(data, r1_current, steps=None, fs=SETTLE_FS):
     Charge that the edges inject alike into both outputs of a path cancels; charge that a line couples
     into one output, or a level left short, does not.
     """
-    steps = dac1_settle_steps() if steps is None else steps
-    if not r1_current > 0:
-        raise BenchError("R1 carries no current in the sense that the bench drives it")
+    steps, edges, unit = _periods(data, r1_current, steps)
     period = 1 / fs
-    edges = _rising_edges(data)
-    if len(edges) < len(steps) + 1:
-        raise BenchError(f"{len(edges)} rising clock edges for {len(steps)} steps and the edge after them")
-    unit = 2 * r1_current / dac.LINES
     time = data["time"]
     errors = []
     for k in range(1, len(steps)):
@@ -221,11 +241,52 @@ def charge_errors(data, r1_current, steps=None, fs=SETTLE_FS):
     return errors
 
 
+def delays(data, r1_current, steps=None, least=DELAY_STEP_UNITS):
+    """The charge centroid of each step of a path's differential current by `least` units or more,
+    after the rising edge that brings it. It is the integral of (final - current) from the edge to the
+    next one, divided by (final - initial), so an ideal step at tau after the edge gives tau.
+
+    The levels are those that the codes set, as in charge_errors, so the centroid is the path's
+    charge error over the period with its sign turned, divided by the step. Charge that the edges
+    couple into one output reads as delay, the more so the smaller the step, which is why only steps
+    of half the full swing or more count; the charge row bounds the rest.
+    """
+    steps, edges, unit = _periods(data, r1_current, steps)
+    paths = {}
+    for p, n in (("ip", "in"), ("qp", "qn")):
+        paths[p, n] = _column(data, f"i(v{n})") - _column(data, f"i(v{p})")
+    time = data["time"]
+    found = []
+    for k in range(1, len(steps)):
+        start, end = edges[k], edges[k + 1]
+        inside = (time > start) & (time < end)
+        if inside.sum() < 10:
+            raise BenchError(f"period {k} is recorded with too few points")
+        before, after = dac.output_units(*steps[k - 1]), dac.output_units(*steps[k])
+        for (p, n), current in paths.items():
+            step = (after[p] - after[n]) - (before[p] - before[n])
+            if abs(step) < least:
+                continue
+            final = (after[p] - after[n]) * unit
+
+            # the period's ends are interpolated, so that the integral starts on the edge itself
+            span = np.concatenate(([start], time[inside], [end]))
+            shortfall = final - np.interp(span, time, current)
+            found.append(float(np.trapezoid(shortfall, span) / (step * unit)))
+    if not found:
+        raise BenchError(f"no step of a path by {least} units or more, so there is no delay to read")
+    if not np.isfinite(found).all():
+        raise BenchError("a delay is not finite")
+    return found
+
+
 def settle_figures(data):
     r1_current = -float(np.median(data["i(vr1_top)"]))
     times = settle_times(data, r1_current)
     errors = charge_errors(data, r1_current)
-    return {"settle_ns": max(times) * 1e9, "charge_error_pct": max(abs(e) for e in errors)}
+    centroids = delays(data, r1_current)
+    return {"settle_ns": max(times) * 1e9, "charge_error_pct": max(abs(e) for e in errors),
+            "delay_ns": max(centroids) * 1e9, "delay_least_ns": min(centroids) * 1e9}
 
 
 BENCHES = {

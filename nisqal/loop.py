@@ -6,6 +6,9 @@ import numpy as np
 from nisqal import grid
 
 BOLTZMANN = 1.380649e-23
+# A path's noise counts from this fraction of the bandwidth above a band edge at DC, because the SNDR
+# leaves the DC bins out.
+NOISE_BAND_START = 0.01
 
 # stage 3 and its feed-forward and direct paths carry half the coefficient,
 # so that the quantizer sees ±0.5 V differential at -4 dBFS (review R5)
@@ -65,6 +68,13 @@ def noise_gain(mode):
     edge = max(abs(f) for f in mode.band_edges_hz)
     gain = abs(1 + cross + 2j * math.pi * edge / (mode.scales[0] * mode.fs_hz))
     return 2 * cross, gain
+
+
+def noise_band(mode):
+    """The positive frequencies over which a path's noise counts, one-sided, as (start, stop)."""
+    low, high = mode.band_edges_hz
+    start = 0.0 if low <= 0.0 <= high else min(abs(low), abs(high))
+    return max(start, NOISE_BAND_START * mode.bandwidth_hz), max(abs(low), abs(high))
 
 
 def noise_density(r1, temp_c=WORST_NOISE_TEMP_C, ota1=OTA1_NOISE_V2_HZ, dac1_bodies=DAC1_NOISE_BODIES, mode=None):

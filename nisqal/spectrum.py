@@ -20,6 +20,10 @@ REMEZ_ITERATIONS = 100
 # which the 0.05 dB ripple meets and a bin on the transition band does not
 PASS_TOLERANCE_DB = 0.1
 
+# Half-width of the rectangular window's main lobe, in bins. The SNDR leaves out the bins nearer
+# DC than this, which an offset reaches; the lobe's edge is a null, so only DC itself here.
+MAIN_LOBE_HALF_WIDTH = 1
+
 
 class SpectrumError(ValueError):
     pass
@@ -320,7 +324,9 @@ def sndr_db(records, fs_hz, band_edges_hz, tone_bin, complex_band, taps, discard
     """Tone bin over the other in-band bins of the filtered records, rectangular window.
 
     Real records are pooled, the sum of tone powers over the sum of noise powers.
-    For a real band the DC bin counts as noise.
+    DC and the bins inside the window's main lobe about it are left out of tone and
+    noise alike, since the offset of a path is not noise. A real band starts at DC,
+    and so does the 0 to 2 MHz band of quadrature-2M.
     """
     complex_band = _kind(complex_band)
     fs = _frequency(fs_hz)
@@ -336,11 +342,12 @@ def sndr_db(records, fs_hz, band_edges_hz, tone_bin, complex_band, taps, discard
     if tone_bin not in bins:
         _fail(f"tone_bin: {tone_bin} ({tone_bin * fs / length:g} Hz) lies outside the band "
               f"{low:g} to {high:g} Hz, bins {bins[0]} to {bins[-1]}")
-    if not complex_band and tone_bin == 0:
-        _fail("tone_bin: 0 is DC, which a real band counts as noise")
-    noise_bins = bins[bins != tone_bin]
+    if abs(tone_bin) < MAIN_LOBE_HALF_WIDTH:
+        _fail(f"tone_bin: {tone_bin} lies inside the main lobe about DC, which the SNDR leaves out")
+    counted = bins[np.abs(bins) >= MAIN_LOBE_HALF_WIDTH]
+    noise_bins = counted[counted != tone_bin]
     if noise_bins.size == 0:
-        _fail("band_edges_hz: the band holds the tone bin only, no noise bin")
+        _fail("band_edges_hz: the band holds the tone bin only, no noise bin clear of DC")
     _check_passes(taps, fs, bins * fs / length, "an in-band bin")
 
     tone = sum(abs(spectrum[tone_bin]) ** 2 for spectrum in spectra)

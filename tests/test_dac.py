@@ -4,7 +4,7 @@ import pytest
 
 from nisqal import grid
 from nisqal.cell import Mos
-from nisqal.size.dac import Candidate, Design, assignment, cell, output_units, thermometer
+from nisqal.size.dac import GATE_FARADS_PER_UM2, Candidate, Design, assignment, cell, output_units, thermometer
 
 R1 = 119563.54
 LINES = 7
@@ -39,7 +39,7 @@ def expected(i_code, q_code):
 
 @pytest.fixture(scope="module")
 def design():
-    return Design(R1, Candidate(12.0, 4.0, 0.84))
+    return Design(R1, Candidate(12.0, 4.0, 0.84, 0.3, 0.35))
 
 
 @pytest.fixture(scope="module")
@@ -57,10 +57,12 @@ def conducts(device, values):
 
 
 def driven(dac, net, values):
-    """Level of a net from the devices whose drain is on it: each one that conducts passes its source."""
-    passed = {values[device.s] for device in mosfets(dac) if device.d == net and conducts(device, values)}
-    assert len(passed) == 1, f"{net} is driven to {sorted(passed)}"
-    return passed.pop()
+    """Level of a net from the devices whose drain is on it: each one that conducts passes its source.
+    A net that no conducting device reaches from a known level floats, and reads None."""
+    passed = {values[device.s] for device in mosfets(dac) if device.d == net and device.g in values
+              and device.s in values and conducts(device, values)}
+    assert len(passed) <= 1, f"{net} is driven to {sorted(passed)}"
+    return passed.pop() if passed else None
 
 
 def reached(dac, net, values):
@@ -70,11 +72,17 @@ def reached(dac, net, values):
 
 
 def pair_levels(dac, n, i_bit, q_bit):
-    values = {"vdd": 1, "vss": 0, f"hi{n}": 1 - i_bit, f"hq{n}": 1 - q_bit}
-    for net in (f"i{n}", f"q{n}", f"ib{n}", f"qb{n}"):
-        values[net] = driven(dac, net, values)
-    values[f"s{n}"] = driven(dac, f"s{n}", values)
-    values[f"ns{n}"] = driven(dac, f"ns{n}", values)
+    """Levels of one pair's lines with the latches open: comparator lines, the swap decision before the
+    latches, then each latch's clocked inverter and its two output inverters."""
+    values = {"vdd": 1, "vss": 0, "clk_dac": 1, f"di{n}": i_bit, f"dq{n}": q_bit}
+    latches = ((f"i{n}", f"hi{n}", f"ib{n}"), (f"q{n}", f"hq{n}", f"qb{n}"), (f"s{n}", f"hs{n}", f"ns{n}"))
+    nets = ["clkb", f"dib{n}", f"dqb{n}", f"x{n}"]
+    for tag, held, inverse in latches:
+        nets += [f"l{tag}_ps", f"l{tag}_ns", held, tag, inverse]
+    for net in nets:
+        level = driven(dac, net, values)
+        if level is not None:
+            values[net] = level
     return values
 
 
@@ -149,6 +157,7 @@ def test_data_switches_take_the_line_bits(dac, n):
 @pytest.mark.parametrize("bits", list(SWAP_RULE))
 def test_swapper_is_the_exclusive_nor(dac, n, bits):
     values = pair_levels(dac, n, *bits)
+    assert values[f"x{n}"] == int(bits[0] == bits[1])
     assert (values[f"i{n}"], values[f"q{n}"]) == bits
     assert values[f"s{n}"] == int(bits[0] == bits[1])
     assert values[f"ns{n}"] == 1 - values[f"s{n}"]
@@ -191,4 +200,41 @@ def test_unit_current_and_full_scale(design):
 def test_reference_resistor_sets_two_units(dac, design):
     ohms = grid.xhigh_po_ohms(design.r1_width, design.reference_length)
     assert ohms == pytest.approx(VREF / (2 * design.unit_current), rel=5e-3)
-    assert "iref" in dac.ports and not dac.resistors()
+    assert "iref" in dac.ports
+
+
+@pytest.mark.parametrize("tag", ["i3", "q3", "s3"])
+def test_swap_and_data_latches_take_one_clock_through_equal_gates(dac, tag):
+    """The swap lines change on the clock edge that moves the data lines, through the same gates."""
+    latch = [dac.device(f"l{tag}_{part}") for part in ("pd", "pc", "nc", "nd", "po", "no", "pb", "nb")]
+    reference = [dac.device(f"li3_{part}") for part in ("pd", "pc", "nc", "nd", "po", "no", "pb", "nb")]
+    assert [(d.kind, d.w, d.l, d.units, d.g if d.g.startswith("clk") else "") for d in latch] == [
+        (d.kind, d.w, d.l, d.units, d.g if d.g.startswith("clk") else "") for d in reference]
+
+
+def test_every_unit_and_return_cell_is_degenerated(dac, design):
+    for k in range(2 * LINES):
+        resistor = dac.device(f"rdeg{k}")
+        assert (resistor.p, resistor.n) == (dac.device(f"unit{k}").s, "vss")
+        assert (resistor.w, resistor.l) == design.unit_resistor
+    for output in ("ip", "in", "qp", "qn"):
+        resistor = dac.device(f"rdeg_{output}")
+        assert (resistor.p, resistor.n) == ("vdd", dac.device(f"ret_{output}").s)
+
+
+def test_drops_by_hand(design):
+    # 0.3 V over the unit resistor at the unit current and 27 C, and 0.35 V over a return cell's at 3.5 units
+    assert grid.xhigh_po_ohms(*design.unit_resistor) * design.unit_current == pytest.approx(0.3, rel=5e-3)
+    assert grid.xhigh_po_ohms(*design.return_cell_resistor) * 3.5 * design.unit_current == pytest.approx(
+        0.35, rel=5e-3)
+
+
+def test_the_units_gate_line_is_filtered_below_the_band(dac, design):
+    """The filter resistor and the gate capacitance put the corner near 50 Hz, below both bands."""
+    resistor = dac.device("rfilter")
+    ohms = resistor.units * grid.xhigh_po_ohms(resistor.w, resistor.l)
+    cap = dac.device("cfilter")
+    farads = GATE_FARADS_PER_UM2 * cap.w * cap.l * cap.units
+    assert {resistor.p, resistor.n} == {"iref", "vbn"} and cap.g == "vbn"
+    assert 35 < 1 / (2 * 3.141592653589793 * ohms * farads) < 65
+    assert all(dac.device(f"unit{k}").g == "vbn" for k in range(2 * LINES)) and dac.device("unit_ref").g == "iref"

@@ -78,6 +78,7 @@ def test_ideal_static_figures():
     assert figures["full_scale_ua"] == pytest.approx(3.5 * UNIT * 1e6)
     assert figures["inl_lsb"] == pytest.approx(0, abs=1e-9)
     assert figures["cm_shift_mv"] == pytest.approx(0, abs=1e-9)
+    assert figures["offset_mv"] == pytest.approx(0, abs=1e-9)
     assert figures["swap_errors"] == 0
     assert figures["unit_ua"] == pytest.approx(UNIT * 1e6)
     assert figures["unit_spread_pct"] == pytest.approx(0, abs=1e-9)
@@ -120,6 +121,58 @@ def test_common_mode_current_by_hand():
     figures = dacbench.static_figures(data, R1_CURRENT)
     # 0.1 uA into each node of a pair, through R1 = 0.5 V / R1_CURRENT
     assert figures["cm_shift_mv"] == pytest.approx(0.1e-6 * 0.5 / R1_CURRENT * 1e3)
+
+
+# offset of each path
+
+def with_offsets(data, i_offset=0.0, q_offset=0.0):
+    """Each path's differential sink current moved by its offset, half on each output."""
+    for (p, n), offset in ((("ip", "in"), i_offset), (("qp", "qn"), q_offset)):
+        data[f"i(v{p})"] = data[f"i(v{p})"] - offset / 2
+        data[f"i(v{n})"] = data[f"i(v{n})"] + offset / 2
+    return data
+
+
+def millivolts(offset):
+    return 1e3 * offset * 0.5 / R1_CURRENT
+
+
+def test_offset_of_one_path_by_hand():
+    # ip - in 0.05 uA high at every code moves both ends of the I sweeps' end-point lines, so their
+    # midpoints are 0.05 uA and the Q sweeps' stay at zero
+    levels = [ideal_level(*codes) for codes in dac1_static_steps()]
+    for level in levels:
+        level["ip"] += 0.025e-6
+        level["in"] -= 0.025e-6
+    assert dacbench.offsets(levels) == pytest.approx([0.05e-6, 0.05e-6, 0, 0], abs=1e-15)
+    figures = dacbench.static_figures(with_offsets(static_data(), i_offset=0.05e-6), R1_CURRENT)
+    assert figures["offset_mv"] == pytest.approx(millivolts(0.05e-6))
+    assert figures["inl_lsb"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("i_offset, q_offset", [(0.06e-6, -0.09e-6), (-0.09e-6, 0.06e-6)])
+def test_larger_offset_is_found_on_either_path(i_offset, q_offset):
+    figures = dacbench.static_figures(with_offsets(static_data(), i_offset, q_offset), R1_CURRENT)
+    assert figures["offset_mv"] == pytest.approx(millivolts(0.09e-6))
+
+
+@pytest.mark.parametrize("millivolt, past", [(10.01, True), (9.99, False)])
+def test_offset_about_the_row(millivolt, past):
+    offset = millivolt * 1e-3 * R1_CURRENT / 0.5
+    figures = dacbench.static_figures(with_offsets(static_data(), q_offset=-offset), R1_CURRENT)
+    assert figures["offset_mv"] == pytest.approx(millivolt)
+    assert (figures["offset_mv"] > 10) is past
+
+
+def test_offset_with_a_code_missing_fails():
+    data = static_data()
+    kept = data[dacbench.STEP] != 7
+    data = {name: values[kept] for name, values in data.items()}
+    with pytest.raises(dacbench.BenchError, match="step 7 is recorded 0 times"):
+        dacbench.static_figures(data, R1_CURRENT)
+    levels = [ideal_level(*codes) for codes in dac1_static_steps()]
+    with pytest.raises(dacbench.BenchError, match="31 static levels"):
+        dacbench.offsets(levels[:7] + levels[8:])
 
 
 def test_a_wrong_swap_line_is_counted():
@@ -169,9 +222,10 @@ def test_the_command_fails_on_a_missing_file(tmp_path, capsys):
 
 # settling by hand
 
-def settle_data(tau, steps, fs=128e6, points=400):
-    """Each output moves exponentially with time constant tau from its last level to its new one at
-    each rising clock edge; the clock rises at each period's start from the first."""
+def settle_data(tau, steps, fs=128e6, points=400, delays=None):
+    """Each output moves exponentially with time constant tau, or at once for tau 0, from its last
+    level to its new one at each rising clock edge, or at the step's delay after it in whole points.
+    The clock rises at each period's start from the first."""
     period = 1 / fs
     sample = np.arange((len(steps) + 1) * points)
     time = sample * period / points
@@ -179,13 +233,16 @@ def settle_data(tau, steps, fs=128e6, points=400):
     data["v(clk)"] = np.where((sample % points) < points / 2, 1.8, 0.0)
     data["v(clk)"][sample < points] = 0.0
     levels = [ideal_level(*codes) for codes in steps]
+    delays = delays or [0.0] * len(steps)
     for output in dac.OUTPUTS:
         current = np.full_like(time, levels[0][output])
         for k in range(1, len(steps)):
-            edge = (k + 1) * period
-            after = sample >= (k + 1) * points
+            shift = round(delays[k] * fs * points)
+            edge = (k + 1) * period + shift * period / points
+            after = sample >= (k + 1) * points + shift
             start = current[np.flatnonzero(after)[0] - 1]
-            current[after] = levels[k][output] + (start - levels[k][output]) * np.exp(-(time[after] - edge) / tau)
+            decay = np.exp(-(time[after] - edge) / tau) if tau > 0 else 0.0
+            current[after] = levels[k][output] + (start - levels[k][output]) * decay
         data[f"i(v{output})"] = -current
     return data
 
@@ -247,3 +304,84 @@ def test_charge_needs_the_edge_after_the_last_step():
     steps = [(0, 0), (0, 0), (7, 0)]
     with pytest.raises(dacbench.BenchError, match="edge after"):
         dacbench.charge_errors(settle_data(0.1e-9, steps), R1_CURRENT, steps)
+
+
+# delay as the charge centroid of each step; the delays are whole points of 3.90625 ps
+
+def delay_data(tau, steps, delays):
+    """settle_data at 2000 points a period, with the last codes held for the edge after them."""
+    return settle_data(tau, steps + [steps[-1]], points=2000, delays=delays + [0.0])
+
+
+def test_delay_of_an_ideal_step():
+    steps = [(0, 0), (0, 0), (7, 0), (7, 0)]
+    data = delay_data(0.0, steps, [0, 0, 0.5e-9, 0])
+    assert dacbench.delays(data, R1_CURRENT, steps) == pytest.approx([0.5e-9], rel=0.01)
+
+
+def test_delay_of_a_late_exponential_by_hand():
+    # (final - current) is the whole step for d and then decays with tau, so its integral is the
+    # step times d + tau (1 - exp(-(T - d) / tau)), where exp(-38) is nothing
+    steps = [(0, 0), (0, 0), (0, 7), (0, 7)]
+    tau, delay = 0.2e-9, 0.25e-9
+    data = delay_data(tau, steps, [0, 0, delay, 0])
+    assert dacbench.delays(data, R1_CURRENT, steps) == pytest.approx([delay + tau], rel=0.01)
+
+
+@pytest.mark.parametrize("late", [2, 3])
+def test_later_and_earlier_steps_are_found_whichever_edge_holds_them(late):
+    steps = [(0, 0), (0, 0), (7, 0), (0, 0), (0, 0)]
+    shifts = [0, 0, 0.125e-9, 0.125e-9, 0]
+    shifts[late] = 0.375e-9
+    found = dacbench.delays(delay_data(0.0, steps, shifts), R1_CURRENT, steps)
+    assert len(found) == 2
+    assert max(found) == pytest.approx(0.375e-9, rel=0.01) and min(found) == pytest.approx(0.125e-9, rel=0.01)
+
+
+def test_a_falling_step_reads_the_same_delay():
+    # I falls and rises, then Q falls and rises
+    steps = [(7, 7), (7, 7), (0, 7), (7, 7), (7, 0), (7, 7)]
+    data = delay_data(0.0, steps, [0, 0, 0.25e-9, 0.25e-9, 0.25e-9, 0.25e-9])
+    found = dacbench.delays(data, R1_CURRENT, steps)
+    assert found == pytest.approx([0.25e-9] * 4, rel=0.01)
+
+
+def test_only_steps_of_half_the_swing_count_unless_asked_and_no_step_fails():
+    # from (0, 0) to (3, 4) I moves by 6 units and Q by 8, then each by 2
+    steps = [(0, 0), (0, 0), (3, 4), (4, 3), (4, 3)]
+    data = delay_data(0.0, steps, [0, 0, 0.25e-9, 0.25e-9, 0])
+    assert dacbench.delays(data, R1_CURRENT, steps) == pytest.approx([0.25e-9], rel=0.01)
+    assert dacbench.delays(data, R1_CURRENT, steps, least=1) == pytest.approx([0.25e-9] * 4, rel=0.01)
+    steps = [(0, 0), (0, 0), (0, 0), (0, 0)]
+    with pytest.raises(dacbench.BenchError, match="no step"):
+        dacbench.delays(settle_data(0.1e-9, steps + [(0, 0)]), R1_CURRENT, steps)
+
+
+def test_delay_without_an_output_column_fails(tmp_path):
+    steps = [(0, 0), (0, 0), (7, 0), (7, 0)]
+    data = settle_data(0.1e-9, steps + [(7, 0)])
+    del data["i(vqn)"]
+    with pytest.raises(dacbench.BenchError, match="no column"):
+        dacbench.delays(data, R1_CURRENT, steps)
+    write_wrdata(tmp_path / "dac1_settle.txt", data, "time")
+    with pytest.raises(dacbench.BenchError, match="no column"):
+        dacbench.figures("settle", tmp_path)
+
+
+def test_delay_needs_the_edge_after_the_last_step():
+    steps = [(0, 0), (0, 0), (7, 0)]
+    with pytest.raises(dacbench.BenchError, match="edge after"):
+        dacbench.delays(settle_data(0.1e-9, steps), R1_CURRENT, steps)
+
+
+@pytest.mark.parametrize("late, past", [(0.234375e-9, True), (0.23046875e-9, False)])
+def test_settle_figures_give_the_largest_and_least_delay_in_ns(late, past):
+    # a row of 3 % of Ts at 128 MHz, 0.234 ns, lies between the two late steps
+    steps = dac1_settle_steps()
+    shifts = [0.0] + [0.125e-9] * (len(steps) - 1)
+    shifts[7] = late
+    data = delay_data(0.0, steps, shifts)
+    figures = dacbench.settle_figures(data)
+    assert figures["delay_ns"] == pytest.approx(late * 1e9, rel=0.01)
+    assert (figures["delay_ns"] > 0.234) is past
+    assert figures["delay_least_ns"] == pytest.approx(0.125, rel=0.01)

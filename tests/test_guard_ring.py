@@ -134,9 +134,13 @@ def committed_dac1():
     def width(size):
         return float(re.search(rf"\* - {size}\n\s+- ([0-9.]+) / [0-9.]+ um", report).group(1))
 
+    def drop(size):
+        return float(re.search(rf"\* - {size}\n\s+- ([0-9.]+) V,", report).group(1))
+
     r1, _ = loop.choose_r1(modes.load_all().values())
     return dac.cell(dac.Design(r1, dac.Candidate(length("unit source"), length("cascode bias diode"),
-                                                 width("switches"))))
+                                                 width("switches"), drop("unit degeneration"),
+                                                 drop("return cell degeneration"))))
 
 
 def test_ota1_has_a_passing_group_per_row():

@@ -205,3 +205,59 @@ def test_magic_fails_on_a_garbled_script(tmp_path):
     assert not (tmp_path / "bad.gds").exists()
     with pytest.raises(FileNotFoundError):
         magic.gds(tmp_path / "missing.tcl", tmp_path / "missing.gds")
+
+
+def coupled_cell():
+    cell = small_cell()
+    cell.aggressors = {"inp"}
+    cell.victims = {"inn", "outa", "bias_p"}
+    return cell
+
+
+def label_y(drawing, net):
+    return next((box[1] + box[3]) / 2 for text, _, box in drawing.labels if text == net)
+
+
+def test_shield_track_parts_victims_from_aggressors():
+    drawing = layout(coupled_cell())
+    shields = [float(name.split()[2]) * 1000 for name in drawing.shields if name.startswith("track at")]
+    low, high = sorted((label_y(drawing, "inn"), label_y(drawing, "inp")))
+    assert any(low < y < high for y in shields)
+
+
+def test_victim_trunk_past_aggressors_runs_over_a_plane():
+    drawing = layout(coupled_cell())
+    planes = [name for name in drawing.shields if name.startswith("plane under")]
+    assert any("outa" in name for name in planes)
+    assert ("outa", "m4") in {(text, layer) for text, layer, _ in drawing.labels}
+
+
+def test_cell_without_aggressors_draws_no_shield():
+    drawing = layout(small_cell())
+    assert drawing.shields == {}
+    assert not any(rect[0] == "m4" for rect in drawing.rects)
+
+
+def crossing_cell():
+    devices = [
+        Mos("m_low", "nfet", 1.0, 0.5, 2, "x_low", "clk", "vss", "vss", "low"),
+        Mos("m_mid", "nfet", 1.0, 0.5, 30, "vss", "bias", "vss", "vss", "middle"),
+        Mos("m_high", "nfet", 1.0, 0.5, 2, "x_high", "clk", "vss", "vss", "high"),
+    ]
+    return Cell("cross", ["vss", "clk", "bias", "x_low", "x_high"], devices, order={"p": ("low", "middle", "high")},
+                aggressors={"clk"}, victims={"bias"})
+
+
+def test_aggressor_trunk_over_victim_devices_runs_over_a_plane():
+    drawing = layout(crossing_cell())
+    assert any(name.startswith("plane under") and "clk" in name.split(" under ")[1].split(", ")
+               for name in drawing.shields)
+    assert ("clk", "m4") in {(text, layer) for text, layer, _ in drawing.labels}
+
+
+def test_shield_without_a_p_ring_fails():
+    devices = [Mos("m_clock", "pfet", 1.0, 0.5, 1, "x_a", "clk", "vdd", "vdd", "load"),
+               Mos("m_bias", "pfet", 1.0, 0.5, 1, "x_b", "bias", "vdd", "vdd", "load")]
+    cell = Cell("pmos", ["vdd", "clk", "bias", "x_a", "x_b"], devices, aggressors={"clk"}, victims={"bias"})
+    with pytest.raises(ValueError, match="no p-tap ring"):
+        layout(cell)

@@ -162,15 +162,76 @@ def test_sndr_real_records_pooled(nbr_taps):
     assert sndr == pytest.approx(50.0, abs=0.5)
 
 
-def test_dc_is_noise_in_a_real_band(nbr_taps):
-    # one-sided tone bin (A N / 2)^2 against the DC bin (d N)^2: SNDR = A^2 / (4 d^2)
+def sndr_with_dc_counted(records, fs, band, tone_bin, taps, discard):
+    """The SNDR as sndr_db takes it, but with every in-band bin other than the tone's counted as noise."""
+    spectra = [np.fft.fft(spectrum.filtered(record, taps, discard)) for record in records]
+    bins = spectrum.band_bins(fs, len(spectra[0]), band)
+    noise_bins = bins[bins != tone_bin]
+    tone = sum(abs(each[tone_bin]) ** 2 for each in spectra)
+    noise = sum(np.sum(np.abs(each[noise_bins]) ** 2) for each in spectra)
+    return 10 * math.log10(tone / noise)
+
+
+def test_dc_is_left_out_of_a_real_band(nbr_taps):
+    # noise about 75 dB below the tone in 10 bins, offsets of 5 and -10 mV on the two paths
+    length = 4096
+    rng = np.random.default_rng(16)
+    n = np.arange(-NBR_SETTLE, length)
+    tones = [AMPLITUDE * np.cos(2 * np.pi * 8 * n / length + phase) + rng.normal(0.0, 1e-3, len(n))
+             for phase in (0.3, 1.9)]
+    offsets = [tone + dc for tone, dc in zip(tones, (0.005, -0.01))]
+    clean = spectrum.sndr_db(tones, NBR_FS, NBR_BAND, 8, False, nbr_taps, NBR_SETTLE)
+    shifted = spectrum.sndr_db(offsets, NBR_FS, NBR_BAND, 8, False, nbr_taps, NBR_SETTLE)
+    assert shifted == pytest.approx(clean, abs=0.1)
+
+    # with DC counted, the pooled figure is 2 A^2 / (4 (d1^2 + d2^2)) = 30 dB, as the noise is far below
+    counted = sndr_with_dc_counted(offsets, NBR_FS, NBR_BAND, 8, nbr_taps, NBR_SETTLE)
+    assert counted == pytest.approx(30.0, abs=0.1)
+    assert sndr_with_dc_counted(tones, NBR_FS, NBR_BAND, 8, nbr_taps, NBR_SETTLE) > counted + 20
+
+
+def test_dc_is_left_out_of_the_complex_band(q2m_taps):
+    # complex noise about 87 dB below the tone and an offset of 5 - 3j mV, 38.7 dB below it
+    rng = np.random.default_rng(17)
+    noise = rng.normal(0.0, 1e-4, (2, Q2M_SETTLE + 512))
+    tone = complex_tone([4], [AMPLITUDE], 512, Q2M_SETTLE) + noise[0] + 1j * noise[1]
+    offset = 0.005 - 0.003j
+    clean = spectrum.sndr_db([tone], Q2M_FS, Q2M_BAND, 4, True, q2m_taps, Q2M_SETTLE)
+    shifted = spectrum.sndr_db([tone + offset], Q2M_FS, Q2M_BAND, 4, True, q2m_taps, Q2M_SETTLE)
+    assert shifted == pytest.approx(clean, abs=0.1)
+
+    counted = sndr_with_dc_counted([tone + offset], Q2M_FS, Q2M_BAND, 4, q2m_taps, Q2M_SETTLE)
+    assert counted == pytest.approx(10 * math.log10(AMPLITUDE ** 2 / abs(offset) ** 2), abs=0.1)
+    assert clean > counted + 20
+
+
+@pytest.mark.parametrize("taps, fs, band, complex_band", [
+    ("q2m_taps", Q2M_FS, Q2M_BAND, True), ("image_taps", Q2M_FS, (-2e6, 2e6), True),
+    ("nbr_taps", NBR_FS, NBR_BAND, False)])
+def test_a_tone_on_dc_fails(request, taps, fs, band, complex_band):
+    rng = np.random.default_rng(18)
+    noise = rng.normal(0.0, 1e-3, (2, NBR_SETTLE + 512))
+    tone = AMPLITUDE + noise[0] + 1j * noise[1]
+    records = [tone] if complex_band else [tone.real, tone.imag]
+    with pytest.raises(SpectrumError, match="tone_bin: 0 lies inside the main lobe about DC"):
+        spectrum.sndr_db(records, fs, band, 0, complex_band, request.getfixturevalue(taps), NBR_SETTLE)
+
+
+@pytest.mark.parametrize("spur", [1, -1])
+def test_the_bins_beside_dc_count(image_taps, spur):
+    # the main lobe of the rectangular window ends on bins 1 and -1, which a steady offset leaves empty
+    record = complex_tone([4, spur], [AMPLITUDE, AMPLITUDE / 100], 512, Q2M_SETTLE) + 0.01
+    sndr = spectrum.sndr_db([record], Q2M_FS, (-2e6, 2e6), 4, True, image_taps, Q2M_SETTLE)
+    assert sndr == pytest.approx(40.0, abs=0.06)
+
+
+def test_a_band_with_no_noise_bin_clear_of_dc_fails(nbr_taps):
+    # 100 kHz holds bins 0 and 1 of 1,024 periods at 64.8 MHz
+    rng = np.random.default_rng(19)
     n = np.arange(-NBR_SETTLE, 1024)
-    tone = AMPLITUDE * np.cos(2 * np.pi * 2 * n / 1024)
-    one = spectrum.sndr_db([tone + 0.005], NBR_FS, NBR_BAND, 2, False, nbr_taps, NBR_SETTLE)
-    assert one == pytest.approx(10 * math.log10(0.25 / (4 * 0.005 ** 2)), abs=0.06)
-    # pooled, 2 A^2 / (4 (d1^2 + d2^2)) = 30 dB, not the mean of the two figures
-    both = spectrum.sndr_db([tone + 0.005, tone - 0.01], NBR_FS, NBR_BAND, 2, False, nbr_taps, NBR_SETTLE)
-    assert both == pytest.approx(30.0, abs=0.06)
+    record = AMPLITUDE * np.cos(2 * np.pi * n / 1024) + rng.normal(0.0, 1e-3, len(n))
+    with pytest.raises(SpectrumError, match="no noise bin clear of DC"):
+        spectrum.sndr_db([record], NBR_FS, (0.0, 100e3), 1, False, nbr_taps, NBR_SETTLE)
 
 
 @pytest.mark.parametrize("outside", [8, -1, 20])

@@ -82,7 +82,7 @@ def dac1_grid():
 # the DAC1 array
 
 def test_dac1_cell_carries_this_array():
-    assert cell(Design(119563.54, Candidate(12.0, 4.0, 0.84))).arrays == [DAC1]
+    assert cell(Design(119563.54, Candidate(12.0, 4.0, 0.84, 0.3, 0.35))).arrays == [DAC1]
 
 
 def test_grid_is_four_by_four_and_holds_each_unit_once(dac1_grid):
@@ -207,7 +207,7 @@ def test_place_sum_refuses_a_misspelt_name(dac1_grid):
 # dummies around the array
 
 def test_array_rows_ring_the_grid_with_dummies(dac1_grid):
-    regions, _ = place(cell(Design(119563.54, Candidate(12.0, 4.0, 0.84))))
+    regions, _ = place(cell(Design(119563.54, Candidate(12.0, 4.0, 0.84, 0.3, 0.35))))
     region = regions[0]
     rows = region.rows[:6]
     unit = rows[1].slots[1].unit
