@@ -154,7 +154,7 @@ def test_an_aborted_analysis_after_a_good_one_fails(tmp_path):
 @pytest.mark.parametrize("case", ["other_temperature", "nan_total", "negative_total"])
 def test_a_total_that_cant_be_used_fails(case):
     with pytest.raises(noise.NoiseError):
-        noise.totals((CASES / f"{case}.log").read_text(), ["balanced_i_nbr"], ROOM)
+        noise.totals((CASES / f"{case}.txt").read_text(), ["balanced_i_nbr"], ROOM)
 
 
 # the largest figure
