@@ -745,8 +745,9 @@ which must be at least the filter length less one.
      - ±1.445 MHz
 
 Each filter leaves 31 periods of the settling to the loop itself. SNDR is the tone bin over the sum
-of the other in-band bins, with the band taken as f_low <= k fs/N < f_high. Quadrature-2M has 7
-noise bins. Narrowband-real has 3 in each path, with DC among them, and I and Q are pooled.
+of the other in-band bins, with the band taken as f_low <= k fs/N < f_high. The DC bin counts as
+neither tone nor noise in either kind of band, because the offset of a path is not noise.
+Quadrature-2M therefore has 6 noise bins. Narrowband-real has 2 in each path, and I and Q are pooled.
 
 Image rejection is the worst of the three ratios of a tone bin to its mirror bin, from one complex
 record with three tones (``behave.image_tones``, each started at its Newman phase so that their sum
@@ -783,17 +784,17 @@ figures below come from ``python -m nisqal.behave``, at -6 dBFS, on the own sets
      - short-form median
      - band of 200 records
    * - quadrature-2M
-     - 96.3 dB
-     - 90.7 dB
-     - 82.3 to 100.3 dB
+     - 97.5 dB
+     - 91.6 dB
+     - 84.0 to 100.6 dB
    * - narrowband-real
-     - 99.4 dB
-     - 90.7 dB
-     - 81.2 to 104.1 dB
+     - 100.6 dB
+     - 91.1 dB
+     - 80.3 to 104.6 dB
 
 The long record lies inside the band in both modes, and both short forms read low, by a median of
-5.6 dB in quadrature-2M and 8.7 dB in narrowband-real. A 225-tap filter takes off only 1.0 dB at
-0.4 MHz and 10.8 dB at 0.8 MHz (``python -m nisqal.behave``), and the steep 1-bit noise there leaks into the three in-band bins
+5.9 dB in quadrature-2M and 9.5 dB in narrowband-real. A 225-tap filter takes off only 1.0 dB at
+0.4 MHz and 10.8 dB at 0.8 MHz (``python -m nisqal.behave``), and the steep 1-bit noise there leaks into the two noise bins of each path
 through the rectangular window. The quadrature-2M set puts its zeros inside the band, so its noise
 rises at both band edges, where the 161-tap filter takes off 0.2 dB at 2.2 MHz and 0.9 dB at 2.6 MHz. The behavioural band is computed
 on the same record, filter and window as the transistor-level figure, so the comparison holds.

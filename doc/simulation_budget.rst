@@ -201,8 +201,9 @@ DAC1
 ----
 
 ``benches/cost/dac1.sp`` clocks DAC1 (:doc:`dac1`) at 128 MHz, with its retiming latches, swapper and
-return cells, at the 10 ps largest step of its settling bench. It uses the kit models as the integrator
-bench does.
+return cells, at the impedance level of R1 = 33.97 kOhm. Its own largest step is the 10 ps of the
+settling bench, and ``--max-step 195.3p`` sets Ts/40. It uses the kit models as the integrator bench
+does.
 
 .. list-table::
    :header-rows: 1
@@ -215,10 +216,16 @@ bench does.
      -
    * - reference current
      - ideal source into ``iref``
-     - 2.39 uA, two units of 1/(7 R1) at R1 = 119.56 kOhm
+     - 8.411 uA, two units of 1/(7 R1)
+   * - cascode bias feed
+     - ideal source into ``vbn_cas``
+     - 8.411 uA, two units
+   * - return reference
+     - ideal sink out of ``vbp_ret``
+     - 4.206 uA, one unit
    * - virtual grounds
      - a resistor to ``vcm`` and a capacitor to ``vss`` on each of ``ip``, ``in``, ``qp`` and ``qn``
-     - 100 kOhm and 0.5 pF, ``vcm`` at 1.0 V
+     - 28.41 kOhm and 1.76 pF, ``vcm`` at 1.0 V
    * - DAC clock
      - ideal pulse with 50 ps edges, rising at the start of each period
      - 1.8 V
@@ -226,58 +233,85 @@ bench does.
      - ideal PWL sources with 50 ps edges, set up three quarters into each period
      - (I, Q) = (3,4), (4,3), (7,0), (0,7), repeated
 
-The clock starts high, so that the latches are transparent at the operating point. The code changes
-every period. The swapper changes between (4,3) and (7,0) and between (0,7) and (3,4), and the data
-switches change at every step. A full-scale step moves a virtual ground by about 65 mV in a period on
-the schematic.
+The three bias currents stand for the bias cell as in the settling bench, and the bench carries that
+bench's ``.nodeset`` on ``iref``, ``vbn_cas`` and ``vbp_ret``. The clock starts high, so that the
+latches are transparent at the operating point. The code changes every period. The swapper changes
+between (4,3) and (7,0) and between (0,7) and (3,4), and the data switches change at every step.
+
+The virtual-ground loads of the first level, 100 kOhm and 0.5 pF at R1 = 119.56 kOhm, are scaled with
+R1, the resistor in proportion and the capacitor inversely. A full-scale step, 3.5 units into a
+virtual ground, then still moves it by about 65 mV in a period, and the time constant stays 50 ns.
+With the first level's loads the 3.5 units of (7,0) would hold a virtual ground 1.47 V from ``vcm``,
+outside the supply.
 
 ``python -m nisqal.cost benches/cost/dac1.sp --netlist build/extracted/own/dac1.spice --periods 16 64
---repeat 3 --jobs 2`` refuses the bench with ``swing_n is 0.0688 V, below 0.1 V``, because its swing
-check was set for the outputs of the integrator. The figures below were therefore made by a scratch
-script, not kept in the repository, that calls the same functions of ``nisqal.cost`` on the run decks
-that it writes, with the swing check reported instead of raised. Each run was repeated three times, two ngspice at a time on a
-machine shared with other runs, on a copy of the extraction. The iteration and time-point counts were the
-same in every repeat, and the table gives the fastest and the slowest repeat.
+--repeat 3 --jobs 2 --max-step 195.3p`` refuses the bench with ``swing_p is 0.0694 V, below 0.1 V``,
+and the same command without ``--max-step`` with ``swing_p is 0.0696 V, below 0.1 V``, because the
+swing check was set for the outputs of the integrator. The figures below were therefore made by a
+scratch script, not kept in the repository, that calls ``nisqal.cost.measure`` and
+``nisqal.cost.report`` with the swing check reported instead of raised. Each run was repeated three
+times, two ngspice at a time on a machine shared with other runs, on a copy of the extraction. The
+iteration and time-point counts were the same in every repeat, and the table gives the fastest and
+the slowest repeat.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - value
+     - Ts/40, 195.3 ps
+     - 10 ps, the bench
+   * - command, refused and measured by the scratch script
+     - ``python -m nisqal.cost benches/cost/dac1.sp --netlist build/extracted/own/dac1.spice
+       --periods 16 64 --repeat 3 --jobs 2 --max-step 195.3p``
+     - the same without ``--max-step``
    * - MOSFETs in the bench, ``m`` expanded
-     - 1,189
+     - 1,389
+     - 1,389
    * - MOSFET instances
-     - 267
+     - 321
+     - 321
    * - circuit equations
-     - 1,492
+     - 2,020
+     - 2,020
    * - Newton iterations per period
-     - 1,949
+     - 363
+     - 1,937
    * - accepted time points per period
-     - 799
+     - 93
+     - 800
    * - output swing, V peak to peak
-     - 0.116 and 0.063
+     - 0.064 and 0.070
+     - 0.064 and 0.070
    * - seconds per period
-     - 8.8 to 10.9
+     - 2.10 to 2.52
+     - 11.5 to 12.5
    * - seconds per instance per iteration
-     - 17.0 to 20.8 us
+     - 18.0 to 21.6 us
+     - 18.6 to 20.1 us
    * - model load time of the bench
-     - 6.0 to 7.1 s
+     - 4.7 to 5.0 s
+     - 4.3 to 4.7 s
 
-The run of the refused command itself took 10.1 s per period, 19.4 us per instance per iteration. The
-extraction of DAC1 holds 3,991 parasitic capacitors, against 177 in the integrator bench's OTA1. At the
-10 ps step DAC1 takes 9.3 times the 210 iterations per period and 2.4 to 2.9
-times the 7.1 us per instance per iteration that the projection below assumes. If the ``qdsm`` benches
-keep this step, DAC1 alone costs 45 to 55 core-hours over the plan's 18,240 ``qdsm`` periods. The plan's
-``qdsm`` benches take a largest step near Ts/40, at which DAC1 was not measured. ``ip``
-swings more than ``in`` because the extraction couples about 22 fF from the Q latch output ``q2`` into
-``ip``, which adds about 40 fC at each change of ``q2``.
+The refused commands ran the first repeat of each transient before they stopped. From their logs, Ts/40
+took 2.42 s per period and 20.8 us per instance per iteration, and 10 ps took 11.9 s and 19.1 us. The
+extraction of DAC1 holds 7,139 parasitic capacitors, against 177 in the integrator bench's OTA1, and 73
+``res_xhigh_po`` instances, which ``nisqal.cost`` does not count as instances.
 
-DAC1 holds 269 merged instances, the 267 MOSFET instances of the ``nisqal.extract`` summary of
-``make extract`` and 2 MIM instances. 170 of them are the clock buffer, the retiming latches with their
-buffers and the swapper, and 99 are the array, the bias, the return cells, the decoupling capacitors
-and the two dummy instances. The plan gives 180 instances to the retiming latches, swapper and drivers
-and 100 to DAC1, DAC2 and DAC3 with return cells, 280 together. DAC1 alone is inside those two lines
-with 11 instances left for DAC2, DAC3 and their drivers and return cells, which are not built yet.
+The 10 ps step takes 5.3 times the iterations per period of Ts/40 and 5.0 to 5.5 times its time per
+period. At Ts/40 DAC1 takes 1.7 times the 210 iterations per period and 2.5 to 3.0 times the 7.1 us per
+instance per iteration that the projection below assumes. Over the plan's 18,240 ``qdsm`` periods DAC1
+alone then costs 10.6 to 12.8 core-hours, more than the 9.96 core-hours that the projection gives the
+whole plan. At the 10 ps step it would cost 59 to 63 core-hours. ``ip`` and ``in`` swing within 10 % of
+each other. The shields leave 0.0045 fF between the Q latch output ``q2`` and ``ip``, where the first
+level's extraction had about 22 fF.
+
+DAC1 holds 323 merged instances, the 321 MOSFET instances and 2 MIM instances of the ``nisqal.extract``
+summary of the extraction, beside its 73 resistors. 226 of them are the clock buffer, the 21 retiming
+latches with their buffers and the swapper, and 97 are the array, the bias with its gate filter, the
+return cells, the decoupling capacitors and the two dummy instances. The plan gives 180 instances to
+the retiming latches, swapper and drivers and 100 to DAC1, DAC2 and DAC3 with return cells, 280
+together. DAC1 alone exceeds the first line by 46 and the two together by 43, before DAC2, DAC3 and
+their drivers and return cells, which are not built yet.
 
 Projection of the record plan
 -----------------------------

@@ -3,7 +3,7 @@ dac1 clocked at 128 MHz into held virtual grounds, with a new code pair every pe
 .include ../../design/spice/dac1.spice
 
 .param period=7.8125n edge=50p setup={0.75*period} supply=1.8
-.param r1=119563.5 unit={1/(7*r1)}
+.param r1=33970 unit={1/(7*r1)}
 .param periods=64
 .param tstop={periods*period}
 .csparam tstop={tstop}
@@ -14,19 +14,23 @@ vsupply vdd 0 {supply}
 vground vss 0 0
 vcm vcm 0 1.0
 iref vdd iref {2*unit}
+icas vdd vbn_cas {2*unit}
+iret vbp_ret vss {unit}
 
-* virtual grounds, near vcm and free to move every period
-rhold_ip ip vcm 100k
-rhold_in in vcm 100k
-rhold_qp qp vcm 100k
-rhold_qn qn vcm 100k
-chold_ip ip vss 0.5p
-chold_in in vss 0.5p
-chold_qp qp vss 0.5p
-chold_qn qn vss 0.5p
+* Virtual grounds, near vcm and free to move every period. R scales with R1 and C inversely,
+* so that a full-scale step moves them about 65 mV a period and the time constant stays 50 ns.
+rhold_ip ip vcm 28.41k
+rhold_in in vcm 28.41k
+rhold_qp qp vcm 28.41k
+rhold_qn qn vcm 28.41k
+chold_ip ip vss 1.76p
+chold_in in vss 1.76p
+chold_qp qp vss 1.76p
+chold_qn qn vss 1.76p
 
 * nisqal.cost remaps and copies this line as written, so it stays on one line
-xdac vdd vss iref clk ilow ilow ilow imid ihigh ihigh ihigh qlow qlow qlow qmid qhigh qhigh qhigh ip in qp qn i0 i1 i2 i3 i4 i5 i6 q0 q1 q2 q3 q4 q5 q6 dac1
+xdac vdd vss iref vbn_cas vbp_ret clk ilow ilow ilow imid ihigh ihigh ihigh qlow qlow qlow qmid qhigh qhigh qhigh ip in qp qn i0 i1 i2 i3 i4 i5 i6 q0 q1 q2 q3 q4 q5 q6 dac1
+.nodeset v(iref)=1 v(vbn_cas)=1.15 v(vbp_ret)=0.85
 
 * The clock starts high, so that the latches are transparent at the operating point. It then
 * rises at the start of every period.
