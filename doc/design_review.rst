@@ -538,6 +538,11 @@ Found at the impedance level
      - moderate
      - The bench starts its operating point with the outputs at vcm.
      - ``ota1_headroom`` in ``signoff run``, 66.7 to 136.7 mV.
+   * - L5
+     - The extracted OTA1's narrowband-real unity-gain frequency fails 2 fs at 125 C with res and cap high, where the sizer's estimate meets it.
+     - moderate
+     - None. A larger tail costs supply current.
+     - Listed as ``nisqal:case:ota1_ugf_nbr_hot``.
 
 One reviewer helper, who had no part in the change, raised R18-1 to R18-7 with ngspice runs and
 scratch loops.

@@ -76,6 +76,13 @@ on an active set of grid points, started from the worst points of a few unlike c
 each result on the whole grid. The report names the worst grid point of every requirement and the
 requirement that set each size.
 
+Those worst points are the sizer's estimates, and the circuit's can lie elsewhere. The estimate puts the
+worst narrowband-real unity-gain frequency at -40 C, but on the extracted cell it fails 2 fs at 125 C
+with res and cap high, at ff and 1.98 V and at ss and 1.62 V, grid points where the estimate meets it.
+At 125 C the input pair's gm at the tail current falls, and with C1 at its high corner 2 fs is out of
+reach. The tail is not grown for it, because the supply current is already over the plan's, and the case
+is on the pending list as ``nisqal:case:ota1_ugf_nbr_hot``.
+
 .. list-table:: Sizing requirements
    :header-rows: 1
 
@@ -111,8 +118,9 @@ Results
 
 The figures below come from ``signoff run signoff/qdsm.toml`` on the project's merged extraction of
 the views committed with this page (:doc:`extraction`). signoff's own extraction, with every finger an
-instance, was compared with it on the first OTA1 only. Each row holds at tt, slow_hot and fast_cold, and
-the headroom row also at -40, 27 and 125 C at each corner.
+instance, was compared with it on the first OTA1 only. The rows are checked at tt, slow_hot and fast_cold
+only, and the headroom row also at -40, 27 and 125 C at each of them. Each row holds there, but the
+narrowband-real unity-gain frequency fails 2 fs at other grid points, as the Sizing section says.
 
 .. list-table::
    :header-rows: 1
